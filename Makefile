@@ -1,0 +1,32 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
+GENERATORS := $(wildcard lib/*.tcl)
+SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
+
+.PHONY: all layouts test signoff clean
+
+all: layouts bench/.spiceinit
+	signoff sim signoff/rflib.toml switch --corner tt
+
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: cells/%.tcl $(GENERATORS)
+	tclsh lib/build.tcl $< build/layout
+
+# the kit's ngspice set-up beside the decks, for runs outside signoff
+bench/.spiceinit: $(SPICEINIT)
+	cp $< $@
+
+test:
+	tclsh tests/all.tcl
+
+signoff: layouts
+	signoff run signoff/rflib.toml
+	signoff run signoff/cmcd_pa.toml
+
+clean:
+	rm -rf build bench/.spiceinit

@@ -1,0 +1,106 @@
+Design review table
+===================
+
+Each finding of the design review of the architecture has a row below, with the test or run that covers it and its status. A finding is open until its test or run exists and passes. The second table holds the cases of a second review of the plan, which were found by reading and checked against the plan as described in each row.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 25 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - Forcing every driver output low on ``pd`` opened both switches and rang the drains to 2.5 to 2.8 V; releasing ``pd`` with the LO static kicked them to 1.8 to 2.4 V.
+     - serious
+     - Both switch gates forced high together, cascode gates discharged through their filters, release only with the LO running.
+     - ``modes`` bench at every corner with ``pd`` at four LO phases, release with the LO running, slice count to zero and back; a bench copy with the old sequence must exceed 1.3 V.
+     - open: ``modes`` is not built (``valdrin:bench:modes``).
+   * - R2
+     - A cascode gate fed from ``vdd`` rose to 1.33 V at ``ff_cold`` by coupling, and a four-stage driver overshot the rails by 33 to 68 mV.
+     - serious
+     - ``rppd`` divider bias with a ripple budget 50 mV under 1.3 V; driver overshoot under 30 mV; every driver device in the stress monitor.
+     - ``stress`` and ``modes`` at ``ff_cold`` reporting cascode gate, filter capacitor and driver pairs; a bench copy biased at ``vdd`` with 1 pF per slice must fail ``vpeak``.
+     - open: ``stress``, ``modes`` and the driver are not built.
+   * - R3
+     - Device capacitance of about 1 pF per drain leaves only 0.2 pF of tank budget at a loaded Q of 2, and a disabled bank bit keeps at least half its capacitance.
+     - serious
+     - Budget written as device, wiring, fixed part and bank at mid code against QL times 0.65 pF; bank sized on its off-state ratio.
+     - Drain large-signal charge against width; ``capbank`` bench comparing the off bit with ``Cu/2``; retune showing the extracted resonance inside the bank's range.
+     - open: the sizing study and ``cap_bank`` are not built.
+   * - R4
+     - The most efficient code had the highest drain peak (1.325 V at ``tt``, 1.396 V at ``ff_cold``).
+     - serious
+     - The picker keeps the most efficient code among those meeting the power floor, the corner's peak bound and the FFT agreement.
+     - Picker test in which the most efficient code breaks the peak bound, values in both orders; the sizing study prints ``tt`` power beside ``ff_cold`` peak.
+     - open: the retune picker and the sizing study are not built.
+   * - R5
+     - With the choke's DC resistance at zero the typical drain peak rose from 1.21 V to 1.67 V.
+     - serious
+     - Rows use the specification's inductor model; the datasheet states the choke condition; the study weighs on-chip feed resistance.
+     - ``tran`` and ``stress`` once with the choke DC resistance at zero, printed in the study and datasheet.
+     - open: ``tran``, ``stress`` and the study are not built.
+   * - R6
+     - The first plan needed at least 277 CPU-minutes of sign-off, over CI's limits.
+     - serious
+     - Budgets in CPU-minutes with fault re-runs; short transients; resonance ranking before retune transients; separate steady-state and mode-change stress rows.
+     - Timed ``signoff run`` of each configuration with every fault in ``doc/design.rst``; one ``.ci/run`` pinned to two cores within 120 minutes.
+     - open: the times of what is built are recorded in ``doc/design.rst``; the amplifier's benches and faults are not built, and no two-core run was made.
+   * - R7
+     - At a loaded Q near 2 the output power moved only 0.2 to 0.5 dB across the bank, so the retune faults might stay inside the 1 dB row.
+     - serious
+     - 32-code sweep at ``tt`` and ``ff_cold`` before layout; worst-code fault caught by the picker's test; opened bit chosen among those the nominal code uses.
+     - The 32-code table, and both faults run under sign-off and recorded as caught or listed in ``tests/misses``.
+     - open: the bank, the retune and the faults are not built.
+   * - R8
+     - The switch with its cascode gave 1.31 and 1.67 ohm mm against the 1.0 ohm mm row.
+     - moderate
+     - The reference instance for ``switch.ron_ohm_mm`` is the plain switch, dummies counted in the gate width; the stack's figure is printed beside it.
+     - ``signoff run signoff/rflib.toml``: bench ``switch`` on ``sw_ref`` after RC extraction at every corner, printing ``ron_ohm_mm`` and ``stack_ron_ohm_mm``.
+     - met: 0.980 ohm mm at ``ss_hot`` (see ``doc/design.rst``).
+   * - R9
+     - Pairs of 10 um by 0.13 um showed 16 % mismatch at mean plus three sigma against 3 %.
+     - moderate
+     - Reference pair sized to about 38 um2 of gate per device; the latch in the amplifier judged by the duty-cycle row.
+     - ``xpair`` bench at the chosen size with 40 samples; ``duty`` bench with the latch in place.
+     - open: ``cross_pair`` and ``duty`` are not built.
+   * - R10
+     - The most efficient codes showed 0.14 to 0.23 dB between FFT and time-averaged power at low loaded Q.
+     - moderate
+     - Harmonic power under 4.7 % of the fundamental, which floors the loaded Q; the picker keeps only codes within the agreement.
+     - ``tran`` at each candidate loaded Q in the sizing study, agreement printed beside efficiency.
+     - open: ``tran`` and the sizing study are not built.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 30 20
+
+   * - No.
+     - Case
+     - Held for the plan
+     - Rule now in the plan of the part
+     - Status
+   * - S1
+     - A short ``pd`` pulse, or a slice code that decodes briefly as zero, forces both switches on while the cascodes stay on, so the chokes charge toward 36 mA and the first switch to open after release sends its drain above 1.3 V. ``modes`` waits for the filters and would not see it.
+     - see the study below
+     - The driver holds the force until every cascode gate is below threshold, whatever ``pd`` does meanwhile. ``modes`` adds a 2 ns ``pd`` pulse and a brief zero-slice code at ``ff_cold``.
+     - not built: ``valdrin:cell:driver:force_hold``, ``valdrin:bench:modes:short_pulses``.
+   * - S2
+     - In power-down both chains are forced high, so the phase-holding latch drives against them and draws static current far above the 5 uA row. The same happens with ``pd`` low and no slice enabled, which no row measured.
+     - see the study below
+     - ``cross_pair`` gets a disable input that opens both of its supply paths, asserted before the chains are forced. ``pdown`` also measures the current with ``pd`` low and no slice enabled.
+     - not built: ``valdrin:cell:cross_pair:disable``, ``valdrin:bench:pdown:zero_slices``.
+   * - S3
+     - Taking the worse branch in each Monte Carlo sample breaks the mean plus or minus three sigma statistic. With equal and opposite branch errors of 0.72 % sigma the true spread is 2.16 %, but magnitudes give 0.57 % plus three times 0.43 %, that is 1.88 %, and pass. Keeping the sign of the worse branch makes a good design with branches at plus and minus 0.9 % read 2.7 %.
+     - yes, by the arithmetic in the case, which was repeated here
+     - ``duty`` prints the signed error of one fixed branch in every sample as the row's figure and the other branch as a second figure, which a row of the project's own configuration holds to the same limits.
+     - not built: ``valdrin:bench:duty:per_branch``.

@@ -1,0 +1,89 @@
+namespace eval valdrin {
+    variable kits {ihp-sg13g2}
+}
+
+# coordinates are integer nanometres, so every edge stays on the 5 nm grid
+proc valdrin::um {nm} {
+    return [format %.3fum [expr {$nm / 1000.0}]]
+}
+
+proc valdrin::rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    foreach v [list $x1 $y1 $x2 $y2] {
+        if {$v % 5 != 0} {
+            error "$layer edge $v nm is off the 5 nm grid"
+        }
+    }
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc valdrin::pin {name layer x1 y1 x2 y2 index {use signal}} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name FreeSans 0.5um 0 0 0 c $layer
+    port make $index
+    port use $use
+    port class bidirectional
+}
+
+# a contact or via array as one area; magic places the cuts on output
+proc valdrin::cut {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+# kit checks shared by every generator
+
+proc valdrin::kit_path {kit} {
+    variable kits
+    if {$kit ni $kits} {
+        error "kit $kit is not supported (supported: [join $kits {, }])"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory $path]} {
+        error "kit $kit is not installed under $::env(PDK_ROOT)"
+    }
+    return $path
+}
+
+# minimum W and L of a kit device, taken from the kit's own magic defaults
+proc valdrin::kit_minimum {kit device} {
+    set path [kit_path $kit]
+    set fet [file join $path libs.tech magic ihp-sg13g2-fet.tcl]
+    if {[info commands ::sg13g2::${device}_defaults] eq ""} {
+        namespace eval ::sg13g2 {}
+        namespace eval :: [list source $fet]
+    }
+    set defaults [::sg13g2::${device}_defaults]
+    return [list [dict get $defaults wmin] [dict get $defaults lmin]]
+}
+
+proc valdrin::to_nm {value} {
+    return [expr {round($value * 1000.0)}]
+}
+
+proc valdrin::on_grid {name value} {
+    set nm [expr {$value * 1000.0}]
+    if {abs($nm - round($nm)) > 1e-6 || round($nm) % 5 != 0} {
+        error "$name = $value is not a multiple of the 5 nm grid"
+    }
+}
+
+proc valdrin::need_integer {name value min} {
+    if {![string is integer -strict $value]} {
+        error "$name must be an integer, not '$value'"
+    }
+    if {$value < $min} {
+        error "$name must be at least $min, not $value"
+    }
+}
+
+proc valdrin::need_number {name value} {
+    if {![string is double -strict $value]} {
+        error "$name must be a number, not '$value'"
+    }
+}

@@ -1,0 +1,241 @@
+source [file join [file dirname [info script]] drawing.tcl]
+
+proc valdrin::switch_array_defaults {} {
+    return {kit ihp-sg13g2 device sg13_lv_nmos w 2.0 l 0.13 fingers 16 rows 1 dummies 1 bus 2.0}
+}
+
+# below 0.8 um a finger has too few contacts to be worth strapping
+proc valdrin::switch_array_check {parameters} {
+    set parameters [dict merge [switch_array_defaults] $parameters]
+    foreach key [dict keys $parameters] {
+        if {$key ni [dict keys [switch_array_defaults]]} {
+            error "switch_array has no parameter '$key'"
+        }
+    }
+    dict with parameters {}
+
+    kit_path $kit
+    if {$device ne "sg13_lv_nmos"} {
+        error "switch_array draws sg13_lv_nmos only, not '$device'"
+    }
+    lassign [kit_minimum $kit $device] wmin lmin
+
+    foreach name {w l bus} {
+        need_number $name [set $name]
+    }
+    if {$w < $wmin - 1e-9} {
+        error "w = $w um is below the kit's minimum width of $wmin um"
+    }
+    if {$w < 0.8 - 1e-9} {
+        error "w = $w um is below the minimum finger width of 0.8 um"
+    }
+    if {$l < $lmin - 1e-9} {
+        error "l = $l um is below the kit's minimum length of $lmin um"
+    }
+    if {$bus < 1.0 - 1e-9} {
+        error "bus = $bus um is below the minimum bus width of 1.0 um"
+    }
+    if {$bus > 30.0 + 1e-9} {
+        error "bus = $bus um is wider than 30 um, past which metal needs slots"
+    }
+    foreach name {w l bus} {
+        on_grid $name [set $name]
+    }
+    need_integer fingers $fingers 1
+    need_integer rows $rows 1
+    need_integer dummies $dummies 0
+
+    # the far edge of a finger must stay within 20 um of its tap (LU.b)
+    set reach [expr {[switch_array_offset [to_nm $bus]] - 300 + [to_nm $w]}]
+    if {$reach > 20000} {
+        error "w = $w um puts the far end of a finger [expr {$reach / 1000.0}] um from its tap, past the 20 um latch-up limit"
+    }
+    return $parameters
+}
+
+# distance from a row's tap to its diffusion, set by the source bus above the tap
+proc valdrin::switch_array_offset {bus} {
+    set yd [expr {($bus + 740) / 2}]
+    return [expr {max(850, $yd - $yd % 5)}]
+}
+
+# net of each diffusion column: the first active column is the source
+proc valdrin::switch_array_column_net {column dummies fingers} {
+    set k [expr {$column - $dummies}]
+    if {$k < 0} {set k 0}
+    if {$k > $fingers} {set k $fingers}
+    return [expr {$k % 2 == 0 ? "s" : "d"}]
+}
+
+# rectangle in a row's own frame, whose y runs from its tap away from it
+proc valdrin::row_rect {frame layer x1 y1 x2 y2} {
+    lassign $frame origin sense
+    if {$sense > 0} {
+        rect $layer $x1 [expr {$origin + $y1}] $x2 [expr {$origin + $y2}]
+    } else {
+        rect $layer $x1 [expr {$origin - $y2}] $x2 [expr {$origin - $y1}]
+    }
+}
+
+proc valdrin::switch_array_draw {parameters} {
+    set parameters [switch_array_check $parameters]
+    dict with parameters {}
+    set w [to_nm $w]
+    set l [to_nm $l]
+    set bus [to_nm $bus]
+
+    # finger pitch: contact, two contact-to-gate spaces, gate
+    set contact 160
+    set pitch [expr {$l + 2 * 110 + $contact}]
+    set gates [expr {$fingers + 2 * $dummies}]
+    set columns [expr {$gates + 1}]
+
+    # row frame: tap at 0..300, diffusion at yd, drain bus beyond the gate bar
+    set yd [switch_array_offset $bus]
+    set bar [expr {$yd + $w + 180}]
+    set drain_bus [list [expr {$yd + $w + 220}] [expr {$yd + $w + 220 + $bus}]]
+    set source_bus [list [expr {520 - $yd}] [expr {$yd - 220}]]
+    set pair [expr {2 * [lindex $drain_bus 0] + $bus - 300}]
+
+    set dx1 -70
+    set dx2 [expr {$gates * $pitch + $contact + 70}]
+    # buses at least wide enough for two metal4 comb fingers with vias
+    set ex2 [expr {max($dx2, $dx1 + 900)}]
+    set gate_x1 [expr {$dx1 - 690}]
+    set gate_x2 [expr {$dx1 - 290}]
+    set bulk_x1 [expr {$gates * $pitch + $contact + 25 + 300}]
+    set bulk_x2 [expr {$bulk_x1 + 400}]
+    set bx1 [expr {$dummies * $pitch + $contact + 110}]
+    set bx2 [expr {($dummies + $fingers - 1) * $pitch + $contact + 110 + $l}]
+    if {$bx2 - $bx1 < 300} {
+        set centre [expr {($bx1 + $bx2) / 2}]
+        set centre [expr {$centre - $centre % 5}]
+        set bx1 [expr {$centre - 150}]
+        set bx2 [expr {$centre + 150}]
+    }
+
+    set taps {}
+    set gate_bars {}
+    set buses {}
+    for {set row 0} {$row < $rows} {incr row} {
+        # even rows face up from their tap, odd rows face down, so that
+        # neighbours share a tap and source bus or a drain bus
+        if {$row % 2 == 0} {
+            set frame [list [expr {($row / 2) * $pair}] 1]
+        } else {
+            set frame [list [expr {($row / 2) * $pair + $pair + 300}] -1]
+        }
+        lassign $frame origin sense
+        if {$row % 2 == 0} {
+            lappend taps $origin
+        } elseif {$row == $rows - 1} {
+            lappend taps [expr {$origin - 300}]
+        }
+
+        # diffusion and fingers
+        row_rect $frame ndiff $dx1 $yd $dx2 [expr {$yd + $w}]
+        for {set gate 0} {$gate < $gates} {incr gate} {
+            set gx [expr {$gate * $pitch + $contact + 110}]
+            if {$gate < $dummies || $gate >= $dummies + $fingers} {
+                # dummy gate tied to the tap
+                set gc [expr {$gx + $l / 2}]
+                set gc [expr {$gc - $gc % 5}]
+                row_rect $frame poly $gx 400 [expr {$gx + $l}] [expr {$yd + $w + 180}]
+                row_rect $frame poly [expr {$gc - 150}] 400 [expr {$gc + 150}] 700
+                row_rect $frame pc [expr {$gc - 80}] 470 [expr {$gc + 80}] 630
+                row_rect $frame m1 [expr {$gc - 80}] 20 [expr {$gc + 80}] 680
+            } else {
+                row_rect $frame poly $gx [expr {$yd - 180}] [expr {$gx + $l}] $bar
+            }
+        }
+
+        # gate bar across the active fingers, out to the gate spine
+        row_rect $frame poly $bx1 $bar $bx2 [expr {$bar + 300}]
+        row_rect $frame pc [expr {$bx1 + 70}] [expr {$bar + 70}] [expr {$bx2 - 70}] [expr {$bar + 230}]
+        row_rect $frame m1 $gate_x1 [expr {$bar + 20}] [expr {$bx2 - 20}] [expr {$bar + 280}]
+        row_rect $frame via1 [expr {$gate_x1 + 45}] [expr {$bar + 40}] [expr {$gate_x2 - 45}] [expr {$bar + 260}]
+        lappend gate_bars [expr {$origin + $sense * ($bar + 150)}]
+
+        # every column strapped on metal2 over its whole length
+        for {set column 0} {$column < $columns} {incr column} {
+            set cx [expr {$column * $pitch}]
+            row_rect $frame ndc $cx [expr {$yd + 70}] [expr {$cx + $contact}] [expr {$yd + $w - 70}]
+            row_rect $frame m1 [expr {$cx - 25}] [expr {$yd + 20}] [expr {$cx + 185}] [expr {$yd + $w - 20}]
+            row_rect $frame via1 [expr {$cx - 20}] [expr {$yd + 65}] [expr {$cx + 180}] [expr {$yd + $w - 65}]
+            if {[switch_array_column_net $column $dummies $fingers] eq "s"} {
+                row_rect $frame m2 [expr {$cx - 25}] [lindex $source_bus 1] [expr {$cx + 185}] [expr {$yd + $w - 20}]
+            } else {
+                row_rect $frame m2 [expr {$cx - 25}] [expr {$yd + 20}] [expr {$cx + 185}] [lindex $drain_bus 0]
+            }
+        }
+
+        # buses on metal2 and metal3; a shared bus is drawn twice, which is harmless
+        foreach {net span} [list s $source_bus d $drain_bus] {
+            lassign $span y1 y2
+            if {$sense < 0} {
+                lassign [list [expr {$origin - $y2}] [expr {$origin - $y1}]] y1 y2
+            } else {
+                lassign [list [expr {$origin + $y1}] [expr {$origin + $y2}]] y1 y2
+            }
+            rect m2 $dx1 $y1 $ex2 $y2
+            rect m3 $dx1 $y1 $ex2 $y2
+            rect via2 [expr {$dx1 + 45}] [expr {$y1 + 5}] [expr {$ex2 - 45}] [expr {$y2 - 5}]
+            if {[list $net $y1 $y2] ni $buses} {
+                lappend buses [list $net $y1 $y2]
+            }
+        }
+    }
+
+    # taps, with the bulk spine at the right
+    foreach tap $taps {
+        rect psd $gate_x1 $tap $bulk_x2 [expr {$tap + 300}]
+        rect psc [expr {$gate_x1 + 70}] [expr {$tap + 70}] [expr {$bulk_x2 - 70}] [expr {$tap + 230}]
+        rect m1 [expr {$gate_x1 + 20}] [expr {$tap + 20}] $bulk_x2 [expr {$tap + 280}]
+    }
+    set bulk_y1 [expr {[tcl::mathfunc::min {*}$taps] + 20}]
+    set bulk_y2 [expr {[tcl::mathfunc::max {*}$taps] + 280}]
+    rect m1 $bulk_x1 $bulk_y1 $bulk_x2 $bulk_y2
+
+    # gate spine at the left
+    set gate_y1 [expr {[tcl::mathfunc::min {*}$gate_bars] - 200}]
+    set gate_y2 [expr {[tcl::mathfunc::max {*}$gate_bars] + 200}]
+    rect m2 $gate_x1 $gate_y1 $gate_x2 $gate_y2
+
+    # buses of one net joined by a metal4 comb
+    if {$rows > 1} {
+        set width [expr {$ex2 - $dx1}]
+        set count [expr {max(2, ($width + 300) / 2300)}]
+        set finger_width [expr {($width - ($count - 1) * 300) / $count}]
+        set finger_width [expr {$finger_width - $finger_width % 5}]
+        set top [tcl::mathfunc::max {*}[lmap item $buses {lindex $item 2}]]
+        set bottom [tcl::mathfunc::min {*}[lmap item $buses {lindex $item 1}]]
+        for {set finger 0} {$finger < $count} {incr finger} {
+            set fx1 [expr {$dx1 + $finger * ($finger_width + 300)}]
+            set fx2 [expr {$finger == $count - 1 ? $ex2 : $fx1 + $finger_width}]
+            set net [expr {$finger % 2 == 0 ? "s" : "d"}]
+            rect m4 $fx1 $bottom $fx2 $top
+            foreach item $buses {
+                lassign $item bus_net y1 y2
+                if {$bus_net eq $net} {
+                    rect via3 [expr {$fx1 + 45}] [expr {$y1 + 5}] [expr {$fx2 - 45}] [expr {$y2 - 5}]
+                }
+            }
+        }
+    }
+
+    # pins at the middle of the first bus of each net
+    set middle [expr {($dx1 + $ex2) / 2}]
+    set middle [expr {$middle - $middle % 5}]
+    set half [expr {min(500, $middle - $dx1)}]
+    foreach net {d s} index {1 3} {
+        foreach item $buses {
+            lassign $item bus_net y1 y2
+            if {$bus_net eq $net} {
+                pin $net m3 [expr {$middle - $half}] $y1 [expr {$middle + $half}] $y2 $index
+                break
+            }
+        }
+    }
+    pin g m2 $gate_x1 $gate_y1 $gate_x2 $gate_y2 2
+    pin b m1 $bulk_x1 $bulk_y1 $bulk_x2 $bulk_y2 4 ground
+}

@@ -1,0 +1,4 @@
+generator switch_array
+kit ihp-sg13g2
+w 1.0
+fingers 0

@@ -1,0 +1,2 @@
+generator nosuch
+kit ihp-sg13g2

@@ -1,0 +1,3 @@
+generator switch_array
+kit nokit
+w 1.0

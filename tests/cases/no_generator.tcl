@@ -1,0 +1,2 @@
+kit ihp-sg13g2
+w 1.0

@@ -1,0 +1,4 @@
+generator switch_array
+kit ihp-sg13g2
+w 0.145
+fingers 4

@@ -1,0 +1,61 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set ::env(PDK) ihp-sg13g2
+set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+proc case {name} {
+    return [file join $::root tests cases $name]
+}
+
+proc scratch {name} {
+    set path [file join $::root build tests $name]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+# build a cell file; returns the exit status and what the build printed
+proc build_cell {cell outdir} {
+    set status [catch {exec tclsh [file join $::root lib build.tcl] $cell $outdir 2>@1} output]
+    return [list $status $output]
+}
+
+# magic's own drc count and the transistors extracted from a layout
+proc readback {mag} {
+    set work [scratch readback-[file rootname [file tail $mag]]]
+    set script [file join $work run.tcl]
+    set handle [open $script w]
+    puts $handle [list set mag [file normalize $mag]]
+    puts $handle [list set work $work]
+    puts $handle [list source [file join $::root tests readback.tcl]]
+    close $handle
+    set log [exec magic -dnull -noconsole -rcfile $::rcfile $script </dev/null 2>@1]
+    if {![regexp -line {^readback drc (\d+)$} $log -> drc]} {
+        error "magic printed no drc count:\n$log"
+    }
+    set result [dict create drc $drc gates {} dummies {}]
+    set handle [open [file join $work readback.spice]]
+    foreach line [split [read $handle] \n] {
+        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos .*\mw=([0-9.]+)u l=([0-9.]+)u} $line -> d g s b w l]} {
+            continue
+        }
+        set kind [expr {$g eq "g" ? "gates" : "dummies"}]
+        dict lappend result $kind [list $d $g $s $b $w $l]
+    }
+    close $handle
+    return $result
+}
+
+proc read_cell {path} {
+    set handle [open $path]
+    set cell [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[llength $line] == 2} {
+            dict set cell {*}$line
+        }
+    }
+    close $handle
+    return $cell
+}

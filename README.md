@@ -1,0 +1,39 @@
+# Valdrin
+
+Valdrin is an RF layout library for the IHP SG13G2 process, written as Magic Tcl generators. It is proven by one macro built only from its primitives: `cmcd_pa`, a 2.45 GHz current-mode class-D power amplifier with a cascode switch pair and its driver. Every primitive is built from source, checked and characterised after extraction at three corners.
+
+The design manual is `doc/design.rst`, and the project's review table is `doc/design_review.rst`. The specification is the pair of locked limits files `signoff/cmcd_pa.limits.toml` and `signoff/rflib.limits.toml`. What is not met or not built yet is listed in `signoff/pending`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, benches at every corner, the lock and the planted faults |
+| Magic 8.3 | layout generators (`lib/`) and the readback in the tests |
+| ngspice 45 | benches, through `signoff` |
+| Netgen, KLayout | used by `signoff` for LVS and DRC |
+| tclsh 8.6 with tcltest | generators' driver and the tests |
+| GNU make | the two commands below |
+
+The IHP SG13G2 kit must be installed as `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`).
+
+A configuration is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the pending list, and is not a sign-off.
+
+## Commands
+
+    make          # builds every layout into build/ and runs the switch bench at the typical corner
+    make test     # runs every test; the last line is "N passed, N failed"
+
+`make signoff` runs `signoff run` on both configurations. `.ci/run` is the CI entry point: it installs what is missing, runs `make` and `make test`, signs off both configurations and prints `signoff/pending`.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `lib/` | Magic Tcl generators, one primitive per file, the shared drawing helpers and the build driver |
+| `cells/` | one parameter file per built cell, naming its generator |
+| `spice/` | hand-written SPICE netlist of each cell |
+| `bench/` | ngspice decks |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `tests/` | tcltest suites, `cases/`, `fixtures/`, `faults/` and `misses` |
+| `doc/` | design manual and review table |
