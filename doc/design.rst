@@ -108,6 +108,11 @@ Tests of the generator
 
 ``tests/switch_array.test`` builds ``sw_ref`` and three test cells from ``tests/cases/`` (``sw_small``: 0.8 um fingers at the minimum width, 1 um buses, an odd finger count, three rows and two dummies; ``sw_single``: one finger in two rows without dummies; ``sw_wide``: 17.93 um fingers, just inside the latch-up reach). Each is read back through Magic's extraction, and the number of gates on ``g``, their summed width, each gate's ``w`` and ``l``, and the dummies' connections must equal the parameters. Magic's own DRC must find nothing. The KLayout deck of ``signoff`` was also run once on the three test cells and found nothing. Each limit of the parameter check has a case just past it, and a missing file, a garbled line, a repeated key, an unknown key, an unknown generator and the kit name ``nokit`` are refused with a message and leave no file behind.
 
+Test runner
+-----------
+
+``make test`` runs ``tests/all.tcl``, which runs every ``tests/*.test`` suite in its own ``tclsh`` and ends with the line ``N passed, N failed``. A test named in ``tests/misses`` with its reason is a listed miss: it is printed and not counted as a failure. A listed miss that passes, a suite that ends without its summary, a skipped test and a missing ``misses`` file each count as a failure. ``tests/runner.test`` runs the runner on the small folders under ``tests/cases/`` that hold each of these situations.
+
 Parts not built yet
 -------------------
 
