@@ -116,7 +116,7 @@ Test runner
 Parts not built yet
 -------------------
 
-The parts below are planned in the architecture and listed in ``signoff/pending``. The second review of the plan added the following rules to them.
+The parts below are planned in the architecture and listed in ``signoff/pending``. The second review of the plan added the following rules to them. The first two were confirmed on lumped models by ``study/pd_pulse.sp`` and ``study/latch_force.sp`` (``study/pd_pulse.rst``). A 2 ns ``pd`` pulse at ``ff_cold`` sent the drains to 2.75 to 3.18 V. With the force held until the cascode gates were below 0.3 V, the drains stayed within 8 mV of the steady state of that unsized point. The latch forced high on both sides drew 2968 uA.
 
 Driver
    The force that takes both switch gates high on ``pd`` or on a zero slice count is held, once started, until every cascode gate is below threshold, whatever ``pd`` or the slice count does meanwhile. Only then may the switch gates follow the LO again. A short ``pd`` pulse or a slice code that decodes briefly as zero must never release the switches while the cascodes still conduct.

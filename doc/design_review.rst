@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the design review of the architecture has a row below, with the test or run that covers it and its status. A finding is open until its test or run exists and passes. The second table holds the cases of a second review of the plan, which were found by reading and checked against the plan as described in each row.
+Each finding of the design review of the architecture has a row below, with the test or run that covers it and its status. A finding is open until its test or run exists and passes. The second table holds the cases of a second review of the plan, which were found by reading and were checked against the plan by the study or arithmetic named in each row.
 
 Findings of the design review
 -----------------------------
@@ -91,12 +91,12 @@ Cases of the second review
      - Status
    * - S1
      - A short ``pd`` pulse, or a slice code that decodes briefly as zero, forces both switches on while the cascodes stay on, so the chokes charge toward 36 mA and the first switch to open after release sends its drain above 1.3 V. ``modes`` waits for the filters and would not see it.
-     - see the study below
+     - yes: ``study/pd_pulse.sp`` (lumped stacks, ideal drive, ``ff_cold``) gave drain peaks of 2.75 to 3.18 V after a 2 ns pulse, over eight LO phases, with 43 mA in the chokes at the release (``study/pd_pulse.rst``)
      - The driver holds the force until every cascode gate is below threshold, whatever ``pd`` does meanwhile. ``modes`` adds a 2 ns ``pd`` pulse and a brief zero-slice code at ``ff_cold``.
      - not built: ``valdrin:cell:driver:force_hold``, ``valdrin:bench:modes:short_pulses``.
    * - S2
      - In power-down both chains are forced high, so the phase-holding latch drives against them and draws static current far above the 5 uA row. The same happens with ``pd`` low and no slice enabled, which no row measured.
-     - see the study below
+     - yes: ``study/latch_force.sp`` (tt, 27 C) drew 2968 uA with both latch nodes forced high (``study/pd_pulse.rst``)
      - ``cross_pair`` gets a disable input that opens both of its supply paths, asserted before the chains are forced. ``pdown`` also measures the current with ``pd`` low and no slice enabled.
      - not built: ``valdrin:cell:cross_pair:disable``, ``valdrin:bench:pdown:zero_slices``.
    * - S3
