@@ -130,7 +130,7 @@ Benches
 Run times
 ---------
 
-Times are CPU time (user and system, child processes included) of one run on the 8-core machine, from a clean ``build/``.
+Times are CPU time (user and system, child processes included) of one run on the 8-core machine, from a clean ``build/``, on 2026-12-21. The study decks are not part of CI. ``study/pd_pulse.sp`` takes 0.7 CPU-minutes in one thread.
 
 .. list-table::
    :header-rows: 1
@@ -150,3 +150,9 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - ``signoff run signoff/cmcd_pa.toml``
      - 0.03
      - 1 s
+   * - ``.ci/run`` on a clean clone
+     - 0.70
+     - 24 s
+   * - ``.ci/run`` on a clean clone, pinned to two cores with ``taskset -c 0,1``
+     - 0.62
+     - 27 s
