@@ -47,15 +47,3 @@ proc readback {mag} {
     close $handle
     return $result
 }
-
-proc read_cell {path} {
-    set handle [open $path]
-    set cell [dict create]
-    foreach line [split [read $handle] \n] {
-        if {[llength $line] == 2} {
-            dict set cell {*}$line
-        }
-    }
-    close $handle
-    return $cell
-}

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root lib build.tcl]
 source [file join $root lib switch_array.tcl]
 
 # refused parameter files: the build stops with a clear message and leaves nothing
