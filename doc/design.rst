@@ -83,7 +83,7 @@ The reference instance ``sw_ref`` (``cells/sw_ref.tcl``) is one row of 48 finger
 
 The stacked figure is 1.986 to 1.995 times the single one, as two nearly equal resistances in series should give. The area of ``sw_ref`` is 284 um2.
 
-The row is tight at ``ss_hot``. On the schematic netlist the same bench gives 0.926 ohm mm there, so the dummies and the wiring together cost about 6 %. In the kit's extraction a diffusion contact is 17 ohm and a via 9 ohm. With 150 contacts on each side the contacts alone add about 0.23 ohm to about 9.8 ohm, which is why every column is strapped over its whole length and the Via2 level is kept out of the finger path. The layouts tried on the way, each measured with ``signoff sim signoff/rflib.toml switch --corner ss_hot``, were:
+The row is tight at ``ss_hot``. On the schematic netlist the same bench gives 0.926 ohm mm there, so the wiring costs about 6 %, on top of the 4 % of width that the two dummies add to the 96 um of active gate. In the kit's extraction a diffusion contact is 17 ohm and a via 9 ohm. With 150 contacts on each side the contacts alone add about 0.23 ohm to about 9.8 ohm, which is why every column is strapped over its whole length and the Via2 level is kept out of the finger path. The layouts tried on the way, each measured with ``signoff sim signoff/rflib.toml switch --corner ss_hot``, were:
 
 .. list-table:: Layouts of the reference switch at ``ss_hot``
    :header-rows: 1

@@ -28,11 +28,6 @@ proc valdrin::pin {name layer x1 y1 x2 y2 index {use signal}} {
     port class bidirectional
 }
 
-# a contact or via array as one area; magic places the cuts on output
-proc valdrin::cut {layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-}
-
 # kit checks shared by every generator
 
 proc valdrin::kit_path {kit} {
