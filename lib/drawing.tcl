@@ -28,6 +28,18 @@ proc valdrin::pin {name layer x1 y1 x2 y2 index {use signal}} {
     port class bidirectional
 }
 
+# a generator's parameters over its defaults, refusing a key it does not have
+proc valdrin::with_defaults {generator parameters} {
+    set defaults [${generator}_defaults]
+    set parameters [dict merge $defaults $parameters]
+    foreach key [dict keys $parameters] {
+        if {$key ni [dict keys $defaults]} {
+            error "$generator has no parameter '$key'"
+        }
+    }
+    return $parameters
+}
+
 # kit checks shared by every generator
 
 proc valdrin::kit_path {kit} {

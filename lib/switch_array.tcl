@@ -1,17 +1,14 @@
 source [file join [file dirname [info script]] drawing.tcl]
+source [file join [file dirname [info script]] guard_ring.tcl]
 
 proc valdrin::switch_array_defaults {} {
-    return {kit ihp-sg13g2 device sg13_lv_nmos w 2.0 l 0.13 fingers 16 rows 1 dummies 1 bus 2.0}
+    return {kit ihp-sg13g2 device sg13_lv_nmos w 2.0 l 0.13 fingers 16 rows 1 dummies 1 bus 2.0
+        taps rows ring_width 0.3 ring_pitch 0.34}
 }
 
 # below 0.8 um a finger has too few contacts to be worth strapping
 proc valdrin::switch_array_check {parameters} {
-    set parameters [dict merge [switch_array_defaults] $parameters]
-    foreach key [dict keys $parameters] {
-        if {$key ni [dict keys [switch_array_defaults]]} {
-            error "switch_array has no parameter '$key'"
-        }
-    }
+    set parameters [with_defaults switch_array $parameters]
     dict with parameters {}
 
     kit_path $kit
@@ -44,6 +41,10 @@ proc valdrin::switch_array_check {parameters} {
     need_integer fingers $fingers 1
     need_integer rows $rows 1
     need_integer dummies $dummies 0
+    if {$taps ni {rows ring}} {
+        error "taps must be rows or ring, not '$taps'"
+    }
+    guard_ring_check_band ring_width $ring_width ring_pitch $ring_pitch
 
     # the far edge of a finger must stay within 20 um of its tap (LU.b)
     set reach [expr {[switch_array_offset [to_nm $bus]] - 300 + [to_nm $w]}]
@@ -114,7 +115,8 @@ proc valdrin::switch_array_draw {parameters} {
         set bx2 [expr {$centre + 150}]
     }
 
-    set taps {}
+    set tap_rows {}
+    set frames {}
     set gate_bars {}
     set buses {}
     for {set row 0} {$row < $rows} {incr row} {
@@ -126,10 +128,11 @@ proc valdrin::switch_array_draw {parameters} {
             set frame [list [expr {($row / 2) * $pair + $pair + 300}] -1]
         }
         lassign $frame origin sense
+        lappend frames $frame
         if {$row % 2 == 0} {
-            lappend taps $origin
+            lappend tap_rows $origin
         } elseif {$row == $rows - 1} {
-            lappend taps [expr {$origin - 300}]
+            lappend tap_rows [expr {$origin - 300}]
         }
 
         # diffusion and fingers
@@ -186,15 +189,39 @@ proc valdrin::switch_array_draw {parameters} {
         }
     }
 
-    # taps, with the bulk spine at the right
-    foreach tap $taps {
-        rect psd $gate_x1 $tap $bulk_x2 [expr {$tap + 300}]
-        rect psc [expr {$gate_x1 + 70}] [expr {$tap + 70}] [expr {$bulk_x2 - 70}] [expr {$tap + 230}]
-        rect m1 [expr {$gate_x1 + 20}] [expr {$tap + 20}] $bulk_x2 [expr {$tap + 280}]
+    if {$taps eq "rows"} {
+        # taps, with the bulk spine at the right
+        foreach tap $tap_rows {
+            rect psd $gate_x1 $tap $bulk_x2 [expr {$tap + 300}]
+            rect psc [expr {$gate_x1 + 70}] [expr {$tap + 70}] [expr {$bulk_x2 - 70}] [expr {$tap + 230}]
+            rect m1 [expr {$gate_x1 + 20}] [expr {$tap + 20}] $bulk_x2 [expr {$tap + 280}]
+        }
+        set bulk [list $bulk_x1 [expr {[tcl::mathfunc::min {*}$tap_rows] + 20}] \
+            $bulk_x2 [expr {[tcl::mathfunc::max {*}$tap_rows] + 280}]]
+        rect m1 {*}$bulk
+    } else {
+        # the ring takes the place of the outer tap rows, and the taps
+        # shared between row pairs run across it from side to side
+        set ring_x1 [expr {$gate_x1 - 180}]
+        set ring_x2 $bulk_x1
+        set ring_y1 [expr {[lindex $tap_rows 0] + 300}]
+        if {$rows % 2 == 0} {
+            set ring_y2 [lindex $tap_rows end]
+            set inner [lrange $tap_rows 1 end-1]
+        } else {
+            set last [lindex $frames end]
+            set ring_y2 [expr {[lindex $last 0] + max([lindex $drain_bus 1], $bar + 460)}]
+            set inner [lrange $tap_rows 1 end]
+        }
+        set ring_width [to_nm $ring_width]
+        guard_ring_paint $ring_x1 $ring_y1 $ring_x2 $ring_y2 p $ring_width [to_nm $ring_pitch]
+        foreach tap $inner {
+            rect psd $ring_x1 $tap $ring_x2 [expr {$tap + 300}]
+            rect psc [expr {$ring_x1 + 110}] [expr {$tap + 70}] [expr {$ring_x2 - 110}] [expr {$tap + 230}]
+            rect m1 $ring_x1 [expr {$tap + 20}] $ring_x2 [expr {$tap + 280}]
+        }
+        set bulk [list $ring_x2 $ring_y1 [expr {$ring_x2 + $ring_width}] $ring_y2]
     }
-    set bulk_y1 [expr {[tcl::mathfunc::min {*}$taps] + 20}]
-    set bulk_y2 [expr {[tcl::mathfunc::max {*}$taps] + 280}]
-    rect m1 $bulk_x1 $bulk_y1 $bulk_x2 $bulk_y2
 
     # gate spine at the left
     set gate_y1 [expr {[tcl::mathfunc::min {*}$gate_bars] - 200}]
@@ -209,9 +236,11 @@ proc valdrin::switch_array_draw {parameters} {
         set finger_width [expr {$finger_width - $finger_width % 5}]
         set top [tcl::mathfunc::max {*}[lmap item $buses {lindex $item 2}]]
         set bottom [tcl::mathfunc::min {*}[lmap item $buses {lindex $item 1}]]
+        set comb_fingers {}
         for {set finger 0} {$finger < $count} {incr finger} {
             set fx1 [expr {$dx1 + $finger * ($finger_width + 300)}]
             set fx2 [expr {$finger == $count - 1 ? $ex2 : $fx1 + $finger_width}]
+            lappend comb_fingers [list $fx1 $fx2]
             set net [expr {$finger % 2 == 0 ? "s" : "d"}]
             rect m4 $fx1 $bottom $fx2 $top
             foreach item $buses {
@@ -223,11 +252,21 @@ proc valdrin::switch_array_draw {parameters} {
         }
     }
 
-    # pins at the middle of the first bus of each net
-    set middle [expr {($dx1 + $ex2) / 2}]
-    set middle [expr {$middle - $middle % 5}]
-    set half [expr {min(500, $middle - $dx1)}]
+    # pins on the first bus of each net, at its middle, or with a comb under
+    # the nearest finger of the other net, because magic trims a metal3 label
+    # to the part of it that is not under via3
     foreach net {d s} index {1 3} {
+        if {$rows > 1} {
+            lassign [lindex $comb_fingers [expr {$net eq "d" ? 0 : 1}]] fx1 fx2
+            set middle [expr {($fx1 + $fx2) / 2}]
+            set middle [expr {$middle - $middle % 5}]
+            set half [expr {min(500, ($fx2 - $fx1) / 2 - 50)}]
+            set half [expr {$half - $half % 5}]
+        } else {
+            set middle [expr {($dx1 + $ex2) / 2}]
+            set middle [expr {$middle - $middle % 5}]
+            set half [expr {min(500, $middle - $dx1)}]
+        }
         foreach item $buses {
             lassign $item bus_net y1 y2
             if {$bus_net eq $net} {
@@ -236,6 +275,7 @@ proc valdrin::switch_array_draw {parameters} {
             }
         }
     }
+
     pin g m2 $gate_x1 $gate_y1 $gate_x2 $gate_y2 2
-    pin b m1 $bulk_x1 $bulk_y1 $bulk_x2 $bulk_y2 4 ground
+    pin b m1 {*}$bulk 4 ground
 }

@@ -1,0 +1,2 @@
+generator guard_ring
+kit nokit

@@ -1,0 +1,3 @@
+generator guard_ring
+kit ihp-sg13g2
+pitch 11.87

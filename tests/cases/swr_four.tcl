@@ -1,0 +1,10 @@
+generator switch_array
+kit ihp-sg13g2
+w 1.5
+fingers 4
+rows 4
+dummies 1
+bus 1.0
+taps ring
+ring_width 0.3
+ring_pitch 0.34

@@ -1,0 +1,10 @@
+generator switch_array
+kit ihp-sg13g2
+w 2.0
+fingers 5
+rows 3
+dummies 2
+bus 1.5
+taps ring
+ring_width 1.0
+ring_pitch 0.6

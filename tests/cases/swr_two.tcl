@@ -1,0 +1,11 @@
+generator switch_array
+kit ihp-sg13g2
+w 1.0
+l 0.15
+fingers 3
+rows 2
+dummies 0
+bus 1.0
+taps ring
+ring_width 0.7
+ring_pitch 0.5
