@@ -6,13 +6,20 @@ CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 GENERATORS := $(wildcard lib/*.tcl)
 SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
+PYTHON ?= python3
 
-.PHONY: all layouts test signoff clean
+# cells whose generator draws a guard ring
+RINGED := $(basename $(notdir $(shell grep -l -E '^(generator +guard_ring|taps +ring) *$$' cells/*.tcl)))
 
-all: layouts bench/.spiceinit
+.PHONY: all layouts rings test signoff clean
+
+all: layouts rings bench/.spiceinit
 	signoff sim signoff/rflib.toml switch --corner tt
 
 layouts: $(LAYOUTS)
+
+rings: $(RINGED:%=build/layout/%.gds)
+	$(PYTHON) lib/ring_check.py $^
 
 build/layout/%.gds: cells/%.tcl $(GENERATORS)
 	tclsh lib/build.tcl $< build/layout

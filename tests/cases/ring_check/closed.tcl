@@ -1,0 +1,1 @@
+ringed_array
