@@ -12,7 +12,7 @@ Switch array
 
 Every diffusion column carries a full-length contact strip, a Metal1 strip and a full-length Via1 strip under a Metal2 strap. Source straps run toward the tap side of the row into the source bus, and drain straps run across the gate bar into the drain bus on the far side. Both buses are Metal2 and Metal3 joined by a dense Via2 array, ``bus`` wide, so no via level other than Via1 lies in the path of a single finger. The gate is a poly bar along the active fingers, contacted over its length and taken out on Metal1 to a Metal2 gate spine at the left. The substrate tap row runs under the source bus and ends in a Metal1 bulk spine at the right, and each dummy gate is tied to the tap next to it.
 
-Odd rows are mirrored, so that two rows share a drain bus and the next pair shares a tap and source bus. Where there is more than one row, a Metal4 comb of alternating source and drain fingers joins the buses of each net. The pins are ``d`` and ``s`` on Metal3 at the middle of the first bus of their net, ``g`` on the gate spine and ``b`` on the bulk spine.
+Odd rows are mirrored, so that two rows share a drain bus and the next pair shares a tap and source bus. Where there is more than one row, a Metal4 comb of alternating source and drain fingers joins the buses of each net. The pins are ``d`` and ``s`` on Metal3 on the first bus of their net, ``g`` on the gate spine and ``b`` on the bulk spine. A bus pin sits at the middle of its bus in a single row. Where a Metal4 comb joins the buses, it sits under the first comb finger of the other net, because Magic trims a Metal3 label to the part of it that is not under Via3, which left the earlier pins of multi-row arrays 5 nm tall.
 
 .. list-table:: Parameters of ``switch_array``
    :header-rows: 1
@@ -53,6 +53,18 @@ Odd rows are mirrored, so that two rows share a drain bus and the next pair shar
      - 2.0
      - 1.0 to 30 um, on the 5 nm grid
      - width of the source and drain buses
+   * - ``taps``
+     - ``rows``
+     - ``rows`` or ``ring``
+     - tap rows with a bulk spine, or a guard ring in place of the outer tap rows
+   * - ``ring_width``
+     - 0.3
+     - as ``width`` of ``guard_ring``
+     - width of the ring where ``taps`` is ``ring``
+   * - ``ring_pitch``
+     - 0.34
+     - as ``pitch`` of ``guard_ring``
+     - contact pitch along the ring where ``taps`` is ``ring``
 
 The kit's minimum width and length are read from the kit's own Magic device defaults. A finger narrower than 0.8 um has too little room for its contact and via strips to be worth strapping, and is refused. Buses wider than 30 um would need slots (Slt.c).
 
@@ -107,6 +119,124 @@ Tests of the generator
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``tests/switch_array.test`` builds ``sw_ref`` and three test cells from ``tests/cases/`` (``sw_small``: 0.8 um fingers at the minimum width, 1 um buses, an odd finger count, three rows and two dummies; ``sw_single``: one finger in two rows without dummies; ``sw_wide``: 17.93 um fingers, just inside the latch-up reach). Each is read back through Magic's extraction, and the number of gates on ``g``, their summed width, each gate's ``w`` and ``l``, and the dummies' connections must equal the parameters. Magic's own DRC must find nothing. The KLayout deck of ``signoff`` was also run once on the three test cells and found nothing. Each limit of the parameter check has a case just past it, and a missing file, a garbled line, a repeated key, an unknown key, an unknown generator and the kit name ``nokit`` are refused with a message and leave no file behind.
+
+Guard ring
+----------
+
+``lib/guard_ring.tcl`` draws a closed ring of substrate taps (p+ diffusion in the substrate) or well taps (n+ diffusion in an n-well) whose inner edge is a given box. The diffusion and a Metal1 band of the same outline run unbroken around the whole ring. Contacts of 0.16 um are placed in rows along each side at the given pitch, centred on the side, with 0.07 um of diffusion and Metal1 around them. The top and bottom sides run from corner to corner and carry the corner contacts, and the contacts of the left and right sides start 0.11 um past the inner corner, so that they stay 0.18 um clear of the corner contacts. A ring wide enough for more than one row gets rows across its width at a 0.34 um pitch, or 0.36 um past four rows (Cnt.b1). An n ring lies in one n-well that covers the box and the ring and extends 0.24 um beyond the ring's outer edge (NW.e), because the devices it ties down sit in the same well. As a cell of its own the ring has one pin, ``b``, on the Metal1 of its right side.
+
+.. list-table:: Parameters of ``guard_ring``
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+     - Meaning
+   * - ``kit``
+     - ``ihp-sg13g2``
+     - installed kits that the library supports
+     - process kit under ``$PDK_ROOT``
+   * - ``box``
+     - ``0 0 4.0 4.0``
+     - four numbers ``x1 y1 x2 y2`` in um, on the 5 nm grid, at least 0.5 um on a side
+     - the enclosed box, which is the ring's inner edge
+   * - ``tap``
+     - ``p``
+     - ``p`` or ``n``
+     - substrate taps, or well taps in an n-well
+   * - ``width``
+     - 0.3
+     - 0.3 to 5 um, on the 5 nm grid
+     - width of the ring
+   * - ``pitch``
+     - 0.34
+     - 0.34 to 11.865 um, on the 5 nm grid
+     - contact pitch along the ring
+
+The minimum width holds one contact with its enclosure, and the minimum pitch is the contact size plus its spacing. The contacts of a side are centred, so the end of a side can be left 0.07 um plus half of up to one pitch less 5 nm from its nearest contact, and past an 11.865 um pitch that is more than the 6 um that LU.d1 allows. A contact is drawn as its own 0.16 um square, because Magic cuts each square into exactly one contact at the position drawn, while a long contact strip would be cut at Magic's own 0.34 um pitch.
+
+The other generators call ``valdrin::guard_ring_paint`` with the box in integer nanometres, and check their ring parameters with the same procedures as the ring's own cell. With ``taps ring`` the switch array replaces its outer tap rows and its bulk spine by a p ring. The ring's bottom side lies where the first row's tap was, its left inner edge 0.18 um left of the gate straps' Metal1 and its right inner edge where the bulk spine was. With an even row count the top side lies where the last row's tap was. With an odd row count it lies above the last drain bus, so that the bus adds no capacitance to the ring. The tap rows shared between row pairs run across the ring from side to side and join it, and each dummy gate is tied to the side or row next to it as before. The source and drain buses on Metal2 and Metal3 cross over the ring to their pins. The pin ``b`` is the Metal1 of the ring's right side.
+
+Reference ring
+~~~~~~~~~~~~~~
+
+The reference instance ``ring_ref`` (``cells/ring_ref.tcl``, ``spice/ring_ref.spice``) is ``sw_ref`` with ``taps ring``: 48 fingers of 2.0 um by 0.13 um in one row, one dummy at each end, 4 um buses, inside a 0.3 um p ring with contacts at a 0.34 um pitch. It is signed off in ``signoff/rflib.toml`` like ``sw_ref``. The bench ``bench/ring.sp`` measures the same on-resistance as ``bench/switch.sp`` on the extracted ringed cell, and the project's own row ``ring_ron`` holds it to the 1.0 ohm mm limit of ``switch_ron``, so that the ring is simulated at every corner.
+
+.. list-table:: ``ring_ref`` after RC extraction (run ``signoff run signoff/rflib.toml`` of 2026-12-21)
+   :header-rows: 1
+
+   * - Corner
+     - ``ron_ohm_mm``
+     - Limit of ``ring_ron``
+   * - ``tt``
+     - 0.774
+     - at most 1.0
+   * - ``ss_hot``
+     - 0.980
+     - at most 1.0
+   * - ``ff_cold``
+     - 0.653
+     - at most 1.0
+
+The figures equal those of ``sw_ref`` to six digits. The ring changes only the bulk net, which carries no current in this bench, and the drain and source wiring of the two cells is the same. The ring costs area and bulk wiring. ``ring_ref`` is 297.09 um2 against 284.02 um2 for ``sw_ref``, with 53.15 fF of extracted wiring capacitance against 51.61 fF, from the same run.
+
+Ring check
+----------
+
+``python3 lib/ring_check.py LAYOUT.gds ...`` reads each layout through KLayout's Python module and checks that every device group is enclosed by a closed ring of its own tap type. It is written for KLayout because Magic's Tcl interface has no Boolean operations on polygons and no notion of a hole, so finding whether tap diffusion closes around a group would need a flood fill over dumped tiles. KLayout's regions give the merged polygons with their holes directly.
+
+The check flattens the top cell and works on the GDS layers of the kit. A p tap is Activ under pSD outside NWell, an n tap is Activ inside NWell without pSD, and a gate is GatPoly over Activ, n-channel outside NWell and p-channel inside it. A closed ring is a merged tap polygon with a hole. The layout passes only when all of the following hold:
+
+* every closed ring encloses at least one gate,
+* the Metal1 that lies on a closed ring's diffusion closes around the same gates,
+* every closed ring holds at least one contact,
+* every n-channel gate lies inside a closed p-tap ring, and every p-channel gate inside a closed n-tap ring,
+* at least one ring is found.
+
+A gap is located by closing the tap shapes (or a ring's Metal1) with half-widths from 3 nm, doubled up to 6.1 um. The first closing that makes a hole around a gate left outside every ring shows the gap as the area that it added next to that hole. One 5 nm grid step is closed by the first step. A gap too wide to close without filling the whole ring, such as a missing side, is reported only as a group that is not enclosed. Each finding is a line that names the ring by its tap type and its extent in the cell's own um, or the group by its extent and gate count, for example::
+
+   build/layout/ring_ref.gds: FAIL p-tap ring has a diffusion gap at x 12.520 to 13.030, y 8.590 to 8.890 um
+
+The last line for each layout is ``ring check PASS`` or ``ring check FAIL``. The exit status is 0 when every layout passes, 1 on a finding and 2 when a layout is missing or cannot be read as a single-top-cell layout. ``make rings`` runs the check on every cell whose parameter file names ``guard_ring`` or sets ``taps ring``, and ``make`` runs it, so CI does too.
+
+Tests of the ring and its check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/ring_check.test`` draws its cases (``tests/cases/ring_check/``) in one Magic run, with the drawing procedures of ``tests/ring_draw.tcl``. A case is a ringed switch array of four fingers, cut with Magic's ``erase`` where a fault is wanted. Each expected location is the box that the case erased, in the cell's own um. The cases and what the check must print are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - ``ring_ref`` as built, and a small ringed array
+     - pass, with the ring's extent and gate count
+   * - a one-finger gap (0.51 um) in the top side
+     - fail, the gap at x 1.000 to 1.510 um
+   * - a gap of one 5 nm grid step
+     - fail, the gap at x 1.000 to 1.005 um
+   * - Metal1 cut over whole diffusion, and diffusion cut under whole Metal1
+     - fail, a Metal1 gap or a diffusion gap at the cut
+   * - the top side left out
+     - fail, the group not enclosed
+   * - no contact in the ring, and exactly one
+     - fail, and pass
+   * - a closed ring beside an array on its own tap rows
+     - fail, the ring enclosing no device and the group not enclosed
+   * - a ring around one of two arrays
+     - fail on the other array
+   * - two ringed arrays, the open one drawn first at the left, and drawn last at the right
+     - fail on the open ring only, in both orders
+   * - a p-channel device in an n ring, and in its well inside a p ring only
+     - pass, and fail
+   * - an array on tap rows alone, and a layout with neither taps nor gates
+     - fail
+   * - a missing file, a text file, a GDS cut in half, an empty file, no argument
+     - exit status 2
+
+The contact count that the check prints for ``ring_ref`` (210) is compared with a hand count from the ring's extent and pitch, written out in the test. ``tests/guard_ring.test`` refuses each parameter of ``guard_ring`` and the switch array's ring parameters just past its limit, and builds a p ring, an n ring, a ring at the lower limits and one at the upper limits. Each must be clean in Magic's DRC and extract as the one net ``b`` without devices. Its diffusion must be one polygon whose one hole is the box, of the given width on every side, with Metal1 closed over it, the n-well over the ring and the box for an n ring, the pin on the right side and no tap diffusion more than 6 um from a contact. The contact counts of the p and n rings (68 and 114) are compared with hand counts written in the test. Ringed switch arrays of one to four rows must read back with their gates and dummies, no other device, no diffusion outside the ring, one hole more for each pair of rows past the first, the ring width on every side, full-height bus pins, and a pass from the ring check.
+
+The planted fault ``ring_gap`` (``tests/faults/ring_gap.patch``) makes the ring generator leave one finger pitch (0.51 um) of the top side out, with its contacts. It is a ``[[fault]]`` of ``signoff/rflib.toml`` that rebuilds the layouts with ``make layouts`` and runs ``make rings``, which must print ``diffusion gap``.
 
 Test runner
 -----------

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the design review of the architecture has a row below, with the test or run that covers it and its status. A finding is open until its test or run exists and passes. The second table holds the cases of a second review of the plan, which were found by reading and were checked against the plan by the study or arithmetic named in each row.
+Each finding of the design review of the architecture has a row in the first table, with the test or run that covers it and its status. The findings of the later review of the sequencer are in the second table, in the same form. A finding is open until its test or run exists and passes. The last table holds the cases of a second review of the plan, which were found by reading and were checked against the plan by the study or arithmetic named in each row. The sequencer was added to the plan because of these cases.
 
 Findings of the design review
 -----------------------------
@@ -76,6 +76,44 @@ Findings of the design review
      - Harmonic power under 4.7 % of the fundamental, which floors the loaded Q; the picker keeps only codes within the agreement.
      - ``tran`` at each candidate loaded Q in the sizing study, agreement printed beside efficiency.
      - open: ``tran`` and the sizing study are not built.
+
+Findings of the review of the sequencer
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 25 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R11
+     - The sequencer sees only ``idle``, so a stopped or held LO can open both switches while the cascodes conduct. Both LO inputs stopping low drove a drain to 2.38 V at ``tt``, 2.59 V at ``ff_cold`` and 2.16 V at ``ss_hot`` within 150 ps. Phases held for 10 ns charged the chokes to 31 and 18 mA, and the first edge after the restart gave 2.35 V at ``tt`` and 2.60 V at ``ff_cold``. One missed period gave 1.79 V at ``tt``.
+     - serious
+     - A both-low guard in the driver forces both switch gates high when both have been low longer than a normal crossing, without moving the crossing in normal operation. An LO-presence term sets ``force``, which clears only with the LO present. The LO faults are held to 1.3 V by the project row ``vpeak_lo_fault``.
+     - ``modes`` at every corner with both phases stopped low, a held phase and one missed period, printing ``vpeak_lo_fault_v``. The ``duty`` bench shows that the guard leaves the crossing in place.
+     - open: the sequencer, ``modes`` and ``duty`` are not built, and the LO faults have not been run (``valdrin:cell:sequencer``, ``valdrin:bench:modes``, ``valdrin:bench:modes:lo_faults``, ``valdrin:bench:duty``).
+   * - R12
+     - At power-up with ``pd`` low, a non-zero count and a static LO, the clear condition held at once in either latch state and the cascode gates ramped. The on-branch choke reached 24 mA, and the first LO edge drove the drain to 1.83 V at ``tt`` and 2.20 V at ``ff_cold``. The shadow register had no reset.
+     - serious
+     - The force latch powers up set and clears only with the LO present. A power-on reset clears the shadow register to a count of zero.
+     - ``modes`` powers up from both latch states, set by initial conditions, with the LO absent in both forms and then started. An RTL test checks the count after reset.
+     - open: the sequencer, ``modes``, the control register with its power-on reset and the RTL tests are not built (``valdrin:cell:sequencer``, ``valdrin:bench:modes``, ``valdrin:rtl:pa_ctrl``, ``valdrin:rtl:power_on_reset``, ``valdrin:test:rtl``).
+   * - R13
+     - With six slices enabled, the disabled slice's floating midpoint was pulled to -0.21 V through Cgd and stayed there while the drain rose. The off cascode then had 1.42 V from drain to source at ``tt``, 1.52 V at ``ff_cold`` and 1.32 V at ``ss_hot``. ``stress`` ran only with all seven slices enabled.
+     - serious
+     - The midpoints of all seven slices of a branch are one strapped net, which the enabled cascodes hold (0.72 V at ``ff_cold``).
+     - ``stress`` at counts 6 and 1 at every corner.
+     - open: ``stress`` is not built and has not been run at counts 6 and 1 (``valdrin:bench:stress``, ``valdrin:bench:stress:counts``).
+   * - R14
+     - ``en[0]`` is the OR of the three count bits. On a change from 4 to 3 the falling bit can lead the rising ones by tens of picoseconds, which pulses ``idle``, and the set-dominant latch completes a whole sequence. With a 5 ns filter the output was lost for about 8 ns on every such step.
+     - moderate
+     - The zero-count term of ``idle`` is deglitched by about 200 ps. ``pd`` is not deglitched.
+     - ``modes`` changes the count from 4 to 3 with 50 ps of skew between the bits and requires that ``force`` never sets.
+     - open: the sequencer and ``modes`` are not built (``valdrin:cell:sequencer``, ``valdrin:bench:modes``).
 
 Cases of the second review
 --------------------------

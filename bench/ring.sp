@@ -1,0 +1,14 @@
+* ringed switch array on-resistance, gate at vdd, 50 mV across
+
+Xdut d g 0 0 ring_ref
+Vd d 0 0.05
+Vg g 0 {vdd}
+
+.control
+* gate width of ring_ref in mm, dummies included
+let width_mm = 50 * 2.0e-3
+op
+let ron_ohm_mm = 0.05 / abs(i(vd)) * width_mm
+echo "ron_ohm_mm = $&ron_ohm_mm"
+.endc
+.end

@@ -1,0 +1,11 @@
+generator switch_array
+kit ihp-sg13g2
+w 2.0
+l 0.13
+fingers 48
+rows 1
+dummies 1
+bus 4.0
+taps ring
+ring_width 0.3
+ring_pitch 0.34

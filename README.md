@@ -12,6 +12,7 @@ The design manual is `doc/design.rst`, and the project's review table is `doc/de
 | Magic 8.3 | layout generators (`lib/`) and the readback in the tests |
 | ngspice 45 | benches, through `signoff` |
 | Netgen, KLayout | used by `signoff` for LVS and DRC |
+| Python 3 with the `klayout` module | the ring check (`lib/ring_check.py`) |
 | tclsh 8.6 with tcltest | generators' driver and the tests |
 | GNU make | the two commands below |
 
@@ -21,7 +22,8 @@ A configuration is signed off only when the last line of `signoff run` is `SIGNO
 
 ## Commands
 
-    make          # builds every layout into build/ and runs the switch bench at the typical corner
+    make          # builds every layout into build/, runs the ring check on every layout with a guard ring
+                  # and runs the switch bench at the typical corner
     make test     # runs every test; the last line is "N passed, N failed"
 
 `make signoff` runs `signoff run` on both configurations. `.ci/run` is the CI entry point: it installs what is missing, runs `make` and `make test`, signs off both configurations and prints `signoff/pending`.
@@ -30,7 +32,7 @@ A configuration is signed off only when the last line of `signoff run` is `SIGNO
 
 | Folder | Contents |
 |---|---|
-| `lib/` | Magic Tcl generators, one primitive per file, the shared drawing helpers and the build driver |
+| `lib/` | Magic Tcl generators, one primitive per file, the shared drawing helpers, the build driver and the ring check |
 | `cells/` | one parameter file per built cell, naming its generator |
 | `spice/` | hand-written SPICE netlist of each cell |
 | `bench/` | ngspice decks |
