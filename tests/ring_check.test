@@ -163,8 +163,8 @@ test missing "a missing layout fails" -body {
 } -result {2 1}
 
 test garbled "a text file fails" -body {
-    lassign [ring_check [file join $folder garbled.gds]] code output
-    list $code [regexp {ring check ERROR: .*garbled.gds: not a readable layout} $output]
+    lassign [ring_check [file join $folder garbled.txt]] code output
+    list $code [regexp {ring check ERROR: .*garbled.txt: not a readable layout} $output]
 } -result {2 1}
 
 test truncated "a layout cut short fails" -body {
