@@ -268,21 +268,21 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - Run
      - CPU-minutes
      - Wall time
-   * - ``make``
+   * - ``make``, the ring check included
      - 0.08
      - 4 s
    * - ``make test``
-     - 0.10
-     - 6 s
-   * - ``signoff run signoff/rflib.toml``
-     - 0.55
-     - 14 s
+     - 0.44
+     - 24 s
+   * - ``signoff run signoff/rflib.toml``, the fault ``ring_gap`` included
+     - 0.47
+     - 13 s
    * - ``signoff run signoff/cmcd_pa.toml``
      - 0.03
      - 1 s
    * - ``.ci/run`` on a clean clone
-     - 0.70
-     - 24 s
+     - 0.93
+     - 36 s
    * - ``.ci/run`` on a clean clone, pinned to two cores with ``taskset -c 0,1``
-     - 0.62
-     - 27 s
+     - 1.02
+     - 50 s
