@@ -234,7 +234,7 @@ Tests of the ring and its check
    * - a missing file, a text file, a GDS cut in half, an empty file, no argument
      - exit status 2
 
-The contact count that the check prints for ``ring_ref`` (210) is compared with a hand count from the ring's extent and pitch, written out in the test. ``tests/guard_ring.test`` refuses each parameter of ``guard_ring`` and the switch array's ring parameters just past its limit, and builds a p ring, an n ring, a ring at the lower limits and one at the upper limits. Each must be clean in Magic's DRC and extract as the one net ``b`` without devices. Its diffusion must be one polygon whose one hole is the box, of the given width on every side, with Metal1 closed over it, the n-well over the ring and the box for an n ring, the pin on the right side and no tap diffusion more than 6 um from a contact. The contact counts of the p and n rings (68 and 114) are compared with hand counts written in the test. Ringed switch arrays of one to four rows must read back with their gates and dummies, no other device, no diffusion outside the ring, one hole more for each pair of rows past the first, the ring width on every side, full-height bus pins, and a pass from the ring check.
+The contact count that the check prints for ``ring_ref`` (210) is compared with the count worked out from the ring's extent and pitch, which the test writes out. ``tests/guard_ring.test`` refuses each parameter of ``guard_ring`` and the switch array's ring parameters just past its limit, and builds a p ring, an n ring, a ring at the lower limits and one at the upper limits. Each must be clean in Magic's DRC and extract as the one net ``b`` without devices. Its diffusion must be one polygon whose one hole is the box, of the given width on every side, with Metal1 closed over it, the n-well over the ring and the box for an n ring, the pin on the right side and no tap diffusion more than 6 um from a contact. The contact counts of the p and n rings (68 and 114) are compared with counts worked out from the drawing code, which the test writes out. Ringed switch arrays of one to four rows must read back with their gates and dummies, no other device, no diffusion outside the ring, one hole more for each pair of rows past the first, the ring width on every side, full-height bus pins, and a pass from the ring check.
 
 The planted fault ``ring_gap`` (``tests/faults/ring_gap.patch``) makes the ring generator leave one finger pitch (0.51 um) of the top side out, with its contacts. It is a ``[[fault]]`` of ``signoff/rflib.toml`` that rebuilds the layouts with ``make layouts`` and runs ``make rings``, which must print ``diffusion gap``.
 

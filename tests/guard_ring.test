@@ -127,7 +127,7 @@ proc micron {value} {
 }
 
 # standalone rings and the cells just inside the limits
-# cuts by hand from guard_ring_paint, in nm:
+# cuts worked out from guard_ring_paint, in nm:
 #   gr_p, rows across 800: (800 - 140 - 160) / 340 + 1 = 2
 #     top and bottom, -730 to 4730: (5460 - 160) / 500 + 1 = 11
 #     left and right, 110 to 2890: (2780 - 160) / 500 + 1 = 6

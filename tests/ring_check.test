@@ -53,12 +53,12 @@ test closed-ref "the reference instance's ring is closed" -body {
     list $code [regexp -line {ring check PASS: .* 1 closed rings around 50 gates$} $output]
 } -result {0 1}
 
-# contacts of ring_ref by hand: the ring runs x -1.24 to 26.285 and y 0 to 8.89,
+# contacts of ring_ref worked out from its extent: the ring runs x -1.24 to 26.285 and y 0 to 8.89,
 # 0.3 um wide. A side of contacts 0.16 um at a 0.34 um pitch over a span S holds
 # (S - 0.16) / 0.34 + 1 of them, rounded down. Top and bottom run corner to corner
 # with 0.07 um of enclosure, S = 27.385, 81 each. Left and right run from 0.11 um
 # past the inner corner, y 0.41 to 8.48, S = 8.07, 24 each. 2 * 81 + 2 * 24 = 210
-test contacts-ref "the reference ring's contacts equal the hand count" -body {
+test contacts-ref "the reference ring's contacts equal the count worked out" -body {
     lassign [ring_check [layout ring_ref]] code output
     regexp -line {closed, 50 gates, (\d+) contacts$} $output -> count
     set count
