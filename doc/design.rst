@@ -160,7 +160,7 @@ The other generators call ``valdrin::guard_ring_paint`` with the box in integer 
 Reference ring
 ~~~~~~~~~~~~~~
 
-The reference instance ``ring_ref`` (``cells/ring_ref.tcl``, ``spice/ring_ref.spice``) is ``sw_ref`` with ``taps ring``: 48 fingers of 2.0 um by 0.13 um in one row, one dummy at each end, 4 um buses, inside a 0.3 um p ring with contacts at a 0.34 um pitch. It is signed off in ``signoff/rflib.toml`` like ``sw_ref``. The bench ``bench/ring.sp`` measures the same on-resistance as ``bench/switch.sp`` on the extracted ringed cell, and the project's own row ``ring_ron`` holds it to the 1.0 ohm mm limit of ``switch_ron``, so that the ring is simulated at every corner.
+The reference instance ``ring_ref`` (``cells/ring_ref.tcl``, ``spice/ring_ref.spice``) is ``sw_ref`` with ``taps ring``: 48 fingers of 2.0 um by 0.13 um in one row, one dummy at each end, 4 um buses, inside a 0.3 um p ring with contacts at a 0.34 um pitch. It is the size of ``sw_ref`` rather than smaller, so that its figure compares one for one with the plain switch's. It is signed off in ``signoff/rflib.toml`` like ``sw_ref``. The bench ``bench/ring.sp`` measures the same on-resistance as ``bench/switch.sp`` on the extracted ringed cell, and the project's own row ``ring_ron`` holds it to the 1.0 ohm mm limit of ``switch_ron``, so that the ring is simulated at every corner.
 
 .. list-table:: ``ring_ref`` after RC extraction (run ``signoff run signoff/rflib.toml`` of 2026-12-21)
    :header-rows: 1
