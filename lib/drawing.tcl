@@ -1,10 +1,34 @@
 namespace eval valdrin {
     variable kits {ihp-sg13g2}
+    # where a generator's own frame lands in the cell: x shift, y shift, y sense
+    variable frame {0 0 1}
+    # zero while a generator only measures what it would draw
+    variable painting 1
 }
 
 # coordinates are integer nanometres, so every edge stays on the 5 nm grid
 proc valdrin::um {nm} {
     return [format %.3fum [expr {$nm / 1000.0}]]
+}
+
+# a rectangle in the current frame, as cell coordinates
+proc valdrin::placed {x1 y1 x2 y2} {
+    variable frame
+    lassign $frame dx dy sense
+    if {$sense > 0} {
+        return [list [expr {$dx + $x1}] [expr {$dy + $y1}] [expr {$dx + $x2}] [expr {$dy + $y2}]]
+    }
+    return [list [expr {$dx + $x1}] [expr {$dy - $y2}] [expr {$dx + $x2}] [expr {$dy - $y1}]]
+}
+
+# runs a drawing script with its frame moved to x, y and, for a sense of -1, mirrored in y
+proc valdrin::in_frame {x y sense script} {
+    variable frame
+    set saved $frame
+    set frame [list $x $y $sense]
+    set status [catch {uplevel 1 $script} result options]
+    set frame $saved
+    return -options $options $result
 }
 
 proc valdrin::rect {layer x1 y1 x2 y2} {
@@ -16,16 +40,47 @@ proc valdrin::rect {layer x1 y1 x2 y2} {
             error "$layer edge $v nm is off the 5 nm grid"
         }
     }
+    variable painting
+    if {!$painting} {
+        return
+    }
+    lassign [placed $x1 $y1 $x2 $y2] x1 y1 x2 y2
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
+# runs a drawing script that paints nothing, for the geometry that it returns
+proc valdrin::measure {script} {
+    variable painting
+    set saved $painting
+    set painting 0
+    set status [catch {uplevel 1 $script} result options]
+    set painting $saved
+    return -options $options $result
+}
+
 proc valdrin::pin {name layer x1 y1 x2 y2 index {use signal}} {
+    variable painting
+    if {!$painting} {
+        return
+    }
+    lassign [placed $x1 $y1 $x2 $y2] x1 y1 x2 y2
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name FreeSans 0.5um 0 0 0 c $layer
     port make $index
     port use $use
     port class bidirectional
+}
+
+# a net name on a shape, without a port
+proc valdrin::net_label {name layer x1 y1 x2 y2} {
+    variable painting
+    if {!$painting} {
+        return
+    }
+    lassign [placed $x1 $y1 $x2 $y2] x1 y1 x2 y2
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name FreeSans 0.3um 0 0 0 c $layer
 }
 
 # a generator's parameters over its defaults, refusing a key it does not have

@@ -12,8 +12,8 @@ proc valdrin::switch_array_check {parameters} {
     dict with parameters {}
 
     kit_path $kit
-    if {$device ne "sg13_lv_nmos"} {
-        error "switch_array draws sg13_lv_nmos only, not '$device'"
+    if {$device ni {sg13_lv_nmos sg13_lv_pmos}} {
+        error "switch_array draws sg13_lv_nmos or sg13_lv_pmos, not '$device'"
     }
     lassign [kit_minimum $kit $device] wmin lmin
 
@@ -78,9 +78,19 @@ proc valdrin::row_rect {frame layer x1 y1 x2 y2} {
     }
 }
 
-proc valdrin::switch_array_draw {parameters} {
+# layers of a device type: diffusion, its contact, tap, tap contact, ring tap
+proc valdrin::switch_array_layers {device} {
+    if {$device eq "sg13_lv_pmos"} {
+        return {pdiff pdc nsd nsc n}
+    }
+    return {ndiff ndc psd psc p}
+}
+
+# paints the array in the current frame and returns where its parts are
+proc valdrin::switch_array_paint {parameters} {
     set parameters [switch_array_check $parameters]
     dict with parameters {}
+    lassign [switch_array_layers $device] diffusion diffusion_contact tap_layer tap_contact ring_tap
     set w [to_nm $w]
     set l [to_nm $l]
     set bus [to_nm $bus]
@@ -116,6 +126,7 @@ proc valdrin::switch_array_draw {parameters} {
     }
 
     set tap_rows {}
+    set well_ys {}
     set frames {}
     set gate_bars {}
     set buses {}
@@ -136,7 +147,8 @@ proc valdrin::switch_array_draw {parameters} {
         }
 
         # diffusion and fingers
-        row_rect $frame ndiff $dx1 $yd $dx2 [expr {$yd + $w}]
+        row_rect $frame $diffusion $dx1 $yd $dx2 [expr {$yd + $w}]
+        lappend well_ys [expr {$origin + $sense * $yd}] [expr {$origin + $sense * ($yd + $w)}]
         for {set gate 0} {$gate < $gates} {incr gate} {
             set gx [expr {$gate * $pitch + $contact + 110}]
             if {$gate < $dummies || $gate >= $dummies + $fingers} {
@@ -162,7 +174,7 @@ proc valdrin::switch_array_draw {parameters} {
         # every column strapped on metal2 over its whole length
         for {set column 0} {$column < $columns} {incr column} {
             set cx [expr {$column * $pitch}]
-            row_rect $frame ndc $cx [expr {$yd + 70}] [expr {$cx + $contact}] [expr {$yd + $w - 70}]
+            row_rect $frame $diffusion_contact $cx [expr {$yd + 70}] [expr {$cx + $contact}] [expr {$yd + $w - 70}]
             row_rect $frame m1 [expr {$cx - 25}] [expr {$yd + 20}] [expr {$cx + 185}] [expr {$yd + $w - 20}]
             row_rect $frame via1 [expr {$cx - 20}] [expr {$yd + 65}] [expr {$cx + 180}] [expr {$yd + $w - 65}]
             if {[switch_array_column_net $column $dummies $fingers] eq "s"} {
@@ -192,8 +204,8 @@ proc valdrin::switch_array_draw {parameters} {
     if {$taps eq "rows"} {
         # taps, with the bulk spine at the right
         foreach tap $tap_rows {
-            rect psd $gate_x1 $tap $bulk_x2 [expr {$tap + 300}]
-            rect psc [expr {$gate_x1 + 70}] [expr {$tap + 70}] [expr {$bulk_x2 - 70}] [expr {$tap + 230}]
+            rect $tap_layer $gate_x1 $tap $bulk_x2 [expr {$tap + 300}]
+            rect $tap_contact [expr {$gate_x1 + 70}] [expr {$tap + 70}] [expr {$bulk_x2 - 70}] [expr {$tap + 230}]
             rect m1 [expr {$gate_x1 + 20}] [expr {$tap + 20}] $bulk_x2 [expr {$tap + 280}]
         }
         set bulk [list $bulk_x1 [expr {[tcl::mathfunc::min {*}$tap_rows] + 20}] \
@@ -214,10 +226,10 @@ proc valdrin::switch_array_draw {parameters} {
             set inner [lrange $tap_rows 1 end]
         }
         set ring_width [to_nm $ring_width]
-        guard_ring_paint $ring_x1 $ring_y1 $ring_x2 $ring_y2 p $ring_width [to_nm $ring_pitch]
+        guard_ring_paint $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_tap $ring_width [to_nm $ring_pitch]
         foreach tap $inner {
-            rect psd $ring_x1 $tap $ring_x2 [expr {$tap + 300}]
-            rect psc [expr {$ring_x1 + 110}] [expr {$tap + 70}] [expr {$ring_x2 - 110}] [expr {$tap + 230}]
+            rect $tap_layer $ring_x1 $tap $ring_x2 [expr {$tap + 300}]
+            rect $tap_contact [expr {$ring_x1 + 110}] [expr {$tap + 70}] [expr {$ring_x2 - 110}] [expr {$tap + 230}]
             rect m1 $ring_x1 [expr {$tap + 20}] $ring_x2 [expr {$tap + 280}]
         }
         set bulk [list $ring_x2 $ring_y1 [expr {$ring_x2 + $ring_width}] $ring_y2]
@@ -252,12 +264,53 @@ proc valdrin::switch_array_draw {parameters} {
         }
     }
 
+    # outline of everything drawn, and the well around p-channel rows
+    set ys {}
+    foreach item $buses {
+        lappend ys [lindex $item 1] [lindex $item 2]
+    }
+    foreach tap $tap_rows {
+        lappend ys $tap [expr {$tap + 300}]
+    }
+    foreach bar $gate_bars {
+        lappend ys [expr {$bar - 150}] [expr {$bar + 150}]
+    }
+    set outline [list $gate_x1 [tcl::mathfunc::min {*}$ys] $bulk_x2 [tcl::mathfunc::max {*}$ys]]
+    if {$taps eq "ring"} {
+        set outline [list [expr {$ring_x1 - $ring_width}] [expr {$ring_y1 - $ring_width}] \
+            [expr {$ring_x2 + $ring_width}] [expr {$ring_y2 + $ring_width}]]
+    } elseif {$device eq "sg13_lv_pmos"} {
+        foreach tap $tap_rows {
+            lappend well_ys $tap [expr {$tap + 300}]
+        }
+        set y1 [expr {[tcl::mathfunc::min {*}$well_ys] - 310}]
+        set y2 [expr {[tcl::mathfunc::max {*}$well_ys] + 310}]
+        rect nwell [expr {$gate_x1 - 310}] $y1 [expr {$bulk_x2 + 310}] $y2
+    }
+
+    set geometry [dict create buses $buses tap_rows $tap_rows gate_bars $gate_bars \
+        spine [list $gate_x1 $gate_y1 $gate_x2 $gate_y2] bulk $bulk bus_x [list $dx1 $ex2] \
+        outline $outline comb {}]
+    if {$rows > 1} {
+        dict set geometry comb $comb_fingers
+    }
+    return $geometry
+}
+
+proc valdrin::switch_array_draw {parameters} {
+    set parameters [switch_array_check $parameters]
+    set geometry [switch_array_paint $parameters]
+    dict with geometry {}
+    lassign $bus_x dx1 ex2
+    set rows [dict get $parameters rows]
+    set pmos [expr {[dict get $parameters device] eq "sg13_lv_pmos"}]
+
     # pins on the first bus of each net, at its middle, or with a comb under
     # the nearest finger of the other net, because magic trims a metal3 label
     # to the part of it that is not under via3
     foreach net {d s} index {1 3} {
         if {$rows > 1} {
-            lassign [lindex $comb_fingers [expr {$net eq "d" ? 0 : 1}]] fx1 fx2
+            lassign [lindex $comb [expr {$net eq "d" ? 0 : 1}]] fx1 fx2
             set middle [expr {($fx1 + $fx2) / 2}]
             set middle [expr {$middle - $middle % 5}]
             set half [expr {min(500, ($fx2 - $fx1) / 2 - 50)}]
@@ -276,6 +329,6 @@ proc valdrin::switch_array_draw {parameters} {
         }
     }
 
-    pin g m2 $gate_x1 $gate_y1 $gate_x2 $gate_y2 2
-    pin b m1 {*}$bulk 4 ground
+    pin g m2 {*}$spine 2
+    pin b m1 {*}$bulk 4 [expr {$pmos ? "power" : "ground"}]
 }

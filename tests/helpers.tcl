@@ -38,7 +38,7 @@ proc readback {mag} {
     set result [dict create drc $drc gates {} dummies {}]
     set handle [open [file join $work readback.spice]]
     foreach line [split [read $handle] \n] {
-        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos .*\mw=([0-9.]+)u l=([0-9.]+)u} $line -> d g s b w l]} {
+        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sg13_lv_[np]mos .*\mw=([0-9.]+)u l=([0-9.]+)u} $line -> d g s b w l]} {
             continue
         }
         set kind [expr {$g eq "g" ? "gates" : "dummies"}]

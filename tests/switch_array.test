@@ -35,7 +35,7 @@ foreach {name pattern} {
 }
 
 # layouts read back: every finger and dummy where the parameters put it
-foreach cell [list [file join $root cells sw_ref.tcl] [case sw_small.tcl] [case sw_single.tcl] [case sw_wide.tcl]] {
+foreach cell [list [file join $root cells sw_ref.tcl] [case sw_small.tcl] [case sw_single.tcl] [case sw_wide.tcl] [case sw_pmos.tcl]] {
     set name [file rootname [file tail $cell]]
     set parameters [valdrin::switch_array_check [dict remove [read_cell $cell] generator]]
     set out [scratch $name]

@@ -1,0 +1,9 @@
+generator switch_array
+kit ihp-sg13g2
+device sg13_lv_pmos
+w 1.5
+l 0.13
+fingers 6
+rows 2
+dummies 1
+bus 1.0
