@@ -1,0 +1,11 @@
+generator driver
+kit ihp-sg13g2
+stages 4
+taper 3.0
+w 1.0
+fingers 27
+rows 3
+ratio 2.5
+force vss
+force_position output
+bus 1.5

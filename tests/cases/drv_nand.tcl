@@ -1,0 +1,9 @@
+generator driver
+kit ihp-sg13g2
+stages 1
+w 1.0
+fingers 4
+ratio 1.5
+force vdd
+force_position rail
+bus 1.0

@@ -1,0 +1,9 @@
+generator driver
+kit ihp-sg13g2
+stages 3
+taper 5.0
+w 1.5
+fingers 50
+rows 2
+ratio 2.0
+force none

@@ -1,0 +1,9 @@
+generator driver
+kit ihp-sg13g2
+stages 2
+taper 4.0
+w 1.0
+fingers 8
+ratio 2.0
+force vdd
+ring_width 0.295

@@ -1,0 +1,8 @@
+generator driver
+kit ihp-sg13g2
+taper 4.0
+w 1.0
+fingers 8
+ratio 2.0
+force vdd
+stages 3

@@ -1,0 +1,8 @@
+generator driver
+kit ihp-sg13g2
+stages 2
+taper 4.0
+fingers 8
+ratio 2.0
+force vdd
+w 1.002
