@@ -5,6 +5,7 @@ Vd d 0 0.05
 Vg g 0 {vdd}
 
 .control
+set num_threads=1
 * gate width of ring_ref in mm, dummies included
 let width_mm = 50 * 2.0e-3
 op

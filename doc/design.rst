@@ -8,9 +8,11 @@ Cells are built with ``tclsh lib/build.tcl cells/NAME.tcl build/layout``. The dr
 Switch array
 ------------
 
-``lib/switch_array.tcl`` draws a multi-finger ``sg13_lv_nmos`` switch in one or more rows. Each row is one diffusion strip with its fingers side by side and ``dummies`` dummy fingers at each end. The first active diffusion column is a source, and the columns alternate from there. A dummy has its gate on the bulk and both of its diffusions on the net of the neighbouring end column, which is ``s``, or ``d`` at the right end when the finger count is odd.
+``lib/switch_array.tcl`` draws a multi-finger ``sg13_lv_nmos`` or ``sg13_lv_pmos`` switch in one or more rows. Each row is one diffusion strip with its fingers side by side and ``dummies`` dummy fingers at each end. The first active diffusion column is a source, and the columns alternate from there. A dummy has its gate on the bulk and both of its diffusions on the net of the neighbouring end column, which is ``s``, or ``d`` at the right end when the finger count is odd.
 
 Every diffusion column carries a full-length contact strip, a Metal1 strip and a full-length Via1 strip under a Metal2 strap. Source straps run toward the tap side of the row into the source bus, and drain straps run across the gate bar into the drain bus on the far side. Both buses are Metal2 and Metal3 joined by a dense Via2 array, ``bus`` wide, so no via level other than Via1 lies in the path of a single finger. The gate is a poly bar along the active fingers, contacted over its length and taken out on Metal1 to a Metal2 gate spine at the left. The substrate tap row runs under the source bus and ends in a Metal1 bulk spine at the right, and each dummy gate is tied to the tap next to it.
+
+A ``sg13_lv_pmos`` array is drawn the same way in p diffusion, with n-tap rows and an n-well 0.31 um beyond its diffusion and taps (or the ring's own well with ``taps ring``), and its bulk pin is a power pin. The driver draws its finger rows with these procedures. ``valdrin::switch_array_paint`` paints an array in a frame that the caller may move and mirror (``valdrin::in_frame``) and returns where its buses, taps, gate bars, spines and outline lie, and ``valdrin::measure`` runs it without painting to size a layout before drawing it.
 
 Odd rows are mirrored, so that two rows share a drain bus and the next pair shares a tap and source bus. Where there is more than one row, a Metal4 comb of alternating source and drain fingers joins the buses of each net. The pins are ``d`` and ``s`` on Metal3 on the first bus of their net, ``g`` on the gate spine and ``b`` on the bulk spine. A bus pin sits at the middle of its bus in a single row. Where a Metal4 comb joins the buses, it sits under the first comb finger of the other net, because Magic trims a Metal3 label to the part of it that is not under Via3, which left the earlier pins of multi-row arrays 5 nm tall.
 
@@ -27,7 +29,7 @@ Odd rows are mirrored, so that two rows share a drain bus and the next pair shar
      - process kit under ``$PDK_ROOT``
    * - ``device``
      - ``sg13_lv_nmos``
-     - ``sg13_lv_nmos``
+     - ``sg13_lv_nmos`` or ``sg13_lv_pmos``
      - transistor of every finger
    * - ``w``
      - 2.0
@@ -118,7 +120,7 @@ The buses' lateral resistance falls off quickly past 4 um, and the rest is conta
 Tests of the generator
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/switch_array.test`` builds ``sw_ref`` and three test cells from ``tests/cases/`` (``sw_small``: 0.8 um fingers at the minimum width, 1 um buses, an odd finger count, three rows and two dummies; ``sw_single``: one finger in two rows without dummies; ``sw_wide``: 17.93 um fingers, just inside the latch-up reach). Each is read back through Magic's extraction, and the number of gates on ``g``, their summed width, each gate's ``w`` and ``l``, and the dummies' connections must equal the parameters. Magic's own DRC must find nothing. The KLayout deck of ``signoff`` was also run once on the three test cells and found nothing. Each limit of the parameter check has a case just past it, and a missing file, a garbled line, a repeated key, an unknown key, an unknown generator and the kit name ``nokit`` are refused with a message and leave no file behind.
+``tests/switch_array.test`` builds ``sw_ref`` and four test cells from ``tests/cases/`` (``sw_small``: 0.8 um fingers at the minimum width, 1 um buses, an odd finger count, three rows and two dummies; ``sw_single``: one finger in two rows without dummies; ``sw_wide``: 17.93 um fingers, just inside the latch-up reach; ``sw_pmos``: a ``sg13_lv_pmos`` array of two rows of six fingers with one dummy at each end). Each is read back through Magic's extraction, and the number of gates on ``g``, their summed width, each gate's ``w`` and ``l``, and the dummies' connections must equal the parameters. Magic's own DRC must find nothing. The KLayout deck of ``signoff`` was also run once on the three test cells and found nothing. Each limit of the parameter check has a case just past it, and a missing file, a garbled line, a repeated key, an unknown key, an unknown generator and the kit name ``nokit`` are refused with a message and leave no file behind.
 
 Guard ring
 ----------
@@ -238,6 +240,196 @@ The contact count that the check prints for ``ring_ref`` (210) is compared with 
 
 The planted fault ``ring_gap`` (``tests/faults/ring_gap.patch``) makes the ring generator leave one finger pitch (0.51 um) of the top side out, with its contacts. It is a ``[[fault]]`` of ``signoff/rflib.toml`` that rebuilds the layouts with ``make layouts`` and runs ``make rings``, which must print ``diffusion gap``.
 
+Driver
+------
+
+``lib/driver.tcl`` draws a chain of ``stages`` CMOS inverters, each ``taper`` times wider than the one before, that ends in an NMOS of ``fingers`` fingers of ``w``. Every PMOS is ``ratio`` times as wide as the NMOS of its stage. With ``force`` set to ``vdd`` or ``vss``, the first stage becomes a two-input gate whose second input, ``force``, holds ``out`` at that rail whatever ``in`` does. The first stage's node must then sit at the rail that the stage count asks, so the gate is a NOR (``force`` asserted high) where that node is low and a NAND (``force`` asserted low) where it is high. A one-stage driver with a force is a plain NAND or NOR, which the sequencer will use.
+
+The NMOS width of stage k is ``w * fingers / taper^(stages - k)``, drawn as the nearest whole number of fingers of about ``w``, rounded to whole rows. Each finger is that width over the finger count, on the 5 nm grid, so a stage is as wide as the taper asks to within 2.5 nm per finger. A stage narrower than one 0.8 um finger is refused. The final stage has ``rows`` rows and an earlier stage as many as it has fingers, up to ``rows``, while a forcing gate is always one row. The gate's parallel pair has the stage's size. Each device of its series pair has ``series_in`` or ``series_force`` times the stage's fingers, because a series pair must be wider than one device to pull as hard, and because the two devices set the stage's two edges and the coupling into its node separately. ``force_position`` puts the force device of the series pair at the rail or next to the node.
+
+.. list-table:: Parameters of ``driver``
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+     - Meaning
+   * - ``kit``
+     - ``ihp-sg13g2``
+     - installed kits that the library supports
+     - process kit under ``$PDK_ROOT``
+   * - ``stages``
+     - 4
+     - integer, 1 to 8
+     - inverting stages from ``in`` to ``out``
+   * - ``taper``
+     - 4.0
+     - 1 to 10
+     - width ratio of neighbouring stages
+   * - ``w``
+     - 2.0
+     - on the 5 nm grid; every finger of the chain 0.8 um and up, every PMOS finger within 20 um of its tap
+     - NMOS finger width of the final stage
+   * - ``fingers``
+     - 32
+     - integer, 1 and up, a multiple of ``rows``
+     - NMOS fingers of the final stage
+   * - ``ratio``
+     - 2.0
+     - 0.5 to 5
+     - PMOS width over NMOS width in every stage
+   * - ``l``
+     - 0.13
+     - the kit's minimum (0.13 um) and up, on the 5 nm grid
+     - gate length of every device
+   * - ``rows``
+     - 1
+     - integer, 1 and up
+     - rows of the final stage's arrays
+   * - ``force``
+     - ``none``
+     - ``none``, ``vdd`` or ``vss``
+     - the rail at which ``force`` holds ``out``
+   * - ``force_position``
+     - ``output``
+     - ``rail`` or ``output``
+     - where the force device sits in the series pair
+   * - ``series_in``, ``series_force``
+     - 2.0
+     - 1 to 8
+     - fingers of the series pair's ``in`` and ``force`` devices, over the stage's own
+   * - ``bus``
+     - 2.0
+     - 1.0 to 30 um, on the 5 nm grid
+     - source and drain bus width of every array
+   * - ``ring_width``, ``ring_pitch``
+     - 0.3, 0.34
+     - as ``width`` and ``pitch`` of ``guard_ring``
+     - the two guard rings
+
+Every device group is an array of the switch array's procedures, on its own tap rows, with no dummies. The NMOS arrays stand in a row from left to right, one column for each gate net, with their taps at the bottom, and the PMOS arrays stand above them, mirrored, so that the drain buses of both face each other across the gap between the rows. A p guard ring surrounds the NMOS row and an n guard ring with one n-well surrounds the PMOS row. The bulk spine of every array runs on Metal1 to both sides of its ring. The source bus of each array on a rail is tied to its first tap row by a Metal1 tongue with Via1, because Via1 cannot sit on the tap's contacts, and the source buses of neighbouring arrays on the same rail are joined on Metal2 and Metal3. The gate spines of a column's two arrays are joined on Metal2 across the gap, and every drain bus runs right on Metal3 to the spine of the stage that it drives, with Via2 there. A forcing gate takes two columns, ``in`` and ``force``. Its parallel pair shares one drain bus, and the node ``mid`` of its series pair is a Metal3 strap over the force column's spine. With the force device at the rail, the ``in`` device's drain reaches the parallel pair through a Metal3 strap over the ``in`` spine. The last stage's drain buses end on a Metal3 output strap at the right.
+
+The pins are ``in`` and ``force`` on their Metal2 spines, ``out`` on the output strap, and ``vss`` and ``vdd`` on the source bus of the last array on each rail, on Metal3. The inner nodes carry labels ``n1`` to ``n(stages-1)`` and ``mid``, as in the netlist, so that a bench can probe them.
+
+Reference driver
+~~~~~~~~~~~~~~~~
+
+``drv_ref`` (``cells/drv_ref.tcl``, ``spice/drv_ref.spice``) is the switch-gate driver of one branch, with its force holding ``out`` at ``vdd``. It has two stages. The first is a NOR of ten fingers of 2.0 um per NMOS, with a 120 um force PMOS at ``vdd`` and an 80 um ``in`` PMOS at the node (``series_force`` 3, ``series_in`` 2). The second is an inverter of 160 um NMOS and 320 um PMOS in two rows (taper 8, ``ratio`` 2.0). Its area is 1521 um2.
+
+``bench/driver.sp`` drives ``in`` with a 2.45 GHz LO of 50 % duty and 40 ps linear edges and loads ``out`` with the gate of one 700 um ``sg13_lv_nmos`` of the kit's model (350 fingers in one instance, drain held at 0.45 V), which is the switch gates of a branch. The load is a model device that is in no layout, which ``signoff`` notes. The LO runs for six periods and stops low, ``force`` rises at 2.9 ns with a 40 ps edge, and the LO starts again at 3.3 ns under the force. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``duty_err_pct``
+     - high time of ``out`` at ``vdd/2`` over two periods from 1.2 ns, less 50 %, in percent of the period
+   * - ``rise_ps``, ``fall_ps``
+     - 10 to 90 % edges of ``out``
+   * - ``delay_ps``
+     - rising LO edge to rising ``out``, both at ``vdd/2``
+   * - ``power_mw``
+     - power from ``vdd`` over the same two periods, the load's gate charge included
+   * - ``force_delay_ps``
+     - rising ``force`` to rising ``out`` with the LO stopped low
+   * - ``forced_mv``
+     - lowest ``out`` below ``vdd`` from 3.4 ns to 4.0 ns, with the force asserted and the LO running
+   * - ``overshoot_mv``
+     - greatest excursion beyond either rail of ``n1``, ``mid`` and ``out`` from 0.3 ns to the end, and zero if none leaves the rails
+
+The locked row ``driver_duty`` judges ``duty_err_pct`` at mean plus and minus three sigma of 40 mismatch samples at ``tt``. The project's own rows hold ``overshoot_mv`` to 30 mV at every corner (review R2) and ``forced_mv`` to 20 mV. A switch gate 20 mV under ``vdd`` at ``ss_hot`` (1.14 V, with about 0.65 V of overdrive) has an on-resistance about 3 % above that of a fully driven gate, which the choke currents see while they decay through the forced switches.
+
+Figures of ``signoff run signoff/rflib.toml`` on the RC-extracted ``drv_ref``, 2026-12-22:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+   * - ``duty_err_pct``, nominal
+     - 0.75
+     - -0.30
+     - -0.08
+   * - ``duty_err_pct``, 40 samples
+     - 0.72 mean, 0.219 sigma, 0.06 to 1.37 at three sigma
+     -
+     -
+   * - ``rise_ps``, ``fall_ps``
+     - 68, 59
+     - 89, 77
+     - 54, 46
+   * - ``delay_ps``
+     - 113
+     - 141
+     - 90
+   * - ``power_mw``
+     - 7.85
+     - 6.39
+     - 9.24
+   * - ``force_delay_ps``
+     - 129
+     - 176
+     - 99
+   * - ``forced_mv``
+     - 1.5
+     - 1.9
+     - 1.2
+   * - ``overshoot_mv``
+     - 58.6
+     - 70.1
+     - 44.9
+
+``driver_duty`` and ``driver_forced`` are met. The ``ss_hot`` fall time above is from the bench as it is now; the run in the table timed that edge across two edges and printed -331 ps, which the bench no longer does. A forced output takes 99 to 176 ps to reach ``vdd/2``, which is less than half a period, so the force can serve the both-low guard of review R11 once the guard exists.
+
+The sigma of the 40 samples is compared in ``tests/duty_spread.test`` with an estimate from the kit's mismatch parameters. Each device group of the schematic is moved in turn by one sigma of threshold (``delvto``), current factor (``factuo``) and length (``dl``, over the square root of the finger count, because the extracted netlist gives each finger its own draw), the bench is run at ``tt`` for each, and the duty errors add in quadrature. The estimate is 0.162 % against 0.219 % from the samples. The samples spread about 35 % more than the linear estimate, which leaves out the wiring and the interaction of the draws, and a set of samples without mismatch would show a sigma of zero and fail the test.
+
+Overshoot
+~~~~~~~~~
+
+``driver_overshoot`` is not met and stays in ``signoff/pending``. The nodes in the run above, beyond the rail in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node and moment
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+   * - ``n1`` with the LO running
+     - 25
+     - 29
+     - 30
+   * - ``out`` with the LO running
+     - 26
+     - 21
+     - 26
+   * - ``mid`` at the rising force edge
+     - 59
+     - 70
+     - 45
+   * - ``n1`` below ``vss`` with the LO running under force
+     - 36
+     - 39
+     - 35
+
+With the LO running and no force, every node stays within 30 mV of its rail. The rest comes from the force. Its 40 ps edge couples through the 120 um force PMOS into ``mid``, which only the on-resistance of the ``in`` PMOS ties to the large capacitance of ``n1``, and under the force the LO's edges couple through the ``in`` devices into ``n1``, which only the parallel force NMOS holds at ``vss``. Each node's excursion is the coupling capacitance times the edge rate times the resistance that holds the node, so the bump falls only with a slower edge, a smaller coupling device or a stiffer hold, and each of those moves the duty cycle or another node. The attempts so far:
+
+1. Four stages, taper 4, 32 final fingers, the force device next to the node. In schematic sweeps of this and of geometric chains of 3 to 5 stages (tapers 3 to 6, 36 sizings), most overshot by 30 to 90 mV at ``ff_cold``, where the fast LO edge met a first stage of 1 to 2 um, and the few under 30 mV were 11 to 34 % off in duty cycle at ``ss_hot``. On the extracted layout at ``tt`` the overshoot was 165 mV, because with the force asserted ``mid`` floats whenever ``in`` is high and the LO lifts it. The 40 samples also spread with a sigma of 0.86 %, from the slow small first stage.
+2. Two stages, taper 10, the force device at the rail, ``series_in`` 1.5, ``series_force`` 4, ``ratio`` 2.2, chosen from schematic sweeps of two-stage chains (about 400 corner runs over taper, final size, ratio and length, and about 500 over the force position and the series sizes). Extracted: 78, 93 and 60 mV at ``tt``, ``ss_hot`` and ``ff_cold``, with the duty's three-sigma bound at 2.46 %, so ``driver_duty`` failed too.
+3. ``drv_ref`` as above, taper 8 and series 2 and 3, chosen from a further 270 corner runs for a duty error within 1 % at every corner: 58.6, 70.1 and 44.9 mV.
+
+A parallel force NMOS two or three times wider holds ``n1`` better under the force (18 and 13 mV instead of 31 mV below ``vss`` at ``tt`` on the schematic) but drives ``out`` 36 to 55 mV below ``vss`` when the force arrives. Not tried yet: a small buffer inside the driver that gives the force PMOS a slow edge, and a force edge from the sequencer that the datasheet states. ``valdrin:cell:driver:force_hold``, the rule that the force holds until every cascode gate is below threshold, belongs to the sequencer and stays listed.
+
+Tests of the driver
+~~~~~~~~~~~~~~~~~~~
+
+``tests/driver.test`` refuses each parameter of ``driver`` just past its limit, a stage narrower than one finger, a PMOS finger past the latch-up reach, a missing file, a garbled line, an unknown key and the kit ``nokit``. It builds ``drv_ref``, a four-stage NAND-forced chain in three rows with the force device next to the node (``drv_four``), a one-stage NAND with the force device at the rail (``drv_nand``) and a three-stage chain without a force in two rows (``drv_plain``). Each must be clean in Magic's DRC, pass the ring check with two rings, and read back through Magic's extraction with exactly the finger groups of the plan, each group's summed width, every NMOS bulk on ``vss`` and every PMOS bulk on ``vdd``, the stage count with each stage as wide as the taper asks from the parameters alone, the series pair's force device at the side the parameters put it, and the pins of its gate. Editing the generator once to draw the first stage 5 % wider than the taper, and once to put the force device at the wrong side, made these tests fail, and both edits were undone.
+
+``tests/driver_bench.test`` runs the bench on a stand-in netlist (``tests/cases/driver/``) whose ``out`` is an ideal pulse train: 48 % and 52 % must read -2.00 and +2.00 within 0.02, the 20 ps edges 16 ps from 10 to 90 %, and the stand-in's force, which acts through 1 kohm and 10 fF, 10 ps of force delay, the lag of that filter behind a ramp. A copy of the bench with the deliberate bug of ``tests/faults/duty_sense.patch``, which adds up the low intervals in place of the high ones, must read the 48 % train as +2.00. An output that never crosses ``vdd/2`` must leave no duty figure, with the failed measurement in ngspice's output, which voids a run of ``signoff``.
+
 Test runner
 -----------
 
@@ -248,8 +440,8 @@ Parts not built yet
 
 The parts below are planned in the architecture and listed in ``signoff/pending``. The second review of the plan added the following rules to them. The first two were confirmed on lumped models by ``study/pd_pulse.sp`` and ``study/latch_force.sp`` (``study/pd_pulse.rst``). A 2 ns ``pd`` pulse at ``ff_cold`` sent the drains to 2.75 to 3.18 V. With the force held until the cascode gates were below 0.3 V, the drains stayed within 8 mV of the steady state of that unsized point. The latch forced high on both sides drew 2968 uA.
 
-Driver
-   The force that takes both switch gates high on ``pd`` or on a zero slice count is held, once started, until every cascode gate is below threshold, whatever ``pd`` or the slice count does meanwhile. Only then may the switch gates follow the LO again. A short ``pd`` pulse or a slice code that decodes briefly as zero must never release the switches while the cascodes still conduct.
+Sequencer
+   The force that takes both switch gates high on ``pd`` or on a zero slice count is held, once started, until every cascode gate is below threshold, whatever ``pd`` or the slice count does meanwhile. Only then may the switch gates follow the LO again. A short ``pd`` pulse or a slice code that decodes briefly as zero must never release the switches while the cascodes still conduct. The driver's ``force`` input is this signal.
 
 Cross-coupled pair
    The phase-holding latch has a disable input that opens both of its supply paths. It is driven from the same force signal and is active before the chains are forced, so that the latch never drives against two forced chains.

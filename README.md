@@ -24,9 +24,10 @@ A configuration is signed off only when the last line of `signoff run` is `SIGNO
 
     make          # builds every layout into build/, runs the ring check on every layout with a guard ring
                   # and runs the switch bench at the typical corner
+    make signoff  # signs off both configurations with signoff run
     make test     # runs every test; the last line is "N passed, N failed"
 
-`make signoff` runs `signoff run` on both configurations. `.ci/run` is the CI entry point: it installs what is missing, runs `make` and `make test`, signs off both configurations and prints `signoff/pending`.
+The duty spread test compares the driver's mismatch samples from the last `signoff run signoff/rflib.toml` with an estimate, so `make test` fails on a fresh clone until `make signoff` has run. `.ci/run` is the CI entry point: it installs what is missing, runs `make`, signs off both configurations, runs `make test` and prints `signoff/pending`.
 
 ## Layout
 
