@@ -41,17 +41,12 @@ foreach {name pattern} {
     } -result {1 1 0 {}}
 }
 
-# every transistor that magic extracts: kind, gate, the two other nets in order, width
-proc transistors {name} {
-    set handle [open [file join $::root build tests readback-$name readback.spice]]
-    set found {}
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sg13_lv_([np])mos .*\mw=([0-9.]+)u} $line -> d g s b kind w]} {
-            lappend found [list $kind $g [lsort [list $d $s]] $b $w]
-        }
+# every transistor that magic read back: kind, gate, the two other nets in order, bulk, width
+proc transistors {back} {
+    lmap device [dict get $back devices] {
+        lassign $device kind d g s b w
+        list $kind $g [lsort [list $d $s]] $b $w
     }
-    close $handle
-    return $found
 }
 
 # total width of each group of parallel fingers, keyed by kind, gate and the other nets
@@ -100,7 +95,7 @@ foreach cell [list [file join $root cells drv_ref.tcl] [case drv_four.tcl] [case
     } -result {0 1}
 
     set back [readback [file join $out $name.mag]]
-    set devices [transistors $name]
+    set devices [transistors $back]
     dict with parameters {}
     set gate [valdrin::driver_gate $parameters]
 
@@ -171,10 +166,7 @@ foreach cell [list [file join $root cells drv_ref.tcl] [case drv_four.tcl] [case
     }
 
     test pins-$name "$name has the pins of its gate" -body {
-        set handle [open [file join $root build tests readback-$name readback.spice]]
-        regexp -line {^\.subckt \S+ (.*)$} [read $handle] -> ports
-        close $handle
-        lsort $ports
+        lsort [dict get $back ports]
     } -result [lsort [concat in out vdd vss [expr {$force eq "none" ? "" : "force"}]]]
 }
 

@@ -1,22 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# the driver bench with drv_ref replaced by a stand-in, at the typical corner
+# the driver bench with drv_ref replaced by a stand-in
 proc bench_run {tag deck standin duty} {
-    set work [scratch driver-bench-$tag]
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $work
-    set handle [open $deck]
-    set body [lrange [split [read $handle] \n] 1 end]
-    close $handle
-    set run [file join $work run.sp]
-    set handle [open $run w]
-    puts $handle "* driver bench on a stand-in"
-    puts $handle ".lib cornerMOSlv.lib mos_tt"
-    puts $handle ".param vdd=1.2 duty=$duty"
-    puts $handle [list .include [file normalize $standin]]
-    puts $handle [join $body \n]
-    close $handle
-    catch {exec sh -c "cd [list $work] && ngspice -b run.sp" 2>@1} log
-    return $log
+    bench_deck $deck $tag [list ".param vdd=1.2 duty=$duty" [list .include [file normalize $standin]]]
 }
 
 proc figure {log name} {

@@ -63,19 +63,7 @@ proc moved_netlist {devices target gate_shift width_factor length_step} {
 }
 
 proc duty_run {tag netlist} {
-    set work [scratch duty-spread-$tag]
-    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $work
-    set handle [open [file join $::root bench driver.sp]]
-    set body [lrange [split [read $handle] \n] 1 end]
-    close $handle
-    set handle [open [file join $work run.sp] w]
-    puts $handle "* driver bench, one device moved"
-    puts $handle ".lib cornerMOSlv.lib mos_tt"
-    puts $handle ".param vdd=1.2"
-    puts $handle $netlist
-    puts $handle [join $body \n]
-    close $handle
-    catch {exec sh -c "cd [list $work] && ngspice -b run.sp" 2>@1} log
+    set log [bench_deck [file join $::root bench driver.sp] spread-$tag [list ".param vdd=1.2" $netlist]]
     if {![regexp -line {^duty_err_pct = ([-+0-9.eE]+)$} $log -> value]} {
         error "the run $tag printed no duty error:\n$log"
     }

@@ -35,15 +35,39 @@ proc readback {mag} {
     if {![regexp -line {^readback drc (\d+)$} $log -> drc]} {
         error "magic printed no drc count:\n$log"
     }
-    set result [dict create drc $drc gates {} dummies {}]
+    # a switch array's gates are on g and its dummies on the bulk; every
+    # transistor is also listed with its kind (n or p) under devices
+    set result [dict create drc $drc gates {} dummies {} devices {} ports {}]
     set handle [open [file join $work readback.spice]]
     foreach line [split [read $handle] \n] {
-        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sg13_lv_[np]mos .*\mw=([0-9.]+)u l=([0-9.]+)u} $line -> d g s b w l]} {
+        if {[regexp {^\.subckt \S+ (.*)$} $line -> ports]} {
+            dict set result ports $ports
+        }
+        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sg13_lv_([np])mos .*\mw=([0-9.]+)u l=([0-9.]+)u} $line -> d g s b kind w l]} {
             continue
         }
-        set kind [expr {$g eq "g" ? "gates" : "dummies"}]
-        dict lappend result $kind [list $d $g $s $b $w $l]
+        dict lappend result devices [list $kind $d $g $s $b $w $l]
+        dict lappend result [expr {$g eq "g" ? "gates" : "dummies"}] [list $d $g $s $b $w $l]
     }
     close $handle
     return $result
+}
+
+# a bench deck run at the typical corner, its title line replaced by the
+# models and the given lines; returns what ngspice printed
+proc bench_deck {deck tag lines} {
+    set name [file rootname [file tail $deck]]
+    set work [scratch bench-$name-$tag]
+    file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $work
+    set handle [open $deck]
+    set body [lrange [split [read $handle] \n] 1 end]
+    close $handle
+    set handle [open [file join $work run.sp] w]
+    puts $handle "* $name bench, $tag"
+    puts $handle ".lib cornerMOSlv.lib mos_tt"
+    puts $handle [join $lines \n]
+    puts $handle [join $body \n]
+    close $handle
+    catch {exec sh -c "cd [list $work] && ngspice -b run.sp" 2>@1} log
+    return $log
 }
