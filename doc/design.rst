@@ -3,7 +3,7 @@ Valdrin design manual
 
 Valdrin is a library of RF layout primitives for IHP SG13G2, written as Magic Tcl generators, and ``cmcd_pa``, a 2.45 GHz current-mode class-D power amplifier built only from those primitives. Each primitive has a generator in ``lib/``, a parameter file for each built cell in ``cells/`` and a hand-written netlist in ``spice/``. The configuration ``signoff/rflib.toml`` signs off one reference instance of each primitive, and ``signoff/cmcd_pa.toml`` signs off the amplifier.
 
-Cells are built with ``tclsh lib/build.tcl cells/NAME.tcl build/layout``. The driver reads the parameter file, checks every parameter in plain Tcl before Magic starts, draws the cell in Magic and moves ``NAME.mag`` and ``NAME.gds`` into the output folder only once both are written. A refused or failed build leaves nothing behind.
+Cells are built with ``tclsh lib/build.tcl cells/NAME.tcl build/layout``. The build script reads the parameter file, checks every parameter in plain Tcl before Magic starts, draws the cell in Magic and moves ``NAME.mag`` and ``NAME.gds`` into the output folder only once both are written. A refused or failed build leaves nothing behind.
 
 Switch array
 ------------
@@ -340,7 +340,7 @@ Reference driver
 
 The locked row ``driver_duty`` judges ``duty_err_pct`` at mean plus and minus three sigma of 40 mismatch samples at ``tt``. The project's own rows hold ``overshoot_mv`` to 30 mV at every corner (review R2) and ``forced_mv`` to 20 mV. A switch gate 20 mV under ``vdd`` at ``ss_hot`` (1.14 V, with about 0.65 V of overdrive) has an on-resistance about 3 % above that of a fully driven gate, which the choke currents see while they decay through the forced switches.
 
-Figures of ``signoff run signoff/rflib.toml`` on the RC-extracted ``drv_ref``, 2026-12-22:
+Figures of ``signoff run signoff/rflib.toml`` on the RC-extracted ``drv_ref``, from ``.ci/run`` on a clean clone on 2026-12-22:
 
 .. list-table::
    :header-rows: 1
@@ -382,38 +382,42 @@ Figures of ``signoff run signoff/rflib.toml`` on the RC-extracted ``drv_ref``, 2
      - 70.1
      - 44.9
 
-``driver_duty`` and ``driver_forced`` are met. The ``ss_hot`` fall time above is from the bench as it is now; the run in the table timed that edge across two edges and printed -331 ps, which the bench no longer does. A forced output takes 99 to 176 ps to reach ``vdd/2``, which is less than half a period, so the force can serve the both-low guard of review R11 once the guard exists.
+``driver_duty`` and ``driver_forced`` are met. A forced output takes 99 to 176 ps to reach ``vdd/2``, which is less than half a period, so the force can serve the both-low guard of review R11 once the guard exists. The bench's 40 samples and three corners took 13.3 CPU-minutes under ``signoff sim signoff/rflib.toml driver`` (1 min 49 s on 8 cores, 2026-12-22), about 18 s for each 4 ns run on the extracted netlist in one thread, and about 10 CPU-minutes within the whole sign-off (Run times).
 
 The sigma of the 40 samples is compared in ``tests/duty_spread.test`` with an estimate from the kit's mismatch parameters. Each device group of the schematic is moved in turn by one sigma of threshold (``delvto``), current factor (``factuo``) and length (``dl``, over the square root of the finger count, because the extracted netlist gives each finger its own draw), the bench is run at ``tt`` for each, and the duty errors add in quadrature. The estimate is 0.162 % against 0.219 % from the samples. The samples spread about 35 % more than the linear estimate, which leaves out the wiring and the interaction of the draws, and a set of samples without mismatch would show a sigma of zero and fail the test.
 
 Overshoot
 ~~~~~~~~~
 
-``driver_overshoot`` is not met and stays in ``signoff/pending``. The nodes in the run above, beyond the rail in mV:
+``driver_overshoot`` is not met and stays in ``signoff/pending``. The largest excursion of each node in the run above, in mV beyond the rail, and when it happened:
 
 .. list-table::
    :header-rows: 1
 
-   * - Node and moment
+   * - Node
      - ``tt``
      - ``ss_hot``
      - ``ff_cold``
-   * - ``n1`` with the LO running
-     - 25
-     - 29
-     - 30
-   * - ``out`` with the LO running
-     - 26
-     - 21
-     - 26
-   * - ``mid`` at the rising force edge
-     - 59
-     - 70
-     - 45
-   * - ``n1`` below ``vss`` with the LO running under force
-     - 36
-     - 39
-     - 35
+   * - ``n1`` above ``vdd``
+     - 24.6, force edge
+     - 28.6, force edge
+     - 29.6, LO running
+   * - ``n1`` below ``vss``
+     - 36.1, LO under force
+     - 38.8, LO under force
+     - 34.6, LO under force
+   * - ``mid`` above ``vdd``
+     - 58.6, force edge
+     - 70.1, force edge
+     - 44.9, force edge
+   * - ``out`` above ``vdd``
+     - 25.8, LO running
+     - 21.0, LO running
+     - 26.0, LO running
+   * - ``out`` below ``vss``
+     - 21.8, LO running
+     - 22.2, LO running
+     - 22.7, LO running
 
 With the LO running and no force, every node stays within 30 mV of its rail. The rest comes from the force. Its 40 ps edge couples through the 120 um force PMOS into ``mid``, which only the on-resistance of the ``in`` PMOS ties to the large capacitance of ``n1``, and under the force the LO's edges couple through the ``in`` devices into ``n1``, which only the parallel force NMOS holds at ``vss``. Each node's excursion is the coupling capacitance times the edge rate times the resistance that holds the node, so the bump falls only with a slower edge, a smaller coupling device or a stiffer hold, and each of those moves the duty cycle or another node. The attempts so far:
 
@@ -452,7 +456,7 @@ Benches
 Run times
 ---------
 
-Times are CPU time (user and system, child processes included) of one run on the 8-core machine, from a clean ``build/``, on 2026-12-21. The study decks are not part of CI. ``study/pd_pulse.sp`` takes 0.7 CPU-minutes in one thread.
+Times are CPU time (user and system, child processes included) of one run on the 8-core machine, from a clean ``build/``, on 2026-12-22. The study decks are not part of CI. ``study/pd_pulse.sp`` takes 0.7 CPU-minutes in one thread. CPU time of the same simulations varies by about a quarter with the load on the machine: the driver bench alone took 13.3 CPU-minutes under ``signoff sim`` with eight runs at once, more than the whole ``rflib`` sign-off below.
 
 .. list-table::
    :header-rows: 1
@@ -461,20 +465,22 @@ Times are CPU time (user and system, child processes included) of one run on the
      - CPU-minutes
      - Wall time
    * - ``make``, the ring check included
-     - 0.08
-     - 4 s
+     - 0.06
+     - 3 s
    * - ``make test``
-     - 0.44
-     - 24 s
-   * - ``signoff run signoff/rflib.toml``, the fault ``ring_gap`` included
-     - 0.47
-     - 13 s
+     - 0.45
+     - 26 s
+   * - ``signoff run signoff/rflib.toml``, the driver's 40 samples and the fault ``ring_gap`` included
+     - 10.6
+     - 1 min 31 s
    * - ``signoff run signoff/cmcd_pa.toml``
-     - 0.03
+     - 0.02
      - 1 s
    * - ``.ci/run`` on a clean clone
-     - 0.93
-     - 36 s
+     - 11.9
+     - 2 min 13 s
    * - ``.ci/run`` on a clean clone, pinned to two cores with ``taskset -c 0,1``
-     - 1.02
-     - 50 s
+     - 10.8
+     - 5 min 44 s
+
+The driver bench is nearly all of it: 43 transients of 4 ns on the extracted driver, about 15 s each in one thread.

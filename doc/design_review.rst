@@ -26,8 +26,8 @@ Findings of the design review
      - A cascode gate fed from ``vdd`` rose to 1.33 V at ``ff_cold`` by coupling, and a four-stage driver overshot the rails by 33 to 68 mV.
      - serious
      - ``rppd`` divider bias with a ripple budget 50 mV under 1.3 V; driver overshoot under 30 mV; every driver device in the stress monitor.
-     - ``stress`` and ``modes`` at ``ff_cold`` reporting cascode gate, filter capacitor and driver pairs; a bench copy biased at ``vdd`` with 1 pF per slice must fail ``vpeak``.
-     - open: ``stress``, ``modes`` and the driver are not built.
+     - ``stress`` and ``modes`` at ``ff_cold`` reporting cascode gate, filter capacitor and driver pairs; a bench copy biased at ``vdd`` with 1 pF per slice must fail ``vpeak``. The driver's own part: bench ``driver`` in ``signoff/rflib.toml`` prints ``overshoot_mv`` over every node of ``drv_ref`` at every corner, held to 30 mV by the project row ``driver_overshoot``.
+     - open. ``stress`` and ``modes`` are not built. ``drv_ref`` overshoots by 58.6, 70.1 and 44.9 mV at ``tt``, ``ss_hot`` and ``ff_cold`` (``signoff run signoff/rflib.toml``, 2026-12-22), so ``driver_overshoot`` is listed. With the LO running every node stays within 30 mV of its rail (at most 30 mV, on ``n1`` at ``ff_cold``). The excess comes from the force edge on ``mid`` and from the LO under force on ``n1``; the three attempts are in ``doc/design.rst`` (Driver, Overshoot).
    * - R3
      - Device capacitance of about 1 pF per drain leaves only 0.2 pF of tank budget at a loaded Q of 2, and a disabled bank bit keeps at least half its capacitance.
      - serious
@@ -51,7 +51,7 @@ Findings of the design review
      - serious
      - Budgets in CPU-minutes with fault re-runs; short transients; resonance ranking before retune transients; separate steady-state and mode-change stress rows.
      - Timed ``signoff run`` of each configuration with every fault in ``doc/design.rst``; one ``.ci/run`` pinned to two cores within 120 minutes.
-     - open: the times of what is built, including one ``.ci/run`` pinned to two cores (50 s), are in ``doc/design.rst``; the amplifier's benches and faults are not built yet.
+     - open: the times of what is built are in ``doc/design.rst``. One ``.ci/run`` pinned to two cores took 5 min 44 s and 10.8 CPU-minutes, nearly all of it the driver bench's 40 samples. The amplifier's benches and faults are not built yet.
    * - R7
      - At a loaded Q near 2 the output power moved only 0.2 to 0.5 dB across the bank, so the retune faults might stay inside the 1 dB row.
      - serious
@@ -94,8 +94,8 @@ Findings of the review of the sequencer
      - The sequencer sees only ``idle``, so a stopped or held LO can open both switches while the cascodes conduct. Both LO inputs stopping low drove a drain to 2.38 V at ``tt``, 2.59 V at ``ff_cold`` and 2.16 V at ``ss_hot`` within 150 ps. Phases held for 10 ns charged the chokes to 31 and 18 mA, and the first edge after the restart gave 2.35 V at ``tt`` and 2.60 V at ``ff_cold``. One missed period gave 1.79 V at ``tt``.
      - serious
      - A both-low guard in the driver forces both switch gates high when both have been low longer than a normal crossing, without moving the crossing in normal operation. An LO-presence term sets ``force``, which clears only with the LO present. The LO faults are held to 1.3 V by the project row ``vpeak_lo_fault``.
-     - ``modes`` at every corner with both phases stopped low, a held phase and one missed period, printing ``vpeak_lo_fault_v``. The ``duty`` bench shows that the guard leaves the crossing in place.
-     - open: the sequencer, ``modes`` and ``duty`` are not built, and the LO faults have not been run (``valdrin:cell:sequencer``, ``valdrin:bench:modes``, ``valdrin:bench:modes:lo_faults``, ``valdrin:bench:duty``).
+     - ``modes`` at every corner with both phases stopped low, a held phase and one missed period, printing ``vpeak_lo_fault_v``. The ``duty`` bench shows that the guard leaves the crossing in place. Bench ``driver`` prints the delay from ``force`` to ``out``.
+     - open: the sequencer, ``modes`` and ``duty`` are not built, and the LO faults have not been run (``valdrin:cell:sequencer``, ``valdrin:bench:modes``, ``valdrin:bench:modes:lo_faults``, ``valdrin:bench:duty``). The driver's forcing input exists: ``drv_ref`` takes ``out`` from ``vss`` to ``vdd/2`` in 129, 176 and 99 ps after ``force`` at ``tt``, ``ss_hot`` and ``ff_cold``, less than half a period.
    * - R12
      - At power-up with ``pd`` low, a non-zero count and a static LO, the clear condition held at once in either latch state and the cascode gates ramped. The on-branch choke reached 24 mA, and the first LO edge drove the drain to 1.83 V at ``tt`` and 2.20 V at ``ff_cold``. The shadow register had no reset.
      - serious

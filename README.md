@@ -33,7 +33,7 @@ The duty spread test compares the driver's mismatch samples from the last `signo
 
 | Folder | Contents |
 |---|---|
-| `lib/` | Magic Tcl generators, one primitive per file, the shared drawing helpers, the build driver and the ring check |
+| `lib/` | Magic Tcl generators, one primitive per file, the shared drawing helpers, the build script and the ring check |
 | `cells/` | one parameter file per built cell, naming its generator |
 | `spice/` | hand-written SPICE netlist of each cell |
 | `bench/` | ngspice decks |
