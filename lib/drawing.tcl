@@ -26,7 +26,7 @@ proc valdrin::in_frame {x y sense script} {
     variable frame
     set saved $frame
     set frame [list $x $y $sense]
-    set status [catch {uplevel 1 $script} result options]
+    catch {uplevel 1 $script} result options
     set frame $saved
     return -options $options $result
 }
@@ -54,7 +54,7 @@ proc valdrin::measure {script} {
     variable painting
     set saved $painting
     set painting 0
-    set status [catch {uplevel 1 $script} result options]
+    catch {uplevel 1 $script} result options
     set painting $saved
     return -options $options $result
 }
@@ -142,6 +142,14 @@ proc valdrin::need_integer {name value min} {
     if {$value < $min} {
         error "$name must be at least $min, not $value"
     }
+}
+
+# a pin's span across the middle of a bus, at most 1 um long
+proc valdrin::bus_middle {x1 x2} {
+    set middle [expr {($x1 + $x2) / 2}]
+    set middle [expr {$middle - $middle % 5}]
+    set half [expr {min(500, $middle - $x1)}]
+    return [list [expr {$middle - $half}] [expr {$middle + $half}]]
 }
 
 proc valdrin::need_number {name value} {

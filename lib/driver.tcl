@@ -18,22 +18,11 @@ proc valdrin::driver_check {parameters} {
     foreach name {taper w ratio l bus series_in series_force} {
         need_number $name [set $name]
     }
-    foreach name {series_in series_force} {
-        if {[set $name] < 1.0 - 1e-9 || [set $name] > 8.0 + 1e-9} {
-            error "$name = [set $name] is outside 1 to 8"
+    foreach {name low high} {taper 1 10 ratio 0.5 5 series_in 1 8 series_force 1 8} {
+        set value [set $name]
+        if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+            error "$name = $value is outside $low to $high"
         }
-    }
-    if {$taper < 1.0 - 1e-9} {
-        error "taper = $taper is below 1"
-    }
-    if {$taper > 10.0 + 1e-9} {
-        error "taper = $taper is above 10"
-    }
-    if {$ratio < 0.5 - 1e-9} {
-        error "ratio = $ratio is below 0.5"
-    }
-    if {$ratio > 5.0 + 1e-9} {
-        error "ratio = $ratio is above 5"
     }
     foreach name {w l bus} {
         on_grid $name [set $name]
@@ -351,9 +340,7 @@ proc valdrin::driver_draw {parameters} {
     # the first stage's gate: the parallel pair joined on its node, the
     # series pair joined through mid in the force column's spine
     set count [llength $placed]
-    set first 0
     if {$gate ne "inverter"} {
-        set first 2
         set side [expr {$gate eq "nor" ? "p" : "n"}]
         set other [expr {$side eq "p" ? "n" : "p"}]
         set node [driver_node 1 $stages]
@@ -406,7 +393,7 @@ proc valdrin::driver_draw {parameters} {
     # or to the output strap; the in column of a gate reaches it through the
     # force column
     set strap_ys {}
-    for {set c [expr {$first == 2 ? 1 : 0}]} {$c < $count} {incr c} {
+    for {set c [expr {$gate eq "inverter" ? 0 : 1}]} {$c < $count} {incr c} {
         set entry [lindex $placed $c]
         set target [expr {$c + 1 < $count ? $c + 1 : ""}]
         foreach side {n p} {
@@ -460,12 +447,9 @@ proc valdrin::driver_draw {parameters} {
                 break
             }
         }
-        lassign [dict get $array bus_x] dx1 ex2
+        lassign [bus_middle {*}[dict get $array bus_x]] x1 x2
         set spans [lsort -integer -index 0 [driver_buses $array s]]
         lassign [lindex $spans [expr {$side eq "n" ? 0 : "end"}]] y1 y2
-        set middle [expr {($dx1 + $ex2) / 2}]
-        set middle [expr {$middle - $middle % 5}]
-        set half [expr {min(500, $middle - $dx1)}]
-        pin $name m3 [expr {$middle - $half}] $y1 [expr {$middle + $half}] $y2 $index $use
+        pin $name m3 $x1 $y1 $x2 $y2 $index $use
     }
 }

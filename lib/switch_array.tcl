@@ -315,15 +315,15 @@ proc valdrin::switch_array_draw {parameters} {
             set middle [expr {$middle - $middle % 5}]
             set half [expr {min(500, ($fx2 - $fx1) / 2 - 50)}]
             set half [expr {$half - $half % 5}]
+            set span [list [expr {$middle - $half}] [expr {$middle + $half}]]
         } else {
-            set middle [expr {($dx1 + $ex2) / 2}]
-            set middle [expr {$middle - $middle % 5}]
-            set half [expr {min(500, $middle - $dx1)}]
+            set span [bus_middle $dx1 $ex2]
         }
+        lassign $span px1 px2
         foreach item $buses {
             lassign $item bus_net y1 y2
             if {$bus_net eq $net} {
-                pin $net m3 [expr {$middle - $half}] $y1 [expr {$middle + $half}] $y2 $index
+                pin $net m3 $px1 $y1 $px2 $y2 $index
                 break
             }
         }

@@ -7,13 +7,13 @@ foreach {name pattern} {
     drv_stages_zero.tcl         {stages must be at least 1}
     drv_stages_nine.tcl         {stages = 9 is more than 8}
     drv_stages_fraction.tcl     {stages must be an integer, not '2.5'}
-    drv_taper_low.tcl           {taper = 0.99 is below 1}
-    drv_taper_high.tcl          {taper = 10.01 is above 10}
+    drv_taper_low.tcl           {taper = 0.99 is outside 1 to 10}
+    drv_taper_high.tcl          {taper = 10.01 is outside 1 to 10}
     drv_w_narrow.tcl            {below the minimum finger width of 0.8 um}
     drv_w_off_grid.tcl          {w = 1.002 is not a multiple of the 5 nm grid}
     drv_w_word.tcl              {w must be a number}
-    drv_ratio_low.tcl           {ratio = 0.49 is below 0.5}
-    drv_ratio_high.tcl          {ratio = 5.01 is above 5}
+    drv_ratio_low.tcl           {ratio = 0.49 is outside 0.5 to 5}
+    drv_ratio_high.tcl          {ratio = 5.01 is outside 0.5 to 5}
     drv_fingers_zero.tcl        {fingers must be at least 1}
     drv_rows_zero.tcl           {rows must be at least 1}
     drv_rows_uneven.tcl         {fingers = 9 is not a multiple of rows = 2}
