@@ -1,0 +1,3 @@
+generator cap_bank
+topology series
+pull_down 2.64

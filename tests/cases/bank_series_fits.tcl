@@ -1,0 +1,4 @@
+generator cap_bank
+topology series
+bits 2
+w 1.42

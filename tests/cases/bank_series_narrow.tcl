@@ -1,0 +1,3 @@
+generator cap_bank
+topology series
+w 1.415

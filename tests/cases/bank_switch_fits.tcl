@@ -1,0 +1,3 @@
+generator cap_bank
+bits 2
+fingers 15

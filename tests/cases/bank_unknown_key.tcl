@@ -1,0 +1,2 @@
+generator cap_bank
+units 31

@@ -1,0 +1,2 @@
+generator cap_bank
+w 0.795
