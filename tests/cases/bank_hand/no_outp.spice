@@ -1,0 +1,3 @@
+.subckt bank_ref outp outn vss
+C0 outn vss 1f
+.ends
