@@ -116,13 +116,13 @@ test hand-limit "5.01 % off fails and 4.99 % off passes, either side" -body {
 } -result {0 1 0 1}
 
 test hand-good-log "a bench log's figure is read" -body {
-    bench_figure [case bank_hand/good.log] c_max_ff
+    bench_figure [case bank_hand/good.txt] c_max_ff
 } -result 690.0
 
 foreach {name pattern} {
-    no_figure.log   {prints no c_max_ff}
-    garbled.log     {prints c_max_ff as '6g0.0'}
-    missing.log     {is missing}
+    no_figure.txt   {prints no c_max_ff}
+    garbled.txt     {prints c_max_ff as '6g0.0'}
+    missing.txt     {is missing}
 } {
     test hand-bad-[file rootname $name] "a bench log that is $name fails" -body {
         catch {bench_figure [case bank_hand/$name] c_max_ff} message

@@ -27,7 +27,7 @@ A configuration is signed off only when the last line of `signoff run` is `SIGNO
     make signoff  # signs off both configurations with signoff run
     make test     # runs every test; the last line is "N passed, N failed"
 
-The duty spread test compares the driver's mismatch samples from the last `signoff run signoff/rflib.toml` with an estimate, so `make test` fails on a fresh clone until `make signoff` has run. `.ci/run` is the CI entry point: it installs what is missing, runs `make`, signs off both configurations, runs `make test` and prints `signoff/pending`.
+Two tests read the record of the last `signoff run signoff/rflib.toml`: the duty spread test compares the driver's mismatch samples with an estimate, and the bank's hand test compares its full-scale capacitance with a hand calculation. `make test` therefore fails on a fresh clone until `make signoff` has run. `.ci/run` is the CI entry point: it installs what is missing, runs `make`, signs off both configurations, runs `make test` and prints `signoff/pending`.
 
 ## Layout
 
@@ -37,6 +37,7 @@ The duty spread test compares the driver's mismatch samples from the last `signo
 | `cells/` | one parameter file per built cell, naming its generator |
 | `spice/` | hand-written SPICE netlist of each cell |
 | `bench/` | ngspice decks |
+| `study/` | studies outside CI, with the tables that their scripts generate |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | tcltest suites, `cases/`, `fixtures/`, `faults/` and `misses` |
 | `doc/` | design manual and review table |
