@@ -434,6 +434,437 @@ Tests of the driver
 
 ``tests/driver_bench.test`` runs the bench on a stand-in netlist (``tests/cases/driver/``) whose ``out`` is an ideal pulse train: 48 % and 52 % must read -2.00 and +2.00 within 0.02, the 20 ps edges 16 ps from 10 to 90 %, and the stand-in's force, which acts through 1 kohm and 10 fF, 10 ps of force delay, the lag of that filter behind a ramp. A copy of the bench with the deliberate bug of ``tests/faults/duty_sense.patch``, which adds up the low intervals in place of the high ones, must read the 48 % train as +2.00. An output that never crosses ``vdd/2`` must leave no duty figure, with the failed measurement in ngspice's output, which voids a run of ``signoff``.
 
+Capacitor bank
+--------------
+
+``lib/cap_bank.tcl`` draws a binary-weighted differential bank of ``cap_cmim`` units for the tank. Bit k has 2^k units and each unit has its own switch, so every bit has the same Q and the same ratio of off to on capacitance. A unit is two square capacitors side by side, one from ``outp`` and one from ``outn``, over its switch. The capacitors are drawn by the kit's ``sg13g2::cap_cmim_draw`` and the resistors by ``sg13g2::rppd_draw``, each once in a cell of its own, placed where needed and flattened into the bank, so the bank is one cell. The switch is a one-row ``sg13_lv_nmos`` array of the switch array's procedures, mirrored so that its drain bus lies under the capacitors' bottom plates.
+
+Two topologies are drawn:
+
+``shunt``
+   The two capacitors of a unit share one Metal5 bottom plate, the unit's node, and the switch takes that node to ``vss``.
+
+``series``
+   Each capacitor has its own bottom plate, the switch sits between the two plates, and each plate has an ``rppd`` pull-down to ``vss`` beside the switch.
+
+The units stand in a grid of 2^bits slots, ``2^(bits/2)`` units across and ``2^((bits+1)/2)`` rows up, rounded down and up. Slots that are point-symmetric about the grid's centre hold the same bit, so the centroid of every bit but the least significant one is exactly at the centre. Bit 0 takes the slot next to the centre, and the slot opposite it holds a spare unit whose switch gate is tied to ``vss``, so bit 0's centroid is half a slot off the centre in each direction. The other pairs are given out in raster order by a ruler sequence, so that the most significant bit takes every other pair and each lower bit every other pair of what is left. A ring of dummy capacitors, one capacitor wide, surrounds the units. Each dummy has both plates on ``vss``, its TopMetal1 tied to its Metal5 through TopVia1 on a tab that faces out of the array, and the dummies' bottom plates are one Metal5 ring.
+
+Each capacitor column carries a TopMetal1 strip over its capacitors' contacts, and a TopMetal2 finger of the minimum 2 um width over the strip, with TopVia2 at every capacitor, runs to a TopMetal2 bus: the ``outp`` bus above the array and the ``outn`` bus below it. The inner node reaches the switch's drain bus through stacked Via4 and Via3 below the plate, more than 0.81 um from the MIM (MIM.i). Every row has a Metal4 track across it for each bit, whether the row uses that bit or not, so that every unit sees the same wiring, and each gate spine reaches its track through Via2 and Via3. At the left, a Metal3 line for each bit joins its tracks, and its foot is the bit's pin. In the shunt topology a Metal4 strap along each row takes the switches' source buses to ``vss`` spines at both sides of the array: Metal2 to Metal4 at the right, and Metal2 and Metal3 at the left, under the dummies, where the bit tracks cross on Metal4. The switches' tap rows run on as a Metal1 rail across each row to both spines. The strap was added after the first extraction, in which the rail alone put about 3 ohm in series with the bank at code 31 and held its Q to 17 at ``tt``.
+
+The pins are ``outp`` and ``outn`` on their TopMetal2 buses, ``b0`` up to the last bit on the Metal3 bit lines, and ``vss`` on a Metal4 tab of the right spine. Each unit's node is labelled in the top cell: ``n<bit>_<unit>`` and ``nspare`` in the shunt topology, and ``np`` and ``nn`` with the same suffixes for the two plates of a series unit.
+
+.. list-table:: Parameters of ``cap_bank``
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+     - Meaning
+   * - ``kit``
+     - ``ihp-sg13g2``
+     - installed kits that the library supports
+     - process kit under ``$PDK_ROOT``
+   * - ``topology``
+     - ``shunt``
+     - ``shunt`` or ``series``
+     - where the unit's switch sits
+   * - ``bits``
+     - 5
+     - integer, 2 to 6
+     - bank bits, with 2^k units on bit k
+   * - ``cap``
+     - 3.75
+     - 2.0 to 20.0 um, half of it on the 5 nm grid
+     - side of each square capacitor
+   * - ``w``, ``l``, ``fingers``, ``dummies``, ``bus``
+     - 2.0, 0.13, 6, 1, 1.0
+     - as ``switch_array``, one row; the switch and, in the series topology, its pull-downs must fit under the unit's two capacitors
+     - the unit switch
+   * - ``pull_down``
+     - 2.0
+     - 0.5 um and up, half of it on the 5 nm grid, up to the length that fits beside the switch
+     - length of each ``rppd`` pull-down (0.5 um wide), series topology only
+
+The unit's pitch across is two capacitors with 0.6 um between Metal5 plates, and its row pitch is set by the capacitors or by the switch, whichever is taller. A switch wider than the two capacitors leave (less 3.2 um for the pull-downs in the series topology), a series switch too narrow to leave room for the source bus's riser above the bit tracks, and a pull-down longer than the height beside the switch are refused with their sizes.
+
+The kit's Magic rules write EXTBlock (111/0) only as a growth of the ``rsil`` layer, and nothing that is drawn makes them write it over ``rppd``: a bare ``rppd`` body, one with poly ends and one that touches ``rsil`` were each written and read back with KLayout, and only the ``rsil`` shape carried EXTBlock. A series bank therefore reaches GDS without EXTBlock, and an ``rppd`` without it extracts as no resistor in sign-off LVS. The series topology is drawn and read back through Magic's extraction in the tests, but it is not signed off, and ``valdrin:cell:cap_bank:series_extblock`` in ``signoff/pending`` and the listed miss ``series-extblock`` say so.
+
+Topology
+~~~~~~~~
+
+``study/bank_topology.tcl`` runs one unit of each topology on the kit's models at the three corners, with 4.2 um capacitors and a 16 um switch, the unit of ``bank_ref``, and writes ``study/bank_topology.txt`` (26 runs, 70 CPU-seconds, on 2026-12-22). Capacitance is seen from ``outp`` at 2.45 GHz with ``outn`` at AC ground, because in the amplifier one drain is always near ground, and also between the drains in antiphase. Stress is taken with the drains' half sines of 1.3 V peak, with ``reltol`` of 1e-5 (below). Figures at ``tt`` unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``shunt``
+     - ``series``, 52 kohm pull-downs
+     - ``series``, 1.2 kohm pull-downs
+   * - on capacitance from ``outp``
+     - 27.1 fF
+     - 19.7 fF
+     - 23.9 fF
+   * - off over on, from ``outp``
+     - 0.58
+     - 0.50
+     - 0.88
+   * - off over on, between the drains
+     - 1.00
+     - 0.36
+     - 0.78
+   * - Q on, off
+     - 58, 13500
+     - 62, 18
+     - 5.8, 2.3
+   * - lowest inner node, off unit
+     - 0.0 V
+     - -0.28 V
+     - -0.42 V
+   * - off switch's gate-to-source voltage at ``ff_cold``, threshold 0.421 V
+     - 0.0 V
+     - 0.27 V
+     - 0.38 V
+   * - largest voltage across a device at ``ff_cold``
+     - 1.300 V, the on unit's capacitor
+     - 1.477 V, the on switch from gate to node
+     - 1.442 V, the on switch from gate to node
+
+The shunt topology is chosen. Its off unit keeps at least half of its capacitance (R3), which raises the bank's fixed capacitance, but its nodes stay at or above ``vss`` and its devices within 1.3 V. A series unit's plates follow the drains' common mode, which swings from 0 to 0.65 V at twice the carrier, while a linear pull-down holds their mean at ``vss``, so they go 0.27 to 0.28 V below ``vss``: the switch junctions are forward-biased, and the on switch sees its gate at ``vdd`` against a node below ``vss``, 1.48 V at ``ff_cold``. Its pull-downs must also be tens of kilohms to keep its Q, which is far more ``rppd`` than fits in a unit, and a pull-down short enough to fit (2 um, 1.2 kohm) leaves a Q of 2 to 7. Between the drains in antiphase the shunt unit does not switch at all, because its node is then a virtual ground, so a purely differential test would miss its off state entirely (R3).
+
+With the default ``reltol`` of 1e-3, the integration error leaks about 40 nA of false average current into a floating off node, which drags it 0.25 V below ``vss`` in 300 ns at ``ff_cold``, by an amount that changes with the time step. At 1e-5 the node stays within 1 mV of its steady state at every step tried, and 1e-6 agrees to 0.03 mV, so the stress runs use 1e-5.
+
+Reference bank
+~~~~~~~~~~~~~~
+
+``bank_ref`` (``cells/bank_ref.tcl``, ``spice/bank_ref.spice``) is the 5-bit shunt bank with 4.2 um capacitors (27.1 fF each by the kit's model) and a switch of eight 2.0 um fingers per unit, in a grid of four units by eight rows with 36 dummy capacitors. Its area is 5410 um2. The first extraction of a 3.75 um bank with six fingers gave an LSB of 8.0 fF; the capacitors were grown for an LSB near 10 fF and the switch with them to keep the Q.
+
+``bench/capbank.sp`` holds ``outp`` at 0.45 V, the drains' mean level, with an AC source, and ``outn`` at 0.45 V and AC ground. For each of the 32 codes it sets the bit inputs to ``vdd`` or ``vss`` and takes the admittance into ``outp`` at 2.45 GHz. Two transients follow, at codes 0 and 31, which put every unit in both states: ``outp`` and ``outn`` are half sines of 1.3 V peak in antiphase, from 0 V at the start, for 4 ns with a 2 ps step and ``reltol`` of 1e-5, measured over the last 2 ns. A 10 ns run with a 1 ps step gave the same figures within 0.2 mV and took four times as long. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``code_c_ff``, ``code_q``
+     - capacitance and Q of each code, in code order
+   * - ``dnl_lsb``
+     - each of the 31 code steps over the LSB, less one; the LSB is the span from code 0 to code 31 over 31
+   * - ``inl_lsb``
+     - the code's capacitance less the straight line through codes 0 and 31, in LSB, the largest in size with its sign
+   * - ``c_min_ff``, ``c_max_ff``
+     - least and greatest capacitance over the codes
+   * - ``off_ratio``
+     - the MSB's capacitance off over on: every off unit presents the same capacitance and the MSB holds 16 of the 32 units, so the MSB off is half of code 0, and on it adds the step from code 0 to code 16
+   * - ``q_min``
+     - least Q over the codes
+   * - ``vpeak_v``
+     - largest voltage between two terminals of any capacitor or switch in either transient
+   * - ``forward_mv``
+     - deepest excursion of any unit's node below ``vss``, which forward-biases the switch's drain junction
+   * - ``off_margin_mv``
+     - the unit switch's threshold (``vth_v``, from a kit device of the same size in the deck at 50 mV drain bias) less the largest gate-to-source voltage of any off switch, taking the lower of its node and ``vss`` as the source
+
+The locked row ``capbank_dnl`` holds every ``dnl_lsb`` to 0.5 LSB at every corner. The project's own rows hold ``vpeak_v`` to 1.3 V (``capbank_vpeak``), ``q_min`` to at least 25 (``capbank_q``), ``forward_mv`` to 100 mV (``capbank_forward``) and ``off_margin_mv`` to at least 100 mV (``capbank_off_margin``). The Q floor is set by the bank's share of the tank's loss. The bank adds its fraction of the tank capacitance over its own Q to the inductor's loss, which is 1/Q = 0.1 for an inductor Q of 10. Even if the bank held half of the tank capacitance at its top code, a bank Q of 25 would add 0.02, a fifth of the inductor's loss, and less at the middle codes where the amplifier runs. A junction is counted as forward-biased once it is 100 mV forward, the same margin that the switch's gate is given against its threshold. These rows hold at every corner, not only at ``ff_cold``, where the threshold is lowest.
+
+Figures of ``signoff run signoff/rflib.toml`` on the RC-extracted ``bank_ref``, from ``.ci/run`` on a clean clone on 2026-12-22:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+   * - ``dnl_lsb``, least and greatest of the 31 steps
+     - -0.112, 0.139
+     - -0.104, 0.130
+     - -0.121, 0.150
+   * - ``inl_lsb``
+     - 0.30
+     - 0.28
+     - 0.31
+   * - ``c_min_ff``, ``c_max_ff``
+     - 630.1, 937.8
+     - 676.8, 1020.0
+     - 583.3, 854.9
+   * - LSB, from the span over 31
+     - 9.93 fF
+     - 11.07 fF
+     - 8.77 fF
+   * - ``off_ratio``
+     - 0.662
+     - 0.654
+     - 0.673
+   * - ``q_min``, at code 31
+     - 36.6
+     - 28.7
+     - 45.0
+   * - ``vpeak_v``
+     - 1.2979
+     - 1.2966
+     - 1.2986
+   * - ``forward_mv``
+     - 37.6
+     - 47.3
+     - 30.9
+   * - ``off_margin_mv``, with ``vth_v``
+     - 449.6, 0.451 V
+     - 475.7, 0.478 V
+     - 418.7, 0.421 V
+
+Every row is met. The DNL is within a third of the row's limit, because every bit is built of the same units with the same wiring. The largest step errors come where several bits change at once: +0.14 LSB from code 7 to code 8 and -0.11 LSB from code 19 to code 20 at ``tt``. ``vpeak_v`` is the on unit's capacitor, from the drain's 1.3 V peak to a node that the switch holds near ``vss``, and it has 1.4 to 3.4 mV to spare. ``off_margin_mv`` is within 2 mV of the whole threshold at every corner, so no off node went more than 2 mV below ``vss``, and ``forward_mv`` comes from the on units, whose nodes swing around ``vss`` because the switch's resistance carries the capacitors' current.
+
+The MSB's off-over-on ratio of 0.65 to 0.67 is above the 0.58 of the schematic unit in the study. Code 0 holds, besides the 32 off units, the wiring's fixed capacitance (about 81 fF from ``outp`` to the other nets, of which 39 fF is to ``outn`` through the interleaved columns), and the ratio counts half of it as the MSB's. Each unit's node also has about 11 fF of extracted capacitance to ``vss`` and the bit tracks (7.9 fF and 3.2 fF), which moves an off unit toward its full capacitance. The bank's range is 308 fF at ``tt`` over a fixed 630 fF, which the amplifier's tank budget must take (review R3).
+
+``tests/bank_hand.test`` compares ``c_max_ff`` at ``tt`` with a hand calculation: 31 units at 27.13 fF each by the kit's area (1.5 fF/um2) and perimeter (0.04 fF/um) terms, half a unit for the off spare, which gives 854.7 fF, plus the 81.2 fF of extracted capacitors from ``outp`` to the other nets, all of which are at AC ground at code 31. The hand value of 935.9 fF is 0.2 % under the bench's 937.8 fF, and the test allows 5 %. Without the wiring the hand value is 9 % low.
+
+The capacitance and Q of each code, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - C ``tt``, fF
+     - C ``ss_hot``, fF
+     - C ``ff_cold``, fF
+     - Q ``tt``
+     - Q ``ss_hot``
+     - Q ``ff_cold``
+   * - 0
+     - 630.1
+     - 676.8
+     - 583.3
+     - 390
+     - 385
+     - 395
+   * - 1
+     - 640.5
+     - 688.5
+     - 592.6
+     - 281
+     - 251
+     - 305
+   * - 2
+     - 650.6
+     - 699.7
+     - 601.5
+     - 216
+     - 185
+     - 242
+   * - 3
+     - 661.1
+     - 711.3
+     - 610.7
+     - 179
+     - 149
+     - 206
+   * - 4
+     - 670.5
+     - 721.9
+     - 619.0
+     - 153
+     - 126
+     - 179
+   * - 5
+     - 681.0
+     - 733.5
+     - 628.3
+     - 134
+     - 108
+     - 159
+   * - 6
+     - 690.0
+     - 743.7
+     - 636.2
+     - 121
+     - 97
+     - 144
+   * - 7
+     - 700.5
+     - 755.3
+     - 645.4
+     - 109
+     - 87
+     - 131
+   * - 8
+     - 711.8
+     - 767.8
+     - 655.5
+     - 98
+     - 77
+     - 118
+   * - 9
+     - 721.5
+     - 778.7
+     - 664.1
+     - 91
+     - 72
+     - 110
+   * - 10
+     - 732.3
+     - 790.6
+     - 673.7
+     - 83
+     - 65
+     - 101
+   * - 11
+     - 742.0
+     - 801.5
+     - 682.3
+     - 78
+     - 61
+     - 95
+   * - 12
+     - 752.2
+     - 812.8
+     - 691.2
+     - 73
+     - 57
+     - 89
+   * - 13
+     - 761.9
+     - 823.7
+     - 699.8
+     - 69
+     - 54
+     - 84
+   * - 14
+     - 771.6
+     - 834.6
+     - 708.3
+     - 65
+     - 51
+     - 80
+   * - 15
+     - 781.4
+     - 845.5
+     - 716.9
+     - 62
+     - 49
+     - 77
+   * - 16
+     - 790.8
+     - 856.0
+     - 725.2
+     - 60
+     - 47
+     - 75
+   * - 17
+     - 801.1
+     - 867.4
+     - 734.3
+     - 58
+     - 45
+     - 71
+   * - 18
+     - 811.0
+     - 878.5
+     - 743.1
+     - 55
+     - 43
+     - 68
+   * - 19
+     - 821.3
+     - 889.9
+     - 752.1
+     - 53
+     - 41
+     - 65
+   * - 20
+     - 830.1
+     - 899.8
+     - 759.8
+     - 51
+     - 40
+     - 63
+   * - 21
+     - 840.3
+     - 911.2
+     - 768.9
+     - 49
+     - 38
+     - 60
+   * - 22
+     - 849.2
+     - 921.3
+     - 776.7
+     - 48
+     - 37
+     - 59
+   * - 23
+     - 859.5
+     - 932.7
+     - 785.8
+     - 46
+     - 36
+     - 57
+   * - 24
+     - 869.8
+     - 944.2
+     - 795.0
+     - 44
+     - 35
+     - 55
+   * - 25
+     - 879.4
+     - 954.9
+     - 803.4
+     - 43
+     - 34
+     - 53
+   * - 26
+     - 890.0
+     - 966.6
+     - 812.8
+     - 42
+     - 33
+     - 51
+   * - 27
+     - 899.6
+     - 977.3
+     - 821.2
+     - 40
+     - 32
+     - 50
+   * - 28
+     - 909.1
+     - 987.9
+     - 829.6
+     - 39
+     - 31
+     - 49
+   * - 29
+     - 918.7
+     - 998.6
+     - 838.0
+     - 38
+     - 30
+     - 47
+   * - 30
+     - 928.2
+     - 1009.3
+     - 846.4
+     - 38
+     - 29
+     - 46
+   * - 31
+     - 937.8
+     - 1020.0
+     - 854.9
+     - 37
+     - 29
+     - 45
+
+The bench took 8.2 CPU-minutes for the three corners under ``signoff sim signoff/rflib.toml capbank`` (2 min 49 s, 2026-12-22), nearly all of it in the two transients on the extracted netlist, which has 1335 capacitors and a resistor network from the RC extraction.
+
+Tests of the bank
+~~~~~~~~~~~~~~~~~
+
+``tests/cap_bank.test`` refuses each parameter of ``cap_bank`` just past its limit (the topology, the bit count at 1, 7 and 2.5, the capacitor at 1.99 and 20.01 um and off the grid, a pull-down of 0.49 um and one 10 nm longer than fits, a switch one finger too wide, a series switch 5 nm too narrow for its riser, a finger under 0.8 um, no fingers), an unknown key, the kit ``nokit``, a garbled line and a missing file, and checks that the values just inside the same limits pass. It builds ``bank_ref``, a 3-bit shunt bank of 2.5 um capacitors with four 1.0 um fingers, and 5-bit and 3-bit series banks, and reads each back through Magic's extraction, with the position of every device from the extraction file. Each must be clean in Magic's DRC, and have 2^k units on bit k and one spare, every unit's node with one capacitor to each drain (or one plate to each drain in the series topology), a switch of the unit's finger count on the bit's input, one pull-down on each series plate, every bit's centroid within 5 nm of the centre of all units (bit 0 within one slot), and dummies at exactly the places of a one-capacitor ring around the units. The slot plan is also checked for every bit count from 2 to 6. The test ``series-extblock`` looks for EXTBlock over every ``rppd`` body in the series bank's GDS and fails, and it is listed in ``tests/misses``.
+
+``tests/capbank_bench.test`` runs the bench on stand-in banks of ideal capacitors switched by gate-controlled conductances (``tests/cases/capbank/``), each bank run once. A bank with one step of 1.6 LSB and one of 0.4 LSB must read +0.60 and -0.60 at those steps and 0.00 at the other 29, and a copy of the bench with the deliberate bug of ``tests/faults/capbank_dnl_sense.patch``, which takes every step downward, must fail that. The INL, the least and greatest capacitance, the least Q, the off-over-on ratio and the three stress figures are each read from banks in which the value to pick lies at different codes, nodes or runs, in both orders, against values worked by hand, and the threshold against the kit's 0.451 V at ``tt``. A bank that lacks one inner node prints no stress figures, and one whose ``outp`` reaches nothing prints no DNL, INL, Q or ratio. ``tests/bank_hand.test`` holds the hand calculation above, with a case 0.01 % past and inside its 5 % either way, and fails on a missing, garbled or figure-less bench log, a netlist without a capacitor on ``outp`` or with a value it cannot read, and a model file without the area term.
+
 Test runner
 -----------
 

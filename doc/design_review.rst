@@ -32,8 +32,8 @@ Findings of the design review
      - Device capacitance of about 1 pF per drain leaves only 0.2 pF of tank budget at a loaded Q of 2, and a disabled bank bit keeps at least half its capacitance.
      - serious
      - Budget written as device, wiring, fixed part and bank at mid code against QL times 0.65 pF; bank sized on its off-state ratio.
-     - Drain large-signal charge against width; ``capbank`` bench comparing the off bit with ``Cu/2``; retune showing the extracted resonance inside the bank's range.
-     - open: the sizing study and ``cap_bank`` are not built.
+     - Drain large-signal charge against width; ``capbank`` bench comparing the off bit with ``Cu/2``; retune showing the extracted resonance inside the bank's range. The bank's part: ``study/bank_topology.tcl`` compares the two topologies' off states and stress, and bench ``capbank`` in ``signoff/rflib.toml`` measures ``bank_ref`` from ``outp`` with ``outn`` at AC ground at all 32 codes and prints the MSB's off-over-on ratio.
+     - open for the budget and the retune: the sizing study and the retune are not built. The bank's part is done. A shunt unit off keeps 0.58 of its capacitance on the schematic, above ``Cu/2`` as the finding says, and does not switch at all between the drains in antiphase, while a series unit with ``rppd`` pull-downs forward-biases its switch junctions by 0.27 V and puts 1.48 V across its on switch at ``ff_cold`` (``study/bank_topology.txt``). The shunt topology was chosen and sized on its ratio. Extracted ``bank_ref`` spans 630 to 938 fF at ``tt`` (LSB 9.9 fF), with an MSB off-over-on ratio of 0.65 to 0.67 and ``capbank_dnl``, ``capbank_vpeak`` and ``capbank_q`` met at every corner (``.ci/run`` on a clean clone, 2026-12-22). Its 630 fF at code 0 is fixed capacitance that the tank budget must hold.
    * - R4
      - The most efficient code had the highest drain peak (1.325 V at ``tt``, 1.396 V at ``ff_cold``).
      - serious
@@ -57,7 +57,7 @@ Findings of the design review
      - serious
      - 32-code sweep at ``tt`` and ``ff_cold`` before layout; worst-code fault caught by the picker's test; opened bit chosen among those the nominal code uses.
      - The 32-code table, and both faults run under sign-off and recorded as caught or listed in ``tests/misses``.
-     - open: the bank, the retune and the faults are not built.
+     - open: the retune and the faults are not built. The bank is built (``bank_ref``); its capacitance at all 32 codes and three corners is in ``doc/design.rst`` (Capacitor bank), but the amplifier's own 32-code sweep needs the sizing study.
    * - R8
      - The switch with its cascode gave 1.31 and 1.67 ohm mm against the 1.0 ohm mm row.
      - moderate
