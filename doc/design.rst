@@ -863,7 +863,7 @@ Tests of the bank
 
 ``tests/cap_bank.test`` refuses each parameter of ``cap_bank`` just past its limit (the topology, the bit count at 1, 7 and 2.5, the capacitor at 1.99 and 20.01 um and off the grid, a pull-down of 0.49 um and one 10 nm longer than fits, a switch one finger too wide, a series switch 5 nm too narrow for its riser, a finger under 0.8 um, no fingers), an unknown key, the kit ``nokit``, a garbled line and a missing file, and checks that the values just inside the same limits pass. It builds ``bank_ref``, a 3-bit shunt bank of 2.5 um capacitors with four 1.0 um fingers, and 5-bit and 3-bit series banks, and reads each back through Magic's extraction, with the position of every device from the extraction file. Each must be clean in Magic's DRC, and have 2^k units on bit k and one spare, every unit's node with one capacitor to each drain (or one plate to each drain in the series topology), a switch of the unit's finger count on the bit's input, one pull-down on each series plate, every bit's centroid within 5 nm of the centre of all units (bit 0 within one slot), and dummies at exactly the places of a one-capacitor ring around the units. The slot plan is also checked for every bit count from 2 to 6. The test ``series-extblock`` looks for EXTBlock over every ``rppd`` body in the series bank's GDS and fails, and it is listed in ``tests/misses``.
 
-``tests/capbank_bench.test`` runs the bench on stand-in banks of ideal capacitors switched by gate-controlled conductances (``tests/cases/capbank/``), each bank run once. A bank with one step of 1.6 LSB and one of 0.4 LSB must read +0.60 and -0.60 at those steps and 0.00 at the other 29, and a copy of the bench with the deliberate bug of ``tests/faults/capbank_dnl_sense.patch``, which takes every step downward, must fail that. The INL, the least and greatest capacitance, the least Q, the off-over-on ratio and the three stress figures are each read from banks in which the value to pick lies at different codes, nodes or runs, in both orders, against values worked by hand, and the threshold against the kit's 0.451 V at ``tt``. A bank that lacks one inner node prints no stress figures, and one whose ``outp`` reaches nothing prints no DNL, INL, Q or ratio. ``tests/bank_hand.test`` holds the hand calculation above, with a case 0.01 % past and inside its 5 % either way, and fails on a missing, garbled or figure-less bench log, a netlist without a capacitor on ``outp`` or with a value it cannot read, and a model file without the area term.
+``tests/capbank_bench.test`` runs the bench on stand-in banks of ideal capacitors switched by gate-controlled conductances (``tests/cases/capbank/``), each bank run once. A bank with one step of 1.6 LSB and one of 0.4 LSB must read +0.60 and -0.60 at those steps and 0.00 at the other 29, and a copy of the bench with the deliberate bug of ``tests/faults/capbank_dnl_sense.patch``, which takes every step downward, must fail that. The INL, the least and greatest capacitance, the least Q, the off-over-on ratio and the three stress figures are each read from banks in which the value to pick lies at different codes, nodes or runs, in both orders, against values that follow from the stand-ins' elements, and the threshold against the kit's 0.451 V at ``tt``. A bank that lacks one inner node prints no stress figures, and one whose ``outp`` reaches nothing prints no DNL, INL, Q or ratio. ``tests/bank_hand.test`` holds the hand calculation above, with a case 0.01 % past and inside its 5 % either way, and fails on a missing, garbled or figure-less bench log, a netlist without a capacitor on ``outp`` or with a value it cannot read, and a model file without the area term.
 
 Test runner
 -----------

@@ -181,18 +181,22 @@ proc valdrin::cap_bank_kit_cell {cell script} {
     load $top
 }
 
-# via stack from metal1 up to metal5 over one 200 nm square
-proc valdrin::cap_bank_stack {x y from to} {
-    set layers {m1 via1 m2 via2 m3 via3 m4 via4 m5}
-    set first [lsearch $layers $from]
-    set last [lsearch $layers $to]
-    foreach layer [lrange $layers $first $last] {
+# metals over a rectangle, with each via level 100 nm inside them
+proc valdrin::cap_bank_layers {layers x1 y1 x2 y2} {
+    foreach layer $layers {
         if {[string match via* $layer]} {
-            rect $layer $x $y [expr {$x + 200}] [expr {$y + 200}]
+            rect $layer [expr {$x1 + 100}] [expr {$y1 + 100}] [expr {$x2 - 100}] [expr {$y2 - 100}]
         } else {
-            rect $layer [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 300}] [expr {$y + 300}]
+            rect $layer $x1 $y1 $x2 $y2
         }
     }
+}
+
+# via stack between two metals over one 200 nm square
+proc valdrin::cap_bank_stack {x y from to} {
+    set layers {m1 via1 m2 via2 m3 via3 m4 via4 m5}
+    set range [lrange $layers [lsearch $layers $from] [lsearch $layers $to]]
+    cap_bank_layers $range [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 300}] [expr {$y + 300}]
 }
 
 # one unit: two capacitors over their switch; nodes are the inner nets under
@@ -391,17 +395,12 @@ proc valdrin::cap_bank_draw {parameters} {
     set array_y2 [expr {$y0 + $rows * $row_pitch}]
 
     # dummies: the left and right columns in every unit row, then the bottom and top rows
-    set dummy_x2 $array_x2
     set top_y [expr {$array_y2 + $plate_y1}]
     set bottom_y [expr {$y0 + $plate_y1 - $row_pitch}]
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$y0 + $row * $row_pitch + $plate_y1}]
         cap_bank_dummy $parameters $plan [expr {$x0 - $pitch}] $y left
-        cap_bank_dummy $parameters $plan $dummy_x2 $y right
-        # the rail runs on under both dummies
-        lassign $tap tap_y1 tap_y2
-        set rail_y [expr {$y0 + $row * $row_pitch}]
-        rect m1 [expr {$x0 - $pitch}] [expr {$rail_y + $tap_y1 + 20}] [expr {$dummy_x2 + $pitch}] [expr {$rail_y + $tap_y2 - 20}]
+        cap_bank_dummy $parameters $plan $array_x2 $y right
     }
     for {set column -1} {$column <= 2 * $columns} {incr column} {
         set x [expr {$x0 + $column * $pitch}]
@@ -411,9 +410,9 @@ proc valdrin::cap_bank_draw {parameters} {
 
     # dummy plates joined into one ring of metal5
     set ring_x1 [expr {$x0 - $pitch}]
-    set ring_x2 [expr {$dummy_x2 + $plate}]
+    set ring_x2 [expr {$array_x2 + $plate}]
     rect m5 $ring_x1 $bottom_y [expr {$ring_x1 + $plate}] [expr {$top_y + $plate}]
-    rect m5 $dummy_x2 $bottom_y $ring_x2 [expr {$top_y + $plate}]
+    rect m5 $array_x2 $bottom_y $ring_x2 [expr {$top_y + $plate}]
     rect m5 $ring_x1 $bottom_y $ring_x2 [expr {$bottom_y + $plate}]
     rect m5 $ring_x1 $top_y $ring_x2 [expr {$top_y + $plate}]
 
@@ -425,31 +424,19 @@ proc valdrin::cap_bank_draw {parameters} {
     set spine_y2 [expr {$top_y + $plate - 200}]
     set left_x1 [expr {$ring_x1 - 1500}]
     set left_x2 [expr {$ring_x1 + 1500}]
-    foreach layer {m2 via2 m3 via3 m4} {
-        if {[string match via* $layer]} {
-            rect $layer [expr {$spine_x1 + 100}] [expr {$spine_y1 + 100}] [expr {$spine_x2 - 100}] [expr {$spine_y2 - 100}]
-        } else {
-            rect $layer $spine_x1 $spine_y1 $spine_x2 $spine_y2
-        }
-    }
-    foreach layer {m2 via2 m3} {
-        if {[string match via* $layer]} {
-            rect $layer [expr {$left_x1 + 100}] [expr {$spine_y1 + 100}] [expr {$left_x2 - 100}] [expr {$spine_y2 - 100}]
-        } else {
-            rect $layer $left_x1 $spine_y1 $left_x2 $spine_y2
-        }
-    }
+    cap_bank_layers {m2 via2 m3 via3 m4} $spine_x1 $spine_y1 $spine_x2 $spine_y2
+    cap_bank_layers {m2 via2 m3} $left_x1 $spine_y1 $left_x2 $spine_y2
     lassign $strap strap_y1 strap_y2
     for {set row 0} {$row < $rows} {incr row} {
         set rail_y [expr {$y0 + $row * $row_pitch}]
         lassign $tap tap_y1 tap_y2
-        rect m1 [expr {$left_x1}] [expr {$rail_y + $tap_y1 + 20}] [expr {$x0 - $pitch}] [expr {$rail_y + $tap_y2 - 20}]
+        # the tap rail runs on under the dummies to both spines
+        rect m1 $left_x1 [expr {$rail_y + $tap_y1 + 20}] $spine_x2 [expr {$rail_y + $tap_y2 - 20}]
         rect via1 [expr {$left_x1 + 100}] [expr {$rail_y + $tap_y1 + 50}] [expr {$left_x2 - 100}] [expr {$rail_y + $tap_y2 - 50}]
         if {$topology eq "shunt"} {
             rect m4 $left_x1 [expr {$rail_y + $strap_y1}] $spine_x2 [expr {$rail_y + $strap_y2}]
             rect via3 [expr {$left_x1 + 100}] [expr {$rail_y + $strap_y1 + 45}] [expr {$left_x2 - 100}] [expr {$rail_y + $strap_y2 - 45}]
         }
-        rect m1 [expr {$ring_x2 - 100}] [expr {$rail_y + $tap_y1 + 20}] $spine_x2 [expr {$rail_y + $tap_y2 - 20}]
         rect via1 [expr {$spine_x1 + 100}] [expr {$rail_y + $tap_y1 + 50}] [expr {$spine_x2 - 100}] [expr {$rail_y + $tap_y2 - 50}]
         # the ring's right side down to the spine, between two dummies, clear of MIM.i
         set stack_y [expr {$rail_y + $plate_y2 + ($row_pitch - $plate) / 2 - 100}]
@@ -466,7 +453,6 @@ proc valdrin::cap_bank_draw {parameters} {
         lappend lines $bit [list $lx1 $lx2]
         rect m3 $lx1 [expr {$bottom_y + 200}] $lx2 $array_y2
     }
-    set track_x1 [lindex [dict get $lines [expr {$bits - 1}]] 0]
     for {set row 0} {$row < $rows} {incr row} {
         set rail_y [expr {$y0 + $row * $row_pitch}]
         foreach {bit span} $lines {
