@@ -17,18 +17,6 @@ proc standin {name {vdd 1.2}} {
     return [bench_run $name-[string map {. _} $vdd] $::deck $name $vdd]
 }
 
-# every value printed under a name, in order; none when there is no number
-proc figures {log name} {
-    return [lmap {line value} [regexp -all -inline -line "^$name = (\\S*)\$" $log] {
-        expr {[string is double -strict $value] ? $value : "none"}
-    }]
-}
-
-proc figure {log name} {
-    set values [figures $log $name]
-    return [expr {[llength $values] == 1 ? [lindex $values 0] : "none"}]
-}
-
 proc near {value expected tolerance} {
     return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
 }

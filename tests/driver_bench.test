@@ -5,13 +5,6 @@ proc bench_run {tag deck standin duty} {
     bench_deck $deck $tag [list ".param vdd=1.2 duty=$duty" [list .include [file normalize $standin]]]
 }
 
-proc figure {log name} {
-    if {[regexp -line "^$name = (\[-+0-9.eE\]+)\$" $log -> value]} {
-        return $value
-    }
-    return none
-}
-
 set deck [file join $root bench driver.sp]
 set pulse [case driver/pulse.spice]
 

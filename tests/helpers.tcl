@@ -71,3 +71,16 @@ proc bench_deck {deck tag lines} {
     catch {exec sh -c "cd [list $work] && ngspice -b run.sp" 2>@1} log
     return $log
 }
+
+# every value printed under a name, in order; none when there is no number
+proc figures {log name} {
+    return [lmap {line value} [regexp -all -inline -line "^$name = (\\S*)\$" $log] {
+        expr {[string is double -strict $value] ? $value : "none"}
+    }]
+}
+
+# the one value printed under a name, or none when there is not exactly one
+proc figure {log name} {
+    set values [figures $log $name]
+    return [expr {[llength $values] == 1 ? [lindex $values 0] : "none"}]
+}
