@@ -151,50 +151,6 @@ proc valdrin::driver_device {side} {
     return [expr {$side eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
 }
 
-# a placed array's shapes in cell coordinates: x shift, frame origin and sense
-proc valdrin::driver_global {geometry x y sense} {
-    set flip [list apply {{y sense v} {expr {$sense > 0 ? $y + $v : $y - $v}}} $y $sense]
-    set buses {}
-    foreach item [dict get $geometry buses] {
-        lassign $item net y1 y2
-        set a [{*}$flip $y1]
-        set b [{*}$flip $y2]
-        lappend buses [list $net [expr {min($a, $b)}] [expr {max($a, $b)}]]
-    }
-    set taps {}
-    foreach tap [dict get $geometry tap_rows] {
-        set a [{*}$flip $tap]
-        set b [{*}$flip [expr {$tap + 300}]]
-        lappend taps [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
-    }
-    set bars {}
-    foreach bar [dict get $geometry gate_bars] {
-        lappend bars [{*}$flip $bar]
-    }
-    lassign [dict get $geometry bus_x] dx1 ex2
-    lassign [dict get $geometry spine] sx1 sy1 sx2 sy2
-    lassign [dict get $geometry bulk] bx1 by1 bx2 by2
-    lassign [dict get $geometry outline] ox1 oy1 ox2 oy2
-    set oa [{*}$flip $oy1]
-    set ob [{*}$flip $oy2]
-    return [dict create buses $buses taps $taps bars $bars \
-        bus_x [list [expr {$x + $dx1}] [expr {$x + $ex2}]] \
-        spine_x [list [expr {$x + $sx1}] [expr {$x + $sx2}]] \
-        bulk_x [list [expr {$x + $bx1}] [expr {$x + $bx2}]] \
-        outline [list [expr {$x + $ox1}] [expr {min($oa, $ob)}] [expr {$x + $ox2}] [expr {max($oa, $ob)}]]]
-}
-
-# buses of a net in a placed array
-proc valdrin::driver_buses {array net} {
-    set found {}
-    foreach item [dict get $array buses] {
-        if {[lindex $item 0] eq $net} {
-            lappend found [lrange $item 1 2]
-        }
-    }
-    return $found
-}
-
 # metal3 along a bus from x1 to x2
 proc valdrin::driver_run {x1 x2 span} {
     lassign $span y1 y2
@@ -263,12 +219,11 @@ proc valdrin::driver_draw {parameters} {
             set y [expr {$side eq "n" ? 0 : $y_p}]
             set sense [expr {$side eq "n" ? 1 : -1}]
             in_frame $x $y $sense {switch_array_paint $array}
-            set global [driver_global $geometry $x $y $sense]
+            set global [switch_array_placed $geometry $x $y $sense]
             dict set global s $s
             dict set global d $d
             dict set global frame [list $x $y $sense]
-            dict set global local_bus_x [dict get $geometry bus_x]
-            dict set global local_bulk [dict get $geometry bulk]
+            dict set global local $geometry
             dict set entry $side $global
         }
         lappend placed $entry
@@ -300,21 +255,14 @@ proc valdrin::driver_draw {parameters} {
                 dict set previous $side {}
                 continue
             }
-            # via1 cannot sit on the tap contacts, so the tie is a metal1 tongue
-            # between the first tap row and the diffusion, under the source bus
             lassign [dict get $array frame] x y sense
-            lassign [dict get $array local_bus_x] lx1 lx2
-            set lx2 [expr {min($lx2, [lindex [dict get $array local_bulk] 0] - 200)}]
-            in_frame $x $y $sense {
-                rect m1 $lx1 20 $lx2 620
-                rect via1 [expr {$lx1 + 45}] 340 [expr {$lx2 - 45}] 580
-            }
+            in_frame $x $y $sense {switch_array_tie [dict get $array local]}
             lassign [dict get $array bus_x] dx1 ex2
             set last [dict get $previous $side]
             if {$last ne ""} {
                 lassign [dict get $last bus_x] lx1 lx2
                 set outer [expr {$side eq "n" ? 0 : "end"}]
-                lassign [lindex [lsort -integer -index 0 [driver_buses $array s]] $outer] y1 y2
+                lassign [lindex [lsort -integer -index 0 [switch_array_buses $array s]] $outer] y1 y2
                 rect m2 $lx2 $y1 $dx1 $y2
                 rect m3 $lx2 $y1 $dx1 $y2
             }
@@ -351,7 +299,7 @@ proc valdrin::driver_draw {parameters} {
         lassign [dict get $force_column $other bus_x] bx1 bx2
         lassign [dict get $force_column $side bus_x] fx1 fx2
         lassign [dict get $force_column $other spine_x] force_x1 force_x2
-        foreach span [driver_buses [dict get $in_column $other] d] {
+        foreach span [switch_array_buses [dict get $in_column $other] d] {
             driver_run $ax2 $bx1 $span
         }
         set mid_ys {}
@@ -359,26 +307,26 @@ proc valdrin::driver_draw {parameters} {
             # the in device is at the node, and its bus is strapped to the
             # parallel pair's bus over the in spine
             set strap_ys {}
-            foreach span [concat [driver_buses [dict get $in_column $side] d] \
-                    [driver_buses [dict get $in_column $other] d]] {
+            foreach span [concat [switch_array_buses [dict get $in_column $side] d] \
+                    [switch_array_buses [dict get $in_column $other] d]] {
                 driver_run $in_x1 $ax1 $span
                 lappend strap_ys {*}$span
             }
             rect m3 $in_x1 [tcl::mathfunc::min {*}$strap_ys] $in_x2 [tcl::mathfunc::max {*}$strap_ys]
-            foreach span [driver_buses [dict get $in_column $side] s] {
+            foreach span [switch_array_buses [dict get $in_column $side] s] {
                 driver_run $sx2 $force_x2 $span
                 lappend mid_ys {*}$span
             }
-            foreach span [driver_buses [dict get $force_column $side] d] {
+            foreach span [switch_array_buses [dict get $force_column $side] d] {
                 driver_run $force_x1 $fx1 $span
                 lappend mid_ys {*}$span
             }
         } else {
-            foreach span [driver_buses [dict get $in_column $side] d] {
+            foreach span [switch_array_buses [dict get $in_column $side] d] {
                 driver_run $sx2 $force_x2 $span
                 lappend mid_ys {*}$span
             }
-            foreach span [driver_buses [dict get $force_column $side] s] {
+            foreach span [switch_array_buses [dict get $force_column $side] s] {
                 driver_run $force_x1 $fx1 $span
                 lappend mid_ys {*}$span
             }
@@ -402,7 +350,7 @@ proc valdrin::driver_draw {parameters} {
                 continue
             }
             lassign [dict get $array bus_x] dx1 ex2
-            foreach span [driver_buses $array d] {
+            foreach span [switch_array_buses $array d] {
                 if {$target eq ""} {
                     driver_run $ex2 $strap_x2 $span
                     lappend strap_ys {*}$span
@@ -448,7 +396,7 @@ proc valdrin::driver_draw {parameters} {
             }
         }
         lassign [bus_middle {*}[dict get $array bus_x]] x1 x2
-        set spans [lsort -integer -index 0 [driver_buses $array s]]
+        set spans [lsort -integer -index 0 [switch_array_buses $array s]]
         lassign [lindex $spans [expr {$side eq "n" ? 0 : "end"}]] y1 y2
         pin $name m3 $x1 $y1 $x2 $y2 $index $use
     }

@@ -86,11 +86,41 @@ proc valdrin::switch_array_layers {device} {
     return {ndiff ndc psd psc p}
 }
 
+# a row's diffusion, its gates and the contact stack of every column, in
+# the row's own frame; active gates run from y1 to y2, dummies to the tap
+proc valdrin::finger_row {frame device w l gates dummies yd y1 y2} {
+    lassign [switch_array_layers $device] diffusion diffusion_contact
+    set contact 160
+    set pitch [expr {$l + 2 * 110 + $contact}]
+    row_rect $frame $diffusion -70 $yd [expr {$gates * $pitch + $contact + 70}] [expr {$yd + $w}]
+    for {set gate 0} {$gate < $gates} {incr gate} {
+        set gx [expr {$gate * $pitch + $contact + 110}]
+        if {$gate < $dummies || $gate >= $gates - $dummies} {
+            # dummy gate tied to the tap
+            set gc [expr {$gx + $l / 2}]
+            set gc [expr {$gc - $gc % 5}]
+            row_rect $frame poly $gx 400 [expr {$gx + $l}] [expr {$yd + $w + 180}]
+            row_rect $frame poly [expr {$gc - 150}] 400 [expr {$gc + 150}] 700
+            row_rect $frame pc [expr {$gc - 80}] 470 [expr {$gc + 80}] 630
+            row_rect $frame m1 [expr {$gc - 80}] 20 [expr {$gc + 80}] 680
+        } else {
+            row_rect $frame poly $gx $y1 [expr {$gx + $l}] $y2
+        }
+    }
+    for {set column 0} {$column <= $gates} {incr column} {
+        set cx [expr {$column * $pitch}]
+        row_rect $frame $diffusion_contact $cx [expr {$yd + 70}] [expr {$cx + $contact}] [expr {$yd + $w - 70}]
+        row_rect $frame m1 [expr {$cx - 25}] [expr {$yd + 20}] [expr {$cx + 185}] [expr {$yd + $w - 20}]
+        row_rect $frame via1 [expr {$cx - 20}] [expr {$yd + 65}] [expr {$cx + 180}] [expr {$yd + $w - 65}]
+    }
+    return $pitch
+}
+
 # paints the array in the current frame and returns where its parts are
 proc valdrin::switch_array_paint {parameters} {
     set parameters [switch_array_check $parameters]
     dict with parameters {}
-    lassign [switch_array_layers $device] diffusion diffusion_contact tap_layer tap_contact ring_tap
+    lassign [switch_array_layers $device] - - tap_layer tap_contact ring_tap
     set w [to_nm $w]
     set l [to_nm $l]
     set bus [to_nm $bus]
@@ -146,23 +176,9 @@ proc valdrin::switch_array_paint {parameters} {
             lappend tap_rows [expr {$origin - 300}]
         }
 
-        # diffusion and fingers
-        row_rect $frame $diffusion $dx1 $yd $dx2 [expr {$yd + $w}]
+        # diffusion, fingers and column contacts
+        finger_row $frame $device $w $l $gates $dummies $yd [expr {$yd - 180}] $bar
         lappend well_ys [expr {$origin + $sense * $yd}] [expr {$origin + $sense * ($yd + $w)}]
-        for {set gate 0} {$gate < $gates} {incr gate} {
-            set gx [expr {$gate * $pitch + $contact + 110}]
-            if {$gate < $dummies || $gate >= $dummies + $fingers} {
-                # dummy gate tied to the tap
-                set gc [expr {$gx + $l / 2}]
-                set gc [expr {$gc - $gc % 5}]
-                row_rect $frame poly $gx 400 [expr {$gx + $l}] [expr {$yd + $w + 180}]
-                row_rect $frame poly [expr {$gc - 150}] 400 [expr {$gc + 150}] 700
-                row_rect $frame pc [expr {$gc - 80}] 470 [expr {$gc + 80}] 630
-                row_rect $frame m1 [expr {$gc - 80}] 20 [expr {$gc + 80}] 680
-            } else {
-                row_rect $frame poly $gx [expr {$yd - 180}] [expr {$gx + $l}] $bar
-            }
-        }
 
         # gate bar across the active fingers, out to the gate spine
         row_rect $frame poly $bx1 $bar $bx2 [expr {$bar + 300}]
@@ -174,9 +190,6 @@ proc valdrin::switch_array_paint {parameters} {
         # every column strapped on metal2 over its whole length
         for {set column 0} {$column < $columns} {incr column} {
             set cx [expr {$column * $pitch}]
-            row_rect $frame $diffusion_contact $cx [expr {$yd + 70}] [expr {$cx + $contact}] [expr {$yd + $w - 70}]
-            row_rect $frame m1 [expr {$cx - 25}] [expr {$yd + 20}] [expr {$cx + 185}] [expr {$yd + $w - 20}]
-            row_rect $frame via1 [expr {$cx - 20}] [expr {$yd + 65}] [expr {$cx + 180}] [expr {$yd + $w - 65}]
             if {[switch_array_column_net $column $dummies $fingers] eq "s"} {
                 row_rect $frame m2 [expr {$cx - 25}] [lindex $source_bus 1] [expr {$cx + 185}] [expr {$yd + $w - 20}]
             } else {
@@ -295,6 +308,60 @@ proc valdrin::switch_array_paint {parameters} {
         dict set geometry comb $comb_fingers
     }
     return $geometry
+}
+
+# a placed array's shapes in cell coordinates: x shift, frame origin and sense
+proc valdrin::switch_array_placed {geometry x y sense} {
+    set flip [list apply {{y sense v} {expr {$sense > 0 ? $y + $v : $y - $v}}} $y $sense]
+    set buses {}
+    foreach item [dict get $geometry buses] {
+        lassign $item net y1 y2
+        set a [{*}$flip $y1]
+        set b [{*}$flip $y2]
+        lappend buses [list $net [expr {min($a, $b)}] [expr {max($a, $b)}]]
+    }
+    set taps {}
+    foreach tap [dict get $geometry tap_rows] {
+        set a [{*}$flip $tap]
+        set b [{*}$flip [expr {$tap + 300}]]
+        lappend taps [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+    }
+    set bars {}
+    foreach bar [dict get $geometry gate_bars] {
+        lappend bars [{*}$flip $bar]
+    }
+    lassign [dict get $geometry bus_x] dx1 ex2
+    lassign [dict get $geometry spine] sx1 sy1 sx2 sy2
+    lassign [dict get $geometry bulk] bx1 by1 bx2 by2
+    lassign [dict get $geometry outline] ox1 oy1 ox2 oy2
+    set oa [{*}$flip $oy1]
+    set ob [{*}$flip $oy2]
+    return [dict create buses $buses taps $taps bars $bars \
+        bus_x [list [expr {$x + $dx1}] [expr {$x + $ex2}]] \
+        spine_x [list [expr {$x + $sx1}] [expr {$x + $sx2}]] \
+        bulk_x [list [expr {$x + $bx1}] [expr {$x + $bx2}]] \
+        outline [list [expr {$x + $ox1}] [expr {min($oa, $ob)}] [expr {$x + $ox2}] [expr {max($oa, $ob)}]]]
+}
+
+# buses of a net in a placed array
+proc valdrin::switch_array_buses {array net} {
+    set found {}
+    foreach item [dict get $array buses] {
+        if {[lindex $item 0] eq $net} {
+            lappend found [lrange $item 1 2]
+        }
+    }
+    return $found
+}
+
+# ties an array's source bus to its first tap row; via1 cannot sit on the
+# tap contacts, so the tie is a metal1 tongue under the bus, between the tap
+# row and the diffusion
+proc valdrin::switch_array_tie {geometry} {
+    lassign [dict get $geometry bus_x] x1 x2
+    set x2 [expr {min($x2, [lindex [dict get $geometry bulk] 0] - 200)}]
+    rect m1 $x1 20 $x2 620
+    rect via1 [expr {$x1 + 45}] 340 [expr {$x2 - 45}] 580
 }
 
 proc valdrin::switch_array_draw {parameters} {
