@@ -40,34 +40,6 @@ foreach name {bank_pull_down_fits.tcl bank_switch_fits.tcl bank_series_fits.tcl}
     } -result 0
 }
 
-# devices of a built bank as magic extracts them, with the position of each;
-# a .ext line holds the lower left of the device's first tile and its nets in quotes
-proc bank_devices {cell} {
-    set out [scratch bank-[file rootname [file tail $cell]]]
-    lassign [build_cell $cell $out] status output
-    if {$status} {
-        error "build failed: $output"
-    }
-    set mag [file join $out [file rootname [file tail $cell]].mag]
-    set back [readback $mag]
-    set handle [open [file rootname $mag].ext]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line {^scale \S+ \S+ (\S+)$} $text -> scale]} {
-        error "no scale line in the extraction"
-    }
-    set devices {}
-    foreach line [split $text \n] {
-        if {![regexp {^device \S+ (\S+) (-?\d+) (-?\d+) } $line -> type x y]} {
-            continue
-        }
-        set nets [lmap quoted [regexp -all -inline {"[^"]*"} $line] {string trim $quoted \"}]
-        # nanometres: the scale is in units of 10 nm
-        lappend devices [list $type [expr {$x * $scale * 10}] [expr {$y * $scale * 10}] $nets]
-    }
-    return [dict create drc [dict get $back drc] devices $devices]
-}
-
 # bit of an inner node, or none for a rail
 proc node_bit {net} {
     if {[regexp {^n[pn]?(\d)_\d+$} $net -> bit]} {
@@ -88,7 +60,7 @@ proc check_bank {cell} {
     set parameters [valdrin::cap_bank_check [dict remove [read_cell $cell] generator]]
     dict with parameters {}
     lassign [valdrin::cap_bank_grid $bits] columns rows
-    set back [bank_devices $cell]
+    set back [placed_devices $cell]
     set problems {}
     if {[dict get $back drc] != 0} {
         lappend problems "magic drc [dict get $back drc]"

@@ -10,58 +10,6 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 
-proc mismatch_parameters {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set found [dict create]
-    foreach kind {nmos pmos} {
-        foreach name {delvto factuo dl} {
-            if {![regexp -line "^\\.param sg13g2_lv_${kind}_${name}_mm\\s*=\\s*(\\S+)" $text -> value]} {
-                error "$path gives no $name mismatch for $kind"
-            }
-            dict set found $kind $name $value
-        }
-    }
-    return $found
-}
-
-# device lines of a netlist: name d g s b model w l ng, lengths in um
-proc netlist_devices {path} {
-    set handle [open $path]
-    set devices {}
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)$} $line \
-                -> name d g s b model w l ng]} {
-            lappend devices [list $name $d $g $s $b $model $w $l $ng]
-        }
-    }
-    close $handle
-    if {![llength $devices]} {
-        error "$path has no device lines"
-    }
-    return $devices
-}
-
-# the netlist with one device changed: a gate offset in volts, a width factor, a length step in um
-proc moved_netlist {devices target gate_shift width_factor length_step} {
-    set lines {".subckt drv_ref in force out vdd vss"}
-    foreach device $devices {
-        lassign $device name d g s b model w l ng
-        if {$name eq $target} {
-            if {$gate_shift != 0} {
-                lappend lines "V$name $g ${name}_gate $gate_shift"
-                set g ${name}_gate
-            }
-            set w [expr {$w * $width_factor}]
-            set l [expr {$l + $length_step}]
-        }
-        lappend lines [format "%s %s %s %s %s %s w=%.6fu l=%.6fu ng=%d" $name $d $g $s $b $model $w $l $ng]
-    }
-    lappend lines ".ends"
-    return [join $lines \n]
-}
-
 proc duty_run {tag netlist} {
     set log [bench_deck [file join $::root bench driver.sp] spread-$tag [list ".param vdd=1.2" $netlist]]
     if {![regexp -line {^duty_err_pct = ([-+0-9.eE]+)$} $log -> value]} {
@@ -70,30 +18,11 @@ proc duty_run {tag netlist} {
     return $value
 }
 
-# mean +- 3 sigma that signoff wrote for the driver_duty row
-proc signoff_sigma {path} {
-    if {![file exists $path]} {
-        error "$path is missing: run 'signoff run signoff/rflib.toml' first"
-    }
-    set handle [open $path]
-    set bounds {}
-    foreach line [split [read $handle] \n] {
-        if {[string match {driver_duty,*} $line]} {
-            set fields [split $line ,]
-            lappend bounds [lindex $fields end-2]
-        }
-    }
-    close $handle
-    if {[llength $bounds] != 2 || ![string is double -strict [lindex $bounds 0]] || ![string is double -strict [lindex $bounds 1]]} {
-        error "$path holds no pair of driver_duty bounds: $bounds"
-    }
-    return [expr {abs([lindex $bounds 1] - [lindex $bounds 0]) / 6.0}]
-}
-
 proc estimate {} {
     set kit [mismatch_parameters [file join $::models sg13g2_moslv_mismatch.lib]]
     set devices [netlist_devices [file join $::root spice drv_ref.spice]]
-    set nominal [duty_run nominal [moved_netlist $devices none 0 1.0 0.0]]
+    set header ".subckt drv_ref in force out vdd vss"
+    set nominal [duty_run nominal [moved_netlist $header $devices none 0 1.0 0.0]]
     set total 0.0
     foreach device $devices {
         lassign $device name d g s b model w l ng
@@ -105,9 +34,9 @@ proc estimate {} {
         # a higher threshold: the nmos gate seen lower, the pmos gate higher
         set shift [expr {$kind eq "nmos" ? -$vt : $vt}]
         foreach {tag netlist} [list \
-                $name-vt [moved_netlist $devices $name $shift 1.0 0.0] \
-                $name-beta [moved_netlist $devices $name 0 [expr {1.0 + $beta}] 0.0] \
-                $name-length [moved_netlist $devices $name 0 1.0 $length]] {
+                $name-vt [moved_netlist $header $devices $name $shift 1.0 0.0] \
+                $name-beta [moved_netlist $header $devices $name 0 [expr {1.0 + $beta}] 0.0] \
+                $name-length [moved_netlist $header $devices $name 0 1.0 $length]] {
             set step [expr {[duty_run $tag $netlist] - $nominal}]
             set total [expr {$total + $step * $step}]
         }
@@ -126,21 +55,21 @@ test parameters-missing "a model file without them is refused" -body {
 } -returnCodes error -match glob -result {*gives no delvto mismatch for nmos}
 
 test bounds-missing "a missing signoff record is refused" -body {
-    signoff_sigma [case driver/nowhere.csv]
+    signoff_sigma [case driver/nowhere.csv] driver_duty
 } -returnCodes error -match glob -result {*is missing*}
 
 test bounds-garbled "a record without both bounds is refused" -body {
-    signoff_sigma [case driver/values_garbled.csv]
+    signoff_sigma [case driver/values_garbled.csv] driver_duty
 } -returnCodes error -match glob -result {*holds no pair of driver_duty bounds*}
 
 test bounds-read "the sigma is a sixth of the span between the bounds, in either order" -body {
-    list [format %.3f [signoff_sigma [case driver/values_rising.csv]]] \
-        [format %.3f [signoff_sigma [case driver/values_falling.csv]]]
+    list [format %.3f [signoff_sigma [case driver/values_rising.csv] driver_duty]] \
+        [format %.3f [signoff_sigma [case driver/values_falling.csv] driver_duty]]
 } -result {0.200 0.200}
 
 # the samples must spread as the kit's mismatch makes them, within a factor of 2
 test spread "signoff's duty spread is within a factor of 2 of the estimate" -body {
-    set measured [signoff_sigma $values]
+    set measured [signoff_sigma $values driver_duty]
     set expected [estimate]
     puts "duty sigma: signoff [format %.4f $measured] %, estimate [format %.4f $expected] %"
     expr {$measured >= 0.5 * $expected && $measured <= 2.0 * $expected}

@@ -84,3 +84,105 @@ proc figure {log name} {
     set values [figures $log $name]
     return [expr {[llength $values] == 1 ? [lindex $values 0] : "none"}]
 }
+
+# devices of a built cell as magic extracts them, with the position of each;
+# a .ext line holds the lower left of the device's first tile and its nets in quotes
+proc placed_devices {cell} {
+    set out [scratch placed-[file rootname [file tail $cell]]]
+    lassign [build_cell $cell $out] status output
+    if {$status} {
+        error "build failed: $output"
+    }
+    set mag [file join $out [file rootname [file tail $cell]].mag]
+    set back [readback $mag]
+    set handle [open [file rootname $mag].ext]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^scale \S+ \S+ (\S+)$} $text -> scale]} {
+        error "no scale line in the extraction"
+    }
+    set devices {}
+    foreach line [split $text \n] {
+        if {![regexp {^device \S+ (\S+) (-?\d+) (-?\d+) } $line -> type x y]} {
+            continue
+        }
+        set nets [lmap quoted [regexp -all -inline {"[^"]*"} $line] {string trim $quoted \"}]
+        # nanometres: the scale is in units of 10 nm
+        lappend devices [list $type [expr {$x * $scale * 10}] [expr {$y * $scale * 10}] $nets]
+    }
+    return [dict create drc [dict get $back drc] devices $devices]
+}
+
+# mismatch parameters of the kit's lv devices, each the sigma of one draw
+proc mismatch_parameters {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set found [dict create]
+    foreach kind {nmos pmos} {
+        foreach name {delvto factuo dl dw} {
+            if {![regexp -line "^\\.param sg13g2_lv_${kind}_${name}_mm\\s*=\\s*(\\S+)" $text -> value]} {
+                error "$path gives no $name mismatch for $kind"
+            }
+            dict set found $kind $name $value
+        }
+    }
+    return $found
+}
+
+# device lines of a netlist: name d g s b model w l ng, lengths in um
+proc netlist_devices {path} {
+    set handle [open $path]
+    set devices {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)$} $line \
+                -> name d g s b model w l ng]} {
+            lappend devices [list $name $d $g $s $b $model $w $l $ng]
+        }
+    }
+    close $handle
+    if {![llength $devices]} {
+        error "$path has no device lines"
+    }
+    return $devices
+}
+
+# a netlist with one device changed: a gate offset in volts, a width
+# factor, a length step in um
+proc moved_netlist {header devices target gate_shift width_factor length_step} {
+    set lines [list $header]
+    foreach device $devices {
+        lassign $device name d g s b model w l ng
+        if {$name eq $target} {
+            if {$gate_shift != 0} {
+                lappend lines "V$name $g ${name}_gate $gate_shift"
+                set g ${name}_gate
+            }
+            set w [expr {$w * $width_factor}]
+            set l [expr {$l + $length_step}]
+        }
+        lappend lines [format "%s %s %s %s %s %s w=%.6fu l=%.6fu ng=%d" $name $d $g $s $b $model $w $l $ng]
+    }
+    lappend lines ".ends"
+    return [join $lines \n]
+}
+
+# sigma of a 3sigma row from the bounds that signoff wrote for it
+proc signoff_sigma {path row} {
+    if {![file exists $path]} {
+        error "$path is missing: run 'signoff run signoff/rflib.toml' first"
+    }
+    set handle [open $path]
+    set bounds {}
+    foreach line [split [read $handle] \n] {
+        if {[string match "$row,*" $line]} {
+            set fields [split $line ,]
+            lappend bounds [lindex $fields end-2]
+        }
+    }
+    close $handle
+    if {[llength $bounds] != 2 || ![string is double -strict [lindex $bounds 0]] || ![string is double -strict [lindex $bounds 1]]} {
+        error "$path holds no pair of $row bounds: $bounds"
+    }
+    return [expr {abs([lindex $bounds 1] - [lindex $bounds 0]) / 6.0}]
+}
