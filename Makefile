@@ -9,7 +9,7 @@ SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 PYTHON ?= python3
 
 # cells whose generator draws a guard ring
-RINGED := $(basename $(notdir $(shell grep -l -E '^(generator +(guard_ring|driver)|taps +ring) *$$' cells/*.tcl)))
+RINGED := $(basename $(notdir $(shell grep -l -E '^(generator +(guard_ring|driver|cross_pair)|taps +ring) *$$' cells/*.tcl)))
 
 .PHONY: all layouts rings test signoff clean
 

@@ -865,6 +865,194 @@ Tests of the bank
 
 ``tests/capbank_bench.test`` runs the bench on stand-in banks of ideal capacitors switched by gate-controlled conductances (``tests/cases/capbank/``), each bank run once. A bank with one step of 1.6 LSB and one of 0.4 LSB must read +0.60 and -0.60 at those steps and 0.00 at the other 29, and a copy of the bench with the deliberate bug of ``tests/faults/capbank_dnl_sense.patch``, which takes every step downward, must fail that. The INL, the least and greatest capacitance, the least Q, the off-over-on ratio and the three stress figures are each read from banks in which the value to pick lies at different codes, nodes or runs, in both orders, against values that follow from the stand-ins' elements, and the threshold against the kit's 0.451 V at ``tt``. A bank that lacks one inner node prints no stress figures, and one whose ``outp`` reaches nothing prints no DNL, INL, Q or ratio. ``tests/bank_hand.test`` holds the hand calculation above, with a case 0.01 % past and inside its 5 % either way, and fails on a missing, garbled or figure-less bench log, a netlist without a capacitor on ``outp`` or with a value it cannot read, and a model file without the area term.
 
+Cross-coupled pair
+------------------
+
+``lib/cross_pair.tcl`` draws two matched devices A and B with each gate on the other's drain, in a common-centroid pattern, and with ``latch 1`` the phase-holding latch: an NMOS and a PMOS pair as two cross-coupled inverters, whose supply paths a series NMOS and a series PMOS open on ``disable``. The finger rows are the switch array's own (``valdrin::finger_row``), and each pair or latch side sits in a ring of the guard ring generator.
+
+A device is made of two-finger units, each a drain column between two gates with a source column on either side, so that neighbouring units share their source columns. With one row the units run ABBA repeated, and with two rows the second row is mirrored above the first and holds the first row's pattern with A and B swapped (ABBA over BAAB). Both place the centroids of A and B at the same point only when each device has an even number of units, so ``fingers`` must be a multiple of 4. Every unit's two gates are joined by a poly bridge under its drain column, which goes down through Metal1 and Via1 to the Metal3 gate bus of its device. The drain column is strapped up on Metal2 over the poly ends to the Metal3 drain bus of its device, and every source column down to the Metal2 and Metal3 source bus just above the tap row. Each strap meets only its own bus through Via2 and passes under the other bus on Metal2. A Metal4 strap at the left joins A's gate bus to B's drain bus (``db``), and one at the right joins B's gate bus to A's drain bus (``da``). With two rows each row has its own drain buses, because the straps of the two rows to their far buses would meet in every column where the patterns put A in one row and B in the other, and two more Metal4 straps outside them join the two source buses. The second row also swaps the places of A's and B's gate buses and drain buses, so that each device has the longer straps in one row and the shorter in the other. Dummies at each row end have their gates on the tap and both diffusions on the source, as in the switch array.
+
+Each row has its own tap row under its source bus, and a Metal1 bulk spine at the right runs the tap rows to the ring, which lies 0.3 um outside the pair. The pins of a pair are ``da`` and ``db`` on their Metal4 straps, ``s`` at the middle of the source bus and ``b`` on the ring.
+
+In a latch the NMOS pair has ``w`` and the PMOS pair ``ratio`` times that, each with ``fingers`` fingers a device. The series devices are one-row switch arrays of ``series`` times ``fingers`` fingers at the width of their pair, to the left of the pairs. As in the driver, the NMOS side stands in a p ring and the PMOS side, mirrored, in an n ring 1 um above it, so that the drain buses of the two pairs face each other. A Metal3 jog between a series device and its pair takes the series device's drain bus to the pair's source bus, as the nets ``sn`` and ``sp``. The series devices' sources are tied to their tap rows, and the Metal4 straps of the NMOS pair run on across the gap into those of the PMOS pair. The pins are ``da`` and ``db`` on the straps, ``disable`` and ``disable_n`` on the gate spines of the series PMOS and NMOS, and ``vdd`` and ``vss`` on the series devices' source buses.
+
+.. list-table:: Parameters of ``cross_pair``
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+     - Meaning
+   * - ``kit``
+     - ``ihp-sg13g2``
+     - installed kits that the library supports
+     - process kit under ``$PDK_ROOT``
+   * - ``device``
+     - ``sg13_lv_nmos``
+     - ``sg13_lv_nmos`` or ``sg13_lv_pmos``, and ``sg13_lv_nmos`` for a latch
+     - transistor of the pair
+   * - ``w``
+     - 2.0
+     - 0.8 um and up, on the 5 nm grid, the finger's far end within 20 um of its tap (LU.b)
+     - finger width of the pair, the NMOS pair in a latch
+   * - ``l``
+     - 0.13
+     - the kit's minimum (0.13 um) and up, on the 5 nm grid
+     - gate length of every device
+   * - ``fingers``
+     - 8
+     - a multiple of 4
+     - fingers of each device
+   * - ``rows``
+     - 1
+     - 1 or 2
+     - rows of each pair
+   * - ``dummies``
+     - 1
+     - integer, 0 and up
+     - dummy fingers at each end of each row
+   * - ``bus``
+     - 1.0
+     - 1.0 to 30 um, on the 5 nm grid, within the latch-up reach
+     - width of every bus
+   * - ``latch``
+     - 0
+     - 0 or 1
+     - a pair, or two cross-coupled inverters with the disable
+   * - ``ratio``
+     - 2.0
+     - 0.5 to 5
+     - PMOS finger width over ``w`` in a latch, rounded to the 5 nm grid
+   * - ``series``
+     - 2.0
+     - 1 to 8
+     - fingers of each series device over ``fingers``
+   * - ``ring_width``, ``ring_pitch``
+     - 0.3, 0.34
+     - as ``width`` and ``pitch`` of ``guard_ring``
+     - the rings
+
+The buses between the tap row and the diffusion put 4.8 um of the latch-up reach between the tap and the fingers at a 1 um bus, so the widest finger is 15.17 um, and the bus can grow to only about 5.8 um before even a 0.8 um finger is out of reach.
+
+Reference pair
+~~~~~~~~~~~~~~
+
+``xpair_ref`` (``cells/xpair_ref.tcl``, ``spice/xpair_ref.spice``) is an NMOS pair of 16 fingers of 4.75 um by 0.5 um a device, 38 um2 of gate each (R9), in two rows with one dummy at each row end. Its area is 589 um2. ``bench/xpair.sp`` holds both drains, and so both gates, at ``vdd/2`` with the sources at ``vss`` and prints ``mismatch_pct``, ``100*(I_A - I_B)/((I_A + I_B)/2)``, and the two currents. The locked row ``xpair_mismatch`` judges the mismatch at mean plus and minus three sigma of 40 mismatch samples at ``tt``.
+
+The length was chosen with the area held at 38 um2. ``study/xpair_length.tcl`` runs 40 mismatch samples of the pair at 0.6 V on the kit's ``mos_tt_mismatch`` models, one instance a finger as in the extracted netlist, and writes ``study/xpair_length.txt`` (4 runs, 28 CPU-seconds, 2026-12-22). The sigma is 1.10 % at 0.13 um (146 fingers of 2 um), 0.54 % at 0.25 um, 0.49 % at 0.5 um and 0.46 % at 1.0 um. At the minimum length the mean and three sigma reach 3.7 %, and the row would fail. The study does not split the spread into its terms. From 0.25 um on the length matters little, and 0.5 um keeps the current, and so the wiring's drop, near 2.6 mA at a moderate finger count.
+
+Figures of ``signoff run signoff/rflib.toml`` on the RC-extracted ``xpair_ref``, 40 samples at ``tt``, 2026-12-22:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``mismatch_pct``, mean and sigma
+     - 0.10 %, 0.571 %
+   * - ``mismatch_pct`` at mean plus and minus three sigma
+     - -1.61 % to 1.81 %, against -3 % to 3 %
+   * - ``mismatch_pct``, least and greatest sample
+     - -1.13 %, 1.69 %
+   * - ``current_a_ua``, ``current_b_ua``, mean
+     - 2474 uA, 2471 uA
+
+``tests/xpair_spread.test`` compares the sigma with a Pelgrom estimate from the kit's mismatch parameters: each device of the schematic is moved in turn by one sigma of threshold (``delvto`` over the square root of its gate area), current factor (``factuo`` likewise), and length and width (``dl`` and ``dw`` of one finger over the square root of its 16 fingers), the bench is run at ``tt`` for each, and the steps add in quadrature. The estimate is 0.542 % against 0.571 % from the samples.
+
+Reference latch
+~~~~~~~~~~~~~~~
+
+The latch sits between the two branches' switch gates, the outputs of the two switch drivers. Those are the nodes that the force holds high in power-down, and a disabled latch must not draw current against them (second review, case S2). ``study/latch_role.tcl`` runs two ``drv_ref`` chains into their 700 um switch gates with the latch in place, on the schematic at the three corners, and writes ``study/latch_role.txt`` (57 runs, 38 CPU-seconds, 2026-12-22). The latch is weak against the drivers' 160 um and 320 um output stages, and the share of a 10 ps LO skew that it removes is about equal to the share of driver power that it adds:
+
+.. list-table:: Skew between the switch gates at ``tt``, rising ``out_p`` to falling ``out_n``
+   :header-rows: 1
+
+   * - NMOS width a device
+     - Complementary LO
+     - LO with 10 ps of skew
+     - Skew removed of the 10 ps
+     - Power of both chains with the skewed LO
+   * - none
+     - 4.04 ps
+     - 14.04 ps
+     -
+     - 14.54 mW
+   * - 5 um
+     - 3.65 ps
+     - 13.30 ps
+     - 3.5 %
+     - 15.03 mW
+   * - 10 um
+     - 3.32 ps
+     - 12.64 ps
+     - 6.8 %
+     - 15.49 mW
+   * - 20 um
+     - 2.75 ps
+     - 11.42 ps
+     - 13.3 %
+     - 16.42 mW
+   * - 40 um
+     - 1.89 ps
+     - 9.41 ps
+     - 24.8 %
+     - 18.38 mW
+
+``latch_ref`` (``cells/latch_ref.tcl``, ``spice/latch_ref.spice``) takes the 20 um point, the smallest that removes more than a tenth of the added skew (the change of the skew under the skewed LO less its change under the complementary one): 8 fingers of 2.5 um by 0.13 um per NMOS device and of 5.0 um per PMOS device, one row each with one dummy at each end, and series devices of 16 fingers, 40 um of NMOS and 80 um of PMOS. Its area is 688 um2. In the study it shortens the high time of both switch gates by about 0.3 % of the period at ``tt`` and 0.15 % at ``ss`` and ``ff``, and its series devices carry at most 3.5 mA at ``tt`` and 4.9 mA at ``ff``. The latch of the amplifier will be sized again for its role and judged by the ``duty`` rows (R9).
+
+``bench/latch.sp`` runs two copies of the latch. The first is disabled (``disable`` at ``vdd``, ``disable_n`` at ``vss``) with both nodes held at ``vdd``, and ``idd_disabled_ua`` is the current drawn from every source held at ``vdd``: the supply, the two node sources and ``disable``. The second starts from ``vdd/2`` plus and minus 50 mV on nodes that each carry the gate of a 700 um switch, ``disable`` is released with a 40 ps edge that crosses ``vdd/2`` at 70 ps, and ``regen_ps`` is the time from that crossing until ``da`` is 0.9 ``vdd`` above ``db``. The row ``latch_disabled`` holds ``idd_disabled_ua`` at 27 C to the latch's share of the power-down budget below, so the whole bench runs at 27 C at each corner's process and supply.
+
+.. list-table:: Power-down budget at 27 C, both supplies
+   :header-rows: 1
+
+   * - Part
+     - Share
+   * - cascode stacks of both branches, from ``vpa``
+     - 1.5 uA
+   * - two switch drivers, forced
+     - 1.0 uA
+   * - cascode bias inverters and dividers
+     - 1.0 uA
+   * - bank and its bit buffers
+     - 0.5 uA
+   * - sequencer
+     - 0.5 uA
+   * - phase-holding latch, disabled
+     - 0.25 uA
+   * - unassigned
+     - 0.25 uA
+   * - ``pdown_idd``
+     - 5 uA
+
+The shares are allocations, not measurements. The review of the sequencer measured under 0.2 uA at ``tt`` and about 0.6 uA at ``ff`` for lumped stacks of the whole amplifier at 27 C.
+
+Figures of ``signoff run signoff/rflib.toml`` on the RC-extracted ``latch_ref``, 2026-12-22, all at 27 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+   * - ``idd_disabled_ua``
+     - 0.0012
+     - 0.00006
+     - 0.0079
+   * - ``regen_ps``
+     - 452
+     - 659
+     - 347
+
+``latch_disabled`` is met, 31 times under its share at ``ff_cold``. Nearly all of the current is the leakage of the off series NMOS, which holds ``sn`` while both NMOS of the pair are on. The study drew 2968 uA from the same forced nodes with no disable (``study/latch_force.sp``). Regeneration into the switch gates takes about one LO period, so the latch holds the phases against slow drift and mismatch and leaves each edge to the drivers.
+
+Tests of the pair
+~~~~~~~~~~~~~~~~~
+
+``tests/cross_pair.test`` refuses each parameter of ``cross_pair`` just past its limit (among them 6 fingers, which cannot be common-centroid, and a PMOS finger of a latch past the latch-up reach), an unknown key, the kit ``nokit``, a garbled line and a missing file, and checks that the values just inside the same limits pass. A bus of 30 um is refused for its reach, not its width. The pattern is checked for every allowed finger count up to 64 in one and two rows. The test builds ``xpair_ref``, a one-row PMOS pair of four 1.5 um by 0.2 um fingers with two dummies at each end (``xp_pmos_one_row``), ``latch_ref`` and a two-row latch of 1.0 um by 0.15 um with ratio 3, series 1.5 and no dummies (``lt_two_rows``), and reads each back through Magic's extraction with the position of every device. Each must be clean in Magic's DRC and pass the ring check, and each pair must have ``fingers`` fingers on A (gate on ``db``, drain on ``da``) and on B (the reverse), the dummies on its source, the centroids of A and B within 5 nm in both axes, fingers of the drawn size, and nothing else on ``da`` and ``db``. In a latch, the devices on ``sn`` must be the NMOS pair, its dummies and the series NMOS on ``disable_n`` to ``vss``, and likewise on ``sp`` with the series PMOS on ``disable`` to ``vdd``, with nothing else on either rail. The KLayout deck of ``signoff`` was also run once on the two test cells and found nothing. Editing the generator once to draw ABAB in place of ABBA made the pattern test and the centroid tests of the one-row cells fail (by 1.16 um and 1.02 um in x), and the edit was undone. The two-row cells, ``xpair_ref`` and ``lt_two_rows``, stayed common-centroid under that edit, as they should, because each second row is the complement of the first.
+
+``tests/xpair_bench.test`` runs both benches on stand-ins (``tests/cases/xpair/``, ``tests/cases/latch/``). Ideal currents of 101 uA and 99 uA must read +2.00 %, and -2.00 % swapped, and a copy of the bench with the deliberate bug of ``tests/faults/xpair_sense.patch``, which takes B less A, must read -2.00 % for the first. A pair whose drains reach nothing prints no mismatch. Currents of 1, 2, 0.5 and 0.25 uA from the four inputs held at ``vdd`` must add to 3.750 uA, without 4 uA from ``disable_n``, which the bench holds at ``vss``. Nodes that follow ramps through 1 ohm must read 386.4 ps from the release, the time worked out from the ramps, and a latch that settles against its initial difference prints no time.
+
 Test runner
 -----------
 
@@ -873,13 +1061,13 @@ Test runner
 Parts not built yet
 -------------------
 
-The parts below are planned in the architecture and listed in ``signoff/pending``. The second review of the plan added the following rules to them. The first two were confirmed on lumped models by ``study/pd_pulse.sp`` and ``study/latch_force.sp`` (``study/pd_pulse.rst``). A 2 ns ``pd`` pulse at ``ff_cold`` sent the drains to 2.75 to 3.18 V. With the force held until the cascode gates were below 0.3 V, the drains stayed within 8 mV of the steady state of that unsized point. The latch forced high on both sides drew 2968 uA.
+The parts below are planned in the architecture and listed in ``signoff/pending``. The second review of the plan added the following rules to them. Its latch case is built, as the disable of the cross-coupled pair. The sequencer's rule was confirmed on lumped models by ``study/pd_pulse.sp`` (``study/pd_pulse.rst``). A 2 ns ``pd`` pulse at ``ff_cold`` sent the drains to 2.75 to 3.18 V. With the force held until the cascode gates were below 0.3 V, the drains stayed within 8 mV of the steady state of that unsized point.
 
 Sequencer
    The force that takes both switch gates high on ``pd`` or on a zero slice count is held, once started, until every cascode gate is below threshold, whatever ``pd`` or the slice count does meanwhile. Only then may the switch gates follow the LO again. A short ``pd`` pulse or a slice code that decodes briefly as zero must never release the switches while the cascodes still conduct. The driver's ``force`` input is this signal.
 
-Cross-coupled pair
-   The phase-holding latch has a disable input that opens both of its supply paths. It is driven from the same force signal and is active before the chains are forced, so that the latch never drives against two forced chains.
+Sequencer and latch
+   The latch's ``disable`` is driven from the same force signal and is asserted before the chains are forced, so that the latch never drives against two forced chains.
 
 Benches
    ``modes`` adds a 2 ns ``pd`` pulse and a brief zero-slice code at ``ff_cold`` to its sequence. ``pdown`` also measures the supply current with ``pd`` low and no slice enabled. ``duty`` prints the signed duty-cycle error of one fixed branch in every sample as ``duty_err_pct``, and the other branch's signed error as a second figure, which a row of ``signoff/cmcd_pa.toml`` holds to the same limits. The worse of the two branches is never taken, because it breaks the three-sigma statistic in both directions.

@@ -68,8 +68,8 @@ Findings of the design review
      - Pairs of 10 um by 0.13 um showed 16 % mismatch at mean plus three sigma against 3 %.
      - moderate
      - Reference pair sized to about 38 um2 of gate per device; the latch in the amplifier judged by the duty-cycle row.
-     - ``xpair`` bench at the chosen size with 40 samples; ``duty`` bench with the latch in place.
-     - open: ``cross_pair`` and ``duty`` are not built.
+     - ``xpair`` bench at the chosen size with 40 samples; ``duty`` bench with the latch in place. The pair's part: bench ``xpair`` in ``signoff/rflib.toml`` on ``xpair_ref`` (16 fingers of 4.75 um by 0.5 um a device, 38 um2) with 40 samples at ``tt``, and ``tests/xpair_spread.test``, which compares their sigma with a Pelgrom estimate from the kit's mismatch parameters.
+     - open for the amplifier's latch: ``duty`` is not built (``valdrin:bench:duty``). The pair's part is met: ``xpair_mismatch`` is -1.61 % to 1.81 % at mean plus and minus three sigma, sigma 0.571 % against an estimate of 0.542 % (``signoff run signoff/rflib.toml``, 2026-12-22). At 38 um2 the row holds only above the minimum length: ``study/xpair_length.txt`` gives 3.7 % at 0.13 um and 1.5 % at 0.5 um on the schematic. ``latch_ref`` (20 um NMOS and 40 um PMOS a device) is sized for its role by ``study/latch_role.txt``.
    * - R10
      - The most efficient codes showed 0.14 to 0.23 dB between FFT and time-averaged power at low loaded Q.
      - moderate
@@ -136,7 +136,7 @@ Cases of the second review
      - In power-down both chains are forced high, so the phase-holding latch drives against them and draws static current far above the 5 uA row. The same happens with ``pd`` low and no slice enabled, which no row measured.
      - yes: ``study/latch_force.sp`` (tt, 27 C) drew 2968 uA with both latch nodes forced high (``study/pd_pulse.rst``)
      - ``cross_pair`` gets a disable input that opens both of its supply paths, asserted before the chains are forced. ``pdown`` also measures the current with ``pd`` low and no slice enabled.
-     - not built: ``valdrin:cell:cross_pair:disable``, ``valdrin:bench:pdown:zero_slices``.
+     - the disable is built: ``latch_ref`` with ``disable`` asserted and both nodes held at ``vdd`` draws 0.0012, 0.00006 and 0.0079 uA at ``tt``, ``ss_hot`` and ``ff_cold`` at 27 C after RC extraction, against its share of 0.25 uA of the power-down budget (row ``latch_disabled``, ``signoff run signoff/rflib.toml``, 2026-12-22). ``pdown`` with no slice enabled is not built (``valdrin:bench:pdown:zero_slices``), and the order of ``disable`` against the force belongs to the sequencer (``valdrin:cell:sequencer``).
    * - S3
      - Taking the worse branch in each Monte Carlo sample breaks the mean plus or minus three sigma statistic. With equal and opposite branch errors of 0.72 % sigma the true spread is 2.16 %, but magnitudes give 0.57 % plus three times 0.43 %, that is 1.88 %, and pass. Keeping the sign of the worse branch makes a good design with branches at plus and minus 0.9 % read 2.7 %.
      - yes, by the arithmetic in the case, which was repeated here

@@ -1,0 +1,13 @@
+generator cross_pair
+kit ihp-sg13g2
+w 2.5
+l 0.13
+fingers 8
+rows 1
+dummies 1
+bus 1.0
+latch 1
+ratio 2.0
+series 2.0
+ring_width 0.3
+ring_pitch 0.34

@@ -1,0 +1,11 @@
+generator cross_pair
+kit ihp-sg13g2
+device sg13_lv_nmos
+w 4.75
+l 0.5
+fingers 16
+rows 2
+dummies 1
+bus 1.0
+ring_width 0.3
+ring_pitch 0.34

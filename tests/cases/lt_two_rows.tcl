@@ -1,0 +1,11 @@
+generator cross_pair
+kit ihp-sg13g2
+w 1.0
+l 0.15
+fingers 8
+rows 2
+dummies 0
+bus 1.0
+latch 1
+ratio 3.0
+series 1.5

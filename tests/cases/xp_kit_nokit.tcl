@@ -1,0 +1,3 @@
+generator cross_pair
+kit nokit
+

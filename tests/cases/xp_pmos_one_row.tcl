@@ -1,0 +1,9 @@
+generator cross_pair
+kit ihp-sg13g2
+device sg13_lv_pmos
+w 1.5
+l 0.2
+fingers 4
+rows 1
+dummies 2
+bus 1.5

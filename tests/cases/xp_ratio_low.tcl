@@ -1,0 +1,4 @@
+generator cross_pair
+kit ihp-sg13g2
+latch 1
+ratio 0.49

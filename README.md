@@ -27,7 +27,7 @@ A configuration is signed off only when the last line of `signoff run` is `SIGNO
     make signoff  # signs off both configurations with signoff run
     make test     # runs every test; the last line is "N passed, N failed"
 
-Two tests read the record of the last `signoff run signoff/rflib.toml`: the duty spread test compares the driver's mismatch samples with an estimate, and the bank's hand test compares its full-scale capacitance with a hand calculation. `make test` therefore fails on a fresh clone until `make signoff` has run. `.ci/run` is the CI entry point: it installs what is missing, runs `make`, signs off both configurations, runs `make test` and prints `signoff/pending`.
+Three tests read the record of the last `signoff run signoff/rflib.toml`: the duty spread test and the pair's spread test compare the driver's and the cross-coupled pair's mismatch samples with estimates, and the bank's hand test compares its full-scale capacitance with a hand calculation. `make test` therefore fails on a fresh clone until `make signoff` has run. `.ci/run` is the CI entry point: it installs what is missing, runs `make`, signs off both configurations, runs `make test` and prints `signoff/pending`.
 
 ## Layout
 
