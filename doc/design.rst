@@ -1075,7 +1075,7 @@ Benches
 Run times
 ---------
 
-Times are CPU time (user and system, child processes included) of one run on the 8-core machine, from a clean ``build/``, on 2026-12-22. The study decks are not part of CI. ``study/pd_pulse.sp`` takes 0.7 CPU-minutes in one thread. CPU time of the same simulations varies by about a quarter with the load on the machine: the driver bench alone took 13.3 CPU-minutes under ``signoff sim`` with eight runs at once, against about 10 within the whole ``rflib`` sign-off below.
+Times are CPU time (user and system, child processes included) of one run on the 8-core machine, from a clean ``build/``, on 2026-12-22. The ``make test``, ``signoff run`` and ``signoff sim`` rows were run on six cores while the two-core ``.ci/run`` held the other two. The study decks are not part of CI. ``study/pd_pulse.sp`` takes 0.7 CPU-minutes in one thread. CPU time of the same simulations varies by about a quarter with the load on the machine: the driver bench alone took 13.3 CPU-minutes under ``signoff sim`` with eight runs at once, against about 10 within the whole ``rflib`` sign-off below.
 
 .. list-table::
    :header-rows: 1
@@ -1087,19 +1087,25 @@ Times are CPU time (user and system, child processes included) of one run on the
      - 0.06
      - 3 s
    * - ``make test``
-     - 0.59
-     - 34 s
+     - 0.74
+     - 42 s
    * - ``signoff run signoff/rflib.toml``, the driver's 40 samples and the fault ``ring_gap`` included
-     - 21.5
-     - 3 min 26 s
+     - 19.8
+     - 3 min 27 s
+   * - ``signoff sim signoff/rflib.toml xpair``, 40 samples
+     - 0.19
+     - 3 s
+   * - ``signoff sim signoff/rflib.toml latch``, three corners
+     - 0.33
+     - 7 s
    * - ``signoff run signoff/cmcd_pa.toml``
      - 0.02
      - 1 s
    * - ``.ci/run`` on a clean clone
-     - 20.8
-     - 3 min 35 s
+     - 28.0
+     - 5 min 28 s
    * - ``.ci/run`` on a clean clone, pinned to two cores with ``taskset -c 0,1``
-     - 19.8
-     - 10 min 17 s
+     - 21.5
+     - 11 min 13 s
 
 The driver bench and the bank bench are nearly all of it: 43 transients of 4 ns on the extracted driver, about 15 s each in one thread, and at each corner the bank's 32 AC points and two transients of 4 ns, about 2.7 CPU-minutes a corner.
