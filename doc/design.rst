@@ -492,7 +492,7 @@ The kit's Magic rules write EXTBlock (111/0) only as a growth of the ``rsil`` la
 Topology
 ~~~~~~~~
 
-``study/bank_topology.tcl`` runs one unit of each topology on the kit's models at the three corners, with 4.2 um capacitors and a 16 um switch, the unit of ``bank_ref``, and writes ``study/bank_topology.txt`` (26 runs, 70 CPU-seconds, on 2026-12-22). Capacitance is seen from ``outp`` at 2.45 GHz with ``outn`` at AC ground, because in the amplifier one drain is always near ground, and also between the drains in antiphase. Stress is taken with the drains' half sines of 1.3 V peak, with ``reltol`` of 1e-5 (below). Figures at ``tt`` unless named:
+``study/bank_topology.tcl`` runs one unit of each topology on the kit's models at the three corners, with 4.2 um capacitors and a 16 um switch, the unit of ``bank_ref``, and writes ``study/bank_topology.txt`` (26 runs, 103 CPU-seconds in its last run, on 2026-12-22). Capacitance is seen from ``outp`` at 2.45 GHz with ``outn`` at AC ground, because in the amplifier one drain is always near ground, and also between the drains in antiphase. Stress is taken with the drains' half sines of 1.3 V peak, with ``reltol`` of 1e-5 (below). Figures at ``tt`` unless named:
 
 .. list-table::
    :header-rows: 1
@@ -939,7 +939,7 @@ Reference pair
 
 ``xpair_ref`` (``cells/xpair_ref.tcl``, ``spice/xpair_ref.spice``) is an NMOS pair of 16 fingers of 4.75 um by 0.5 um a device, 38 um2 of gate each (R9), in two rows with one dummy at each row end. Its area is 589 um2. ``bench/xpair.sp`` holds both drains, and so both gates, at ``vdd/2`` with the sources at ``vss`` and prints ``mismatch_pct``, ``100*(I_A - I_B)/((I_A + I_B)/2)``, and the two currents. The locked row ``xpair_mismatch`` judges the mismatch at mean plus and minus three sigma of 40 mismatch samples at ``tt``.
 
-The length was chosen with the area held at 38 um2. ``study/xpair_length.tcl`` runs 40 mismatch samples of the pair at 0.6 V on the kit's ``mos_tt_mismatch`` models, one instance a finger as in the extracted netlist, and writes ``study/xpair_length.txt`` (4 runs, 28 CPU-seconds, 2026-12-22). The sigma is 1.10 % at 0.13 um (146 fingers of 2 um), 0.54 % at 0.25 um, 0.49 % at 0.5 um and 0.46 % at 1.0 um. At the minimum length the mean and three sigma reach 3.7 %, and the row would fail. The study does not split the spread into its terms. From 0.25 um on the length matters little, and 0.5 um keeps the current, and so the wiring's drop, near 2.6 mA at a moderate finger count.
+The length was chosen with the area held at 38 um2. ``study/xpair_length.tcl`` runs 40 mismatch samples of the pair at 0.6 V on the kit's ``mos_tt_mismatch`` models, one instance a finger as in the extracted netlist, and writes ``study/xpair_length.txt`` (4 runs, 39 CPU-seconds, 2026-12-22). The sigma is 1.10 % at 0.13 um (146 fingers of 2 um), 0.54 % at 0.25 um, 0.51 % at 0.5 um and 0.45 % at 1.0 um. At the minimum length the mean and three sigma reach 3.7 %, and the row would fail. The study does not split the spread into its terms. From 0.25 um on the length matters little, and 0.5 um keeps the current, and so the wiring's drop, near 2.6 mA at a moderate finger count.
 
 Figures of ``signoff run signoff/rflib.toml`` on the RC-extracted ``xpair_ref``, 40 samples at ``tt``, 2026-12-22:
 
@@ -962,7 +962,7 @@ Figures of ``signoff run signoff/rflib.toml`` on the RC-extracted ``xpair_ref``,
 Reference latch
 ~~~~~~~~~~~~~~~
 
-The latch sits between the two branches' switch gates, the outputs of the two switch drivers. Those are the nodes that the force holds high in power-down, and a disabled latch must not draw current against them (second review, case S2). ``study/latch_role.tcl`` runs two ``drv_ref`` chains into their 700 um switch gates with the latch in place, on the schematic at the three corners, and writes ``study/latch_role.txt`` (57 runs, 38 CPU-seconds, 2026-12-22). The latch is weak against the drivers' 160 um and 320 um output stages, and the share of a 10 ps LO skew that it removes is about equal to the share of driver power that it adds:
+The latch sits between the two branches' switch gates, the outputs of the two switch drivers. Those are the nodes that the force holds high in power-down, and a disabled latch must not draw current against them (second review, case S2). ``study/latch_role.tcl`` runs two ``drv_ref`` chains into their 700 um switch gates with the latch in place, on the schematic at the three corners, and writes ``study/latch_role.txt`` (57 runs, 34 CPU-seconds, 2026-12-22). The latch is weak against the drivers' 160 um and 320 um output stages, and the share of a 10 ps LO skew that it removes is about equal to the share of driver power that it adds:
 
 .. list-table:: Skew between the switch gates at ``tt``, rising ``out_p`` to falling ``out_n``
    :header-rows: 1

@@ -1,7 +1,5 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
-set ::env(PDK) ihp-sg13g2
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
 set work [file join $root build study bank_topology]
-set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 
 # models, temperature and vdd
 set corners {
@@ -17,44 +15,10 @@ set topologies {
     series2   {bank_topology_series.sp 2u}
 }
 
-# cpu seconds of every reaped child, ngspice included
-proc child_seconds {} {
-    set handle [open /proc/self/stat]
-    set stat [read $handle]
-    close $handle
-    set fields [string range $stat [expr {[string last ) $stat] + 2}] end]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double([exec getconf CLK_TCK])}]
-}
-
-# one ngspice process in a folder of its own, with the deck's title line
-# replaced by the given lines
+# the deck with its title line replaced by the given lines
 proc simulate {name deck lines} {
-    set folder [file join $::work $name]
-    file mkdir $folder
-    file copy $::spiceinit $folder
-    set handle [open [file join $::root study $deck]]
-    set body [lrange [split [read $handle] \n] 1 end]
-    close $handle
-    set handle [open [file join $folder run.sp] w]
-    puts $handle "* bank topology, $name"
-    puts $handle [join $lines \n]
-    puts $handle [join $body \n]
-    close $handle
-
-    catch {exec sh -c "cd [list $folder] && ngspice -b run.sp" 2>@1} log
-    set handle [open [file join $folder ngspice.log] w]
-    puts $handle $log
-    close $handle
-    set figures [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
-            dict set figures $key $value
-        }
-    }
-    if {[dict size $figures] == 0} {
-        error "$name printed no figures:\n$log"
-    }
-    return $figures
+    set text [join [list "* bank topology, $name" {*}$lines [deck_body $deck]] \n]
+    return [log_figures $name [run_deck [file join $::work $name] $text]]
 }
 
 proc models {corner} {

@@ -1,7 +1,5 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
-set ::env(PDK) ihp-sg13g2
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
 set work [file join $root build study latch_role]
-set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 
 # models, temperature and vdd
 set corners {
@@ -24,15 +22,6 @@ set sizes {2 1 5 2 10 5 20 10 40 20}
 set candidates {10 20}
 set recommended 20
 
-# cpu seconds of every reaped child, ngspice included
-proc child_seconds {} {
-    set handle [open /proc/self/stat]
-    set stat [read $handle]
-    close $handle
-    set fields [string range $stat [expr {[string last ) $stat] + 2}] end]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double([exec getconf CLK_TCK])}]
-}
-
 # drv_ref renamed to drv_n, with every device on out scaled in width
 proc driver_copy {file scale} {
     set handle [open [file join $::root spice drv_ref.spice]]
@@ -49,39 +38,18 @@ proc driver_copy {file scale} {
     close $handle
 }
 
-# one ngspice process in a folder of its own, the deck's title line replaced
-# by the models, temperature and parameters
+# the deck with its title line replaced by the models, temperature and
+# parameters, beside drv_ref and its copy drv_n
 proc simulate {name models parameters {scale 1}} {
     lassign $models mos temperature vdd
     set folder [file join $::work $name]
     file mkdir $folder
-    file copy $::spiceinit $folder
     file copy [file join $::root spice drv_ref.spice] $folder
     driver_copy [file join $folder drv_n.spice] $scale
-    set handle [open [file join $::root study latch_role.sp]]
-    set body [lrange [split [read $handle] \n] 1 end]
-    close $handle
-    set handle [open [file join $folder run.sp] w]
-    puts $handle "* latch role, $name"
-    puts $handle ".lib cornerMOSlv.lib $mos"
-    puts $handle ".temp $temperature"
-    puts $handle ".param vdd=$vdd $parameters"
-    puts $handle [join $body \n]
-    close $handle
-
-    catch {exec sh -c "cd [list $folder] && ngspice -b run.sp" 2>@1} log
-    set handle [open [file join $folder ngspice.log] w]
-    puts $handle $log
-    close $handle
-    set figures [dict create run $name]
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
-            dict set figures $key $value
-        }
-    }
-    if {[dict size $figures] == 1} {
-        error "$name printed no figures:\n$log"
-    }
+    set text [join [list "* latch role, $name" ".lib cornerMOSlv.lib $mos" ".temp $temperature" \
+        ".param vdd=$vdd $parameters" [deck_body latch_role.sp]] \n]
+    set figures [log_figures $name [run_deck $folder $text]]
+    dict set figures run $name
     return $figures
 }
 

@@ -1,7 +1,5 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
-set ::env(PDK) ihp-sg13g2
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
 set work [file join $root build study xpair_length]
-set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 set samples 40
 
 # fingers a device, finger width and length in um, all near 38 um2 of gate
@@ -12,17 +10,9 @@ set sizes {
     8 4.75 1.0
 }
 
-# cpu seconds of every reaped child, ngspice included
-proc child_seconds {} {
-    set handle [open /proc/self/stat]
-    set stat [read $handle]
-    close $handle
-    set fields [string range $stat [expr {[string last ) $stat] + 2}] end]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double([exec getconf CLK_TCK])}]
-}
-
 # the pair at vdd/2 with one instance a finger, as the extracted netlist has
-# it, so that each finger draws its own mismatch
+# it, so that each finger draws its own mismatch; the seeds start at 1,
+# because a run seeded with 0 did not repeat
 proc deck {fingers width length} {
     set lines [list "* pair of $fingers fingers of $width by $length um" ".lib cornerMOSlv.lib mos_tt_mismatch" ".temp 27"]
     lappend lines ".subckt device d g s"
@@ -32,7 +22,7 @@ proc deck {fingers width length} {
     lappend lines ".ends" "XA da db 0 device" "XB db da 0 device" "Va da 0 0.6" "Vb db 0 0.6"
     lappend lines ".control" "set num_threads=1" "let sample = 0"
     lappend lines "while sample < $::samples" \
-        "setseed \$&sample" "mc_source" "op" \
+        "let seed = sample + 1" "setseed \$&seed" "mc_source" "op" \
         "let mismatch_pct = 100 * (i(va) - i(vb)) / ((i(va) + i(vb)) / 2)" \
         "let current_ua = -1e6 * i(va)" \
         "echo \"sample \$&sample \$&mismatch_pct \$&current_ua\"" \
@@ -45,12 +35,7 @@ set start [child_seconds]
 set rows {}
 foreach {fingers width length} $sizes {
     set folder [file join $work $fingers-$width-$length]
-    file mkdir $folder
-    file copy $spiceinit $folder
-    set handle [open [file join $folder run.sp] w]
-    puts $handle [deck $fingers $width $length]
-    close $handle
-    catch {exec sh -c "cd [list $folder] && ngspice -b run.sp" 2>@1} log
+    set log [run_deck $folder [deck $fingers $width $length]]
     set values {}
     set currents {}
     foreach {line value current} [regexp -all -inline -line {^sample \d+ (\S+) (\S+)$} $log] {

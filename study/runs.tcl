@@ -1,0 +1,49 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set ::env(PDK) ihp-sg13g2
+set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+
+# cpu seconds of every reaped child, ngspice included
+proc child_seconds {} {
+    set handle [open /proc/self/stat]
+    set stat [read $handle]
+    close $handle
+    set fields [string range $stat [expr {[string last ) $stat] + 2}] end]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double([exec getconf CLK_TCK])}]
+}
+
+# a deck run by one ngspice process in a folder of its own, beside the
+# kit's .spiceinit; returns what ngspice printed, which is also kept there
+proc run_deck {folder text} {
+    file mkdir $folder
+    file copy -force $::spiceinit $folder
+    set handle [open [file join $folder run.sp] w]
+    puts $handle $text
+    close $handle
+    catch {exec sh -c "cd [list $folder] && ngspice -b run.sp" 2>@1} log
+    set handle [open [file join $folder ngspice.log] w]
+    puts $handle $log
+    close $handle
+    return $log
+}
+
+# a study deck's body, without its title line
+proc deck_body {name} {
+    set handle [open [file join $::root study $name]]
+    set body [lrange [split [read $handle] \n] 1 end]
+    close $handle
+    return [join $body \n]
+}
+
+# every figure printed as 'name = number'
+proc log_figures {name log} {
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
+            dict set figures $key $value
+        }
+    }
+    if {[dict size $figures] == 0} {
+        error "$name printed no figures:\n$log"
+    }
+    return $figures
+}
