@@ -357,10 +357,7 @@ proc valdrin::cross_pair_latch {parameters} {
         rect m3 {*}$jog
         net_label s$side m3 {*}$jog
 
-        lassign [dict get $placed_stack spine_x] x1 x2
-        lassign [dict get $stack_geometry($side) spine] - y1 - y2
-        lassign [cross_pair_box 0 $y $s [list $x1 $y1 $x2 $y2]] - y1 - y2
-        set spine($gate) [list $x1 $y1 $x2 $y2]
+        set spine($gate) [cross_pair_box 0 $y $s [dict get $stack_geometry($side) spine]]
         lassign [bus_middle {*}[dict get $placed_stack bus_x]] x1 x2
         lassign [lindex [switch_array_buses $placed_stack s] 0] y1 y2
         set supply($rail) [list $x1 $y1 $x2 $y2]
@@ -368,7 +365,7 @@ proc valdrin::cross_pair_latch {parameters} {
 
     # the latch nodes: the straps of both pairs joined on metal4
     foreach item [dict get $pair_geometry(n) straps] other [dict get $pair_geometry(p) straps] {
-        lassign $item net x1 y1 x2 y2
+        set net [lindex $item 0]
         if {$net eq "s"} {
             continue
         }

@@ -151,16 +151,14 @@ proc check_pair {devices type source bulk fingers rows dummies} {
 }
 
 # the width and length that magic read for every transistor of a kind
-proc sizes {mag type} {
-    set work [file join $::root build tests readback-[file rootname [file tail $mag]]]
-    set handle [open [file join $work readback.spice]]
+proc sizes {back kind} {
     set found {}
-    foreach line [split [read $handle] \n] {
-        if {[regexp "^X\\S+ .* $type .*\\mw=(\[0-9.\]+)u l=(\[0-9.\]+)u" $line -> w l]} {
+    foreach device [dict get $back read] {
+        lassign $device type d g s b w l
+        if {"sg13_lv_${type}mos" eq $kind} {
             lappend found [list $w $l]
         }
     }
-    close $handle
     return [lsort -unique $found]
 }
 
@@ -197,7 +195,7 @@ foreach cell [list [file join $root cells xpair_ref.tcl] [case xp_pmos_one_row.t
     } -result {}
 
     test sizes-$name "$name has fingers of the drawn width and length" -body {
-        sizes [file join $root build tests placed-$name $name.mag] $device
+        sizes $back $device
     } -result [list [list [expr {$w + 0}] [expr {$l + 0}]]]
 
     test nets-$name "$name has nothing on da and db but the pair" -body {

@@ -85,7 +85,8 @@ proc figure {log name} {
     return [expr {[llength $values] == 1 ? [lindex $values 0] : "none"}]
 }
 
-# devices of a built cell as magic extracts them, with the position of each;
+# devices of a built cell as magic extracts them, with the position of each,
+# and as readback lists them under read, with their sizes;
 # a .ext line holds the lower left of the device's first tile and its nets in quotes
 proc placed_devices {cell} {
     set out [scratch placed-[file rootname [file tail $cell]]]
@@ -110,7 +111,7 @@ proc placed_devices {cell} {
         # nanometres: the scale is in units of 10 nm
         lappend devices [list $type [expr {$x * $scale * 10}] [expr {$y * $scale * 10}] $nets]
     }
-    return [dict create drc [dict get $back drc] devices $devices]
+    return [dict create drc [dict get $back drc] devices $devices read [dict get $back devices]]
 }
 
 # mismatch parameters of the kit's lv devices, each the sigma of one draw
