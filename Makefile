@@ -11,7 +11,7 @@ PYTHON ?= python3
 # cells whose generator draws a guard ring
 RINGED := $(basename $(notdir $(shell grep -l -E '^(generator +(guard_ring|driver|cross_pair)|taps +ring) *$$' cells/*.tcl)))
 
-.PHONY: all layouts rings test signoff clean
+.PHONY: all layouts rings test signoff record clean
 
 all: layouts rings bench/.spiceinit
 	signoff sim signoff/rflib.toml switch --corner tt
@@ -31,9 +31,15 @@ bench/.spiceinit: $(SPICEINIT)
 test:
 	tclsh tests/all.tcl
 
+# the record tests compare figures of the rflib sign-off's record with
+# estimates, so they run after it
 signoff: layouts
 	signoff run signoff/rflib.toml
 	signoff run signoff/cmcd_pa.toml
+	$(MAKE) record
+
+record:
+	tclsh tests/all.tcl tests/record
 
 clean:
 	rm -rf build bench/.spiceinit

@@ -168,10 +168,24 @@ proc moved_netlist {header devices target gate_shift width_factor length_step} {
     return [join $lines \n]
 }
 
+# 1 if measured is within a factor of factor of expected, either way
+proc within_factor {measured expected factor} {
+    expr {$measured >= $expected / $factor && $measured <= $expected * $factor}
+}
+
+# a file of the last rflib sign-off's record, which must exist
+proc signoff_record {args} {
+    set path [file join $::root build signoff rflib {*}$args]
+    if {![file exists $path]} {
+        error "$path is missing: the record of 'signoff run signoff/rflib.toml' is made by 'make signoff'"
+    }
+    return $path
+}
+
 # sigma of a 3sigma row from the bounds that signoff wrote for it
 proc signoff_sigma {path row} {
     if {![file exists $path]} {
-        error "$path is missing: run 'signoff run signoff/rflib.toml' first"
+        error "$path is missing: the record of 'signoff run signoff/rflib.toml' is made by 'make signoff'"
     }
     set handle [open $path]
     set bounds {}

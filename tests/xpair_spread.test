@@ -1,56 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# The spread of the pair's mismatch over signoff's 40 samples, against a
-# Pelgrom estimate from the kit's mismatch parameters. Each device of the
-# schematic is moved in turn by one sigma of threshold and current factor
-# for its whole gate area, and of length and width for one finger over the
-# square root of its finger count, because the extracted netlist gives each
-# finger its own draw; the mismatch steps add in quadrature.
-
-set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-
-proc mismatch_run {tag netlist} {
-    set log [bench_deck [file join $::root bench xpair.sp] spread-$tag [list ".param vdd=1.2" $netlist]]
-    set value [figure $log mismatch_pct]
-    if {$value eq "none"} {
-        error "the run $tag printed no mismatch:\n$log"
-    }
-    return $value
-}
-
-proc estimate {} {
-    set kit [mismatch_parameters [file join $::models sg13g2_moslv_mismatch.lib]]
-    set devices [netlist_devices [file join $::root spice xpair_ref.spice]]
-    set header ".subckt xpair_ref da db s b"
-    set nominal [mismatch_run nominal [moved_netlist $header $devices none 0 1.0 0.0]]
-    set total 0.0
-    foreach device $devices {
-        lassign $device name d g s b model w l ng
-        if {$name ni {XA XB}} {
-            continue
-        }
-        set area [expr {$w * $l}]
-        set vt [expr {[dict get $kit nmos delvto] / sqrt($area)}]
-        set beta [expr {[dict get $kit nmos factuo] / sqrt($area)}]
-        set length [expr {[dict get $kit nmos dl] * 1e6 / sqrt($ng)}]
-        set width [expr {[dict get $kit nmos dw] * 1e6 / ($w / $ng) / sqrt($ng)}]
-        foreach {tag netlist} [list \
-                $name-vt [moved_netlist $header $devices $name [expr {-$vt}] 1.0 0.0] \
-                $name-beta [moved_netlist $header $devices $name 0 [expr {1.0 + $beta}] 0.0] \
-                $name-length [moved_netlist $header $devices $name 0 1.0 $length] \
-                $name-width [moved_netlist $header $devices $name 0 [expr {1.0 + $width}] 0.0]] {
-            set step [expr {[mismatch_run $tag $netlist] - $nominal}]
-            set total [expr {$total + $step * $step}]
-        }
-    }
-    return [expr {sqrt($total)}]
-}
-
-proc within_factor {measured expected factor} {
-    expr {$measured >= $expected / $factor && $measured <= $expected * $factor}
-}
-
-set values [file join $root build signoff rflib spec values.csv]
+# Signoff's bounds of the pair's mismatch, read for the spread comparison in
+# tests/record/xpair_spread.test, which runs after the sign-off that writes
+# the record ('make signoff'), and the factor-of-2 test that it applies.
 
 test factor-limits "a spread just inside a factor of 2 either way passes, just past it fails" -body {
     list [within_factor 1.99 1.0 2] [within_factor 2.01 1.0 2] \
@@ -73,14 +25,5 @@ test bounds-read "the sigma is a sixth of the span between the bounds, in either
     list [format %.3f [signoff_sigma [case xpair/values_rising.csv] xpair_mismatch]] \
         [format %.3f [signoff_sigma [case xpair/values_falling.csv] xpair_mismatch]]
 } -result {0.500 0.500}
-
-# a swapped sense in the estimate would not show, because only the size of
-# each step counts; a lost device or a factor of 2 would
-test spread "signoff's mismatch spread is within a factor of 2 of the Pelgrom estimate" -body {
-    set measured [signoff_sigma $values xpair_mismatch]
-    set expected [estimate]
-    puts "mismatch sigma: signoff [format %.4f $measured] %, estimate [format %.4f $expected] %"
-    within_factor $measured $expected 2
-} -result 1
 
 cleanupTests
