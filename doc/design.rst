@@ -384,7 +384,7 @@ Figures of ``signoff run signoff/rflib.toml`` on the RC-extracted ``drv_ref``, f
 
 ``driver_duty`` and ``driver_forced`` are met. A forced output takes 99 to 176 ps to reach ``vdd/2``, which is less than half a period, so the force can serve the both-low guard of review R11 once the guard exists. The bench's 40 samples and three corners took 13.3 CPU-minutes under ``signoff sim signoff/rflib.toml driver`` (1 min 49 s on 8 cores, 2026-12-22), about 18 s for each 4 ns run on the extracted netlist in one thread, and about 10 CPU-minutes within the whole sign-off (Run times).
 
-The sigma of the 40 samples is compared in ``tests/duty_spread.test`` with an estimate from the kit's mismatch parameters. Each device group of the schematic is moved in turn by one sigma of threshold (``delvto``), current factor (``factuo``) and length (``dl``, over the square root of the finger count, because the extracted netlist gives each finger its own draw), the bench is run at ``tt`` for each, and the duty errors add in quadrature. The estimate is 0.162 % against 0.219 % from the samples. The samples spread about 35 % more than the linear estimate, which leaves out the wiring and the interaction of the draws, and a set of samples without mismatch would show a sigma of zero and fail the test.
+The sigma of the 40 samples is compared in ``tests/record/duty_spread.test`` with an estimate from the kit's mismatch parameters. Each device group of the schematic is moved in turn by one sigma of threshold (``delvto``), current factor (``factuo``) and length (``dl``, over the square root of the finger count, because the extracted netlist gives each finger its own draw), the bench is run at ``tt`` for each, and the duty errors add in quadrature. The estimate is 0.162 % against 0.219 % from the samples. The samples spread about 35 % more than the linear estimate, which leaves out the wiring and the interaction of the draws, and a set of samples without mismatch would show a sigma of zero and fail the test.
 
 Overshoot
 ~~~~~~~~~
@@ -617,7 +617,7 @@ Every row is met. The DNL is within a third of the row's limit, because every bi
 
 The MSB's off-over-on ratio of 0.65 to 0.67 is above the 0.58 of the schematic unit in the study. Code 0 holds, besides the 32 off units, the wiring's fixed capacitance (about 81 fF from ``outp`` to the other nets, of which 39 fF is to ``outn`` through the interleaved columns), and the ratio counts half of it as the MSB's. Each unit's node also has about 11 fF of extracted capacitance to ``vss`` and the bit tracks (7.9 fF and 3.2 fF), which moves an off unit toward its full capacitance. The bank's range is 308 fF at ``tt`` over a fixed 630 fF, which the amplifier's tank budget must take (review R3).
 
-``tests/bank_hand.test`` compares ``c_max_ff`` at ``tt`` with a hand calculation: 31 units at 27.13 fF each by the kit's area (1.5 fF/um2) and perimeter (0.04 fF/um) terms, half a unit for the off spare, which gives 854.7 fF, plus the 81.2 fF of extracted capacitors from ``outp`` to the other nets, all of which are at AC ground at code 31. The hand value of 935.9 fF is 0.2 % under the bench's 937.8 fF, and the test allows 5 %. Without the wiring the hand value is 9 % low.
+``tests/record/bank_hand.test`` compares ``c_max_ff`` at ``tt`` with a hand calculation: 31 units at 27.13 fF each by the kit's area (1.5 fF/um2) and perimeter (0.04 fF/um) terms, half a unit for the off spare, which gives 854.7 fF, plus the 81.2 fF of extracted capacitors from ``outp`` to the other nets, all of which are at AC ground at code 31. The hand value of 935.9 fF is 0.2 % under the bench's 937.8 fF, and the test allows 5 %. Without the wiring the hand value is 9 % low.
 
 The capacitance and Q of each code, from the same run:
 
@@ -863,7 +863,7 @@ Tests of the bank
 
 ``tests/cap_bank.test`` refuses each parameter of ``cap_bank`` just past its limit (the topology, the bit count at 1, 7 and 2.5, the capacitor at 1.99 and 20.01 um and off the grid, a pull-down of 0.49 um and one 10 nm longer than fits, a switch one finger too wide, a series switch 5 nm too narrow for its riser, a finger under 0.8 um, no fingers), an unknown key, the kit ``nokit``, a garbled line and a missing file, and checks that the values just inside the same limits pass. It builds ``bank_ref``, a 3-bit shunt bank of 2.5 um capacitors with four 1.0 um fingers, and 5-bit and 3-bit series banks, and reads each back through Magic's extraction, with the position of every device from the extraction file. Each must be clean in Magic's DRC, and have 2^k units on bit k and one spare, every unit's node with one capacitor to each drain (or one plate to each drain in the series topology), a switch of the unit's finger count on the bit's input, one pull-down on each series plate, every bit's centroid within 5 nm of the centre of all units (bit 0 within one slot), and dummies at exactly the places of a one-capacitor ring around the units. The slot plan is also checked for every bit count from 2 to 6. The test ``series-extblock`` looks for EXTBlock over every ``rppd`` body in the series bank's GDS and fails, and it is listed in ``tests/misses``.
 
-``tests/capbank_bench.test`` runs the bench on stand-in banks of ideal capacitors switched by gate-controlled conductances (``tests/cases/capbank/``), each bank run once. A bank with one step of 1.6 LSB and one of 0.4 LSB must read +0.60 and -0.60 at those steps and 0.00 at the other 29, and a copy of the bench with the deliberate bug of ``tests/faults/capbank_dnl_sense.patch``, which takes every step downward, must fail that. The INL, the least and greatest capacitance, the least Q, the off-over-on ratio and the three stress figures are each read from banks in which the value to pick lies at different codes, nodes or runs, in both orders, against values that follow from the stand-ins' elements, and the threshold against the kit's 0.451 V at ``tt``. A bank that lacks one inner node prints no stress figures, and one whose ``outp`` reaches nothing prints no DNL, INL, Q or ratio. ``tests/bank_hand.test`` holds the hand calculation above, with a case 0.01 % past and inside its 5 % either way, and fails on a missing, garbled or figure-less bench log, a netlist without a capacitor on ``outp`` or with a value it cannot read, and a model file without the area term.
+``tests/capbank_bench.test`` runs the bench on stand-in banks of ideal capacitors switched by gate-controlled conductances (``tests/cases/capbank/``), each bank run once. A bank with one step of 1.6 LSB and one of 0.4 LSB must read +0.60 and -0.60 at those steps and 0.00 at the other 29, and a copy of the bench with the deliberate bug of ``tests/faults/capbank_dnl_sense.patch``, which takes every step downward, must fail that. The INL, the least and greatest capacitance, the least Q, the off-over-on ratio and the three stress figures are each read from banks in which the value to pick lies at different codes, nodes or runs, in both orders, against values that follow from the stand-ins' elements, and the threshold against the kit's 0.451 V at ``tt``. A bank that lacks one inner node prints no stress figures, and one whose ``outp`` reaches nothing prints no DNL, INL, Q or ratio. ``tests/bank_hand.test`` holds the hand calculation of the units, with a case 0.01 % past and inside its 5 % either way, and fails on a missing, garbled or figure-less bench log, a netlist without a capacitor on ``outp`` or with a value it cannot read, and a model file without the area term.
 
 Cross-coupled pair
 ------------------
@@ -957,7 +957,7 @@ Figures of ``signoff run signoff/rflib.toml`` on the RC-extracted ``xpair_ref``,
    * - ``current_a_ua``, ``current_b_ua``, mean
      - 2474 uA, 2471 uA
 
-``tests/xpair_spread.test`` compares the sigma with a Pelgrom estimate from the kit's mismatch parameters: each device of the schematic is moved in turn by one sigma of threshold (``delvto`` over the square root of its gate area), current factor (``factuo`` likewise), and length and width (``dl`` and ``dw`` of one finger over the square root of its 16 fingers), the bench is run at ``tt`` for each, and the steps add in quadrature. The estimate is 0.542 % against 0.571 % from the samples.
+``tests/record/xpair_spread.test`` compares the sigma with a Pelgrom estimate from the kit's mismatch parameters: each device of the schematic is moved in turn by one sigma of threshold (``delvto`` over the square root of its gate area), current factor (``factuo`` likewise), and length and width (``dl`` and ``dw`` of one finger over the square root of its 16 fingers), the bench is run at ``tt`` for each, and the steps add in quadrature. The estimate is 0.542 % against 0.571 % from the samples.
 
 Reference latch
 ~~~~~~~~~~~~~~~
@@ -1058,6 +1058,8 @@ Test runner
 
 ``make test`` runs ``tests/all.tcl``, which runs every ``tests/*.test`` suite in its own ``tclsh`` and ends with the line ``N passed, N failed``. A test named in ``tests/misses`` with its reason is a listed miss: it is printed and not counted as a failure. A listed miss that passes, a suite that ends without its summary, a skipped test and a missing ``misses`` file each count as a failure. ``tests/runner.test`` runs the runner on the small folders under ``tests/cases/`` that hold each of these situations.
 
+Three comparisons read the record of the last ``signoff run signoff/rflib.toml`` in ``build/signoff/rflib``: the driver's duty spread and the pair's mismatch spread against estimates from the kit's mismatch parameters, and the bank's full-scale capacitance against a hand value. They are in ``tests/record/``, which the runner takes as a folder of its own (``tclsh tests/all.tcl tests/record``, or ``make record``), and ``make signoff`` runs them after the sign-off. ``make test`` therefore needs only the layouts that ``make`` builds. A record file that is missing fails its test with a message that names ``make signoff``, and the readers of the record keep their own tests of missing and garbled input in ``tests/``.
+
 Parts not built yet
 -------------------
 
@@ -1086,9 +1088,12 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - ``make``, the ring check included
      - 0.06
      - 3 s
-   * - ``make test``
-     - 0.74
-     - 42 s
+   * - ``make test``, on a fresh clone after ``make``, without the record tests
+     - 0.98
+     - 56 s
+   * - ``make record``, the three tests that read the ``rflib`` record
+     - 0.18
+     - 11 s
    * - ``signoff run signoff/rflib.toml``, the driver's 40 samples and the fault ``ring_gap`` included
      - 19.8
      - 3 min 27 s

@@ -68,7 +68,7 @@ Findings of the design review
      - Pairs of 10 um by 0.13 um showed 16 % mismatch at mean plus three sigma against 3 %.
      - moderate
      - Reference pair sized to about 38 um2 of gate per device; the latch in the amplifier judged by the duty-cycle row.
-     - ``xpair`` bench at the chosen size with 40 samples; ``duty`` bench with the latch in place. The pair's part: bench ``xpair`` in ``signoff/rflib.toml`` on ``xpair_ref`` (16 fingers of 4.75 um by 0.5 um a device, 38 um2) with 40 samples at ``tt``, and ``tests/xpair_spread.test``, which compares their sigma with a Pelgrom estimate from the kit's mismatch parameters.
+     - ``xpair`` bench at the chosen size with 40 samples; ``duty`` bench with the latch in place. The pair's part: bench ``xpair`` in ``signoff/rflib.toml`` on ``xpair_ref`` (16 fingers of 4.75 um by 0.5 um a device, 38 um2) with 40 samples at ``tt``, and ``tests/record/xpair_spread.test``, which compares their sigma with a Pelgrom estimate from the kit's mismatch parameters.
      - open for the amplifier's latch: ``duty`` is not built (``valdrin:bench:duty``). The pair's part is met: ``xpair_mismatch`` is -1.61 % to 1.81 % at mean plus and minus three sigma, sigma 0.571 % against an estimate of 0.542 % (``signoff run signoff/rflib.toml``, 2026-12-22). At 38 um2 the row holds only above the minimum length: ``study/xpair_length.txt`` gives 3.7 % at 0.13 um and 1.5 % at 0.5 um on the schematic. ``latch_ref`` (20 um NMOS and 40 um PMOS a device) is sized for its role by ``study/latch_role.txt``.
    * - R10
      - The most efficient codes showed 0.14 to 0.23 dB between FFT and time-averaged power at low loaded Q.

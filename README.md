@@ -24,10 +24,20 @@ A configuration is signed off only when the last line of `signoff run` is `SIGNO
 
     make          # builds every layout into build/, runs the ring check on every layout with a guard ring
                   # and runs the switch bench at the typical corner
-    make signoff  # signs off both configurations with signoff run
     make test     # runs every test; the last line is "N passed, N failed"
+    make signoff  # signs off both configurations with signoff run, then runs the tests in tests/record
 
-Three tests read the record of the last `signoff run signoff/rflib.toml`: the duty spread test and the pair's spread test compare the driver's and the cross-coupled pair's mismatch samples with estimates, and the bank's hand test compares its full-scale capacitance with a hand calculation. `make test` therefore fails on a fresh clone until `make signoff` has run. `.ci/run` is the CI entry point: it installs what is missing, runs `make`, signs off both configurations, runs `make test` and prints `signoff/pending`.
+`make test` needs only what `make` builds. Three comparisons read the record that `signoff run signoff/rflib.toml` leaves in `build/signoff/rflib`: the driver's duty spread and the cross-coupled pair's mismatch spread against estimates from the kit's mismatch parameters, and the bank's full-scale capacitance against a hand value. They are in `tests/record/`, and `make signoff` runs them after the sign-off (`make record` runs them alone on the last record). Without a record they fail, naming `make signoff`.
+
+| Command, on a fresh clone | 8 cores | 2 cores |
+|---|---|---|
+| `make` | 7 s | 6 s |
+| `make test` | 56 s | 52 s |
+| `make signoff` | 5 min 9 s (30.8 CPU-minutes) | 12 min 22 s (24.4 CPU-minutes) |
+
+The times are from one fresh clone each with an empty `HOME`, the three commands in this order, on 2026-12-22. The two-core run was pinned with `taskset -c 0,1`, and the eight-core run shared the machine with a few single-threaded study runs. `make test` runs its suites one at a time, so it takes about as long on either.
+
+`.ci/run` is the CI entry point: it installs what is missing, runs the three commands in this order and prints `signoff/pending`.
 
 ## Layout
 
