@@ -1053,6 +1053,169 @@ Tests of the pair
 
 ``tests/xpair_bench.test`` runs both benches on stand-ins (``tests/cases/xpair/``, ``tests/cases/latch/``). Ideal currents of 101 uA and 99 uA must read +2.00 %, and -2.00 % swapped, and a copy of the bench with the deliberate bug of ``tests/faults/xpair_sense.patch``, which takes B less A, must read -2.00 % for the first. A pair whose drains reach nothing prints no mismatch. Currents of 1, 2, 0.5 and 0.25 uA from the four inputs held at ``vdd`` must add to 3.750 uA, without 4 uA from ``disable_n``, which the bench holds at ``vss``. Nodes that follow ramps through 1 ohm must read 386.4 ps from the release, the time worked out from the ramps, and a latch that settles against its initial difference prints no time.
 
+Tank efficiency against loaded Q
+--------------------------------
+
+The amplifier's operating point rests on a result of the current-mode class-D power amplifier dissertation (Chapter 2, section 2.4): with a lossy tank inductor, drain efficiency rises as the loaded Q falls, when the tank inductance is raised and its capacitance lowered by the same factor. ``study/tank_q.tcl`` evaluates the closed form, ``study/ideal_switch.tcl`` confirms it in ngspice with ideal switches, and both use the inductor model and the FFT post-processing that every bench of the amplifier will use.
+
+Closed form
+~~~~~~~~~~~
+
+The differential tank is the load ``RL`` in parallel with the capacitor ``C`` and the inductor ``L`` with its series loss ``Rp``, tuned to ``f0``. The loaded Q is ``QL = RL / (w0 L)`` and the inductor Q is ``QU = w0 L / Rp``. With ideal switches and chokes that act as current sources, the tank is driven by a square current of the choke current ``I``, whose odd harmonics have amplitudes ``4 I / (k pi)``. The extracted text of the dissertation lost symbols in equations 2.38 to 2.40, 2.53 and 2.54, so they were rebuilt from the admittance of the tank at harmonic ``k``:
+
+.. code-block:: text
+
+   Z_k / RL     = (1 + j k QU) / (1 - QL QU (k^2 - 1) + j k (QL + QU))
+   Re{Z_k} / RL = (1 + QU (QL + k^2 QU)) / (k^2 (QL + QU)^2 + (QL QU (k^2 - 1) - 1)^2)
+   Pout         = (8 I^2 RL / pi^2) (QU^2 + 1) / ((QL + QU)^2 + 1)
+   Psupply      = (8 I^2 RL / pi^2) sum over odd k of Re{Z_k} / (k^2 RL)
+   efficiency   = Pout / Psupply
+
+``Pout`` is the fundamental current's power in ``RL`` alone (equation 2.52, whose last factor is the normalised output power of equation 2.55). The supply delivers what the whole network dissipates, in ``RL`` and ``Rp`` at every harmonic, because the switches and chokes are lossless. The rebuilt forms keep every term that the text still shows, and they meet the statements that the text makes about its curves. ``tests/tank_q.test`` checks each of them:
+
+- With ``QU`` at 1e8 the efficiency equals the lossless-inductor form of section 2.4.1 (equation 2.35, ``Re{Z_k} / RL = k^2 / (k^2 + QL^2 (k^2 - 1)^2)``) within 1e-4 points, and that form rises with ``QL``.
+- The real part of the tank at ``f0`` falls as ``QL`` rises and rises with ``QU`` (the text under equation 2.42).
+- The efficiency falls as ``QL`` rises from 0.5 for ``QU`` of 5 and 10, and rises with ``QU`` (the text under equation 2.55).
+- The share of the network's power at the fundamental is 98.1 % at ``QL`` 1 and ``QU`` 5 (the text under equation 2.56 gives at least 97 % for low ``QL`` and ``QU``). It is 94.9 % at ``QL`` 0.5, so that statement does not hold down to the lowest loaded Q of the table.
+
+The sum runs over the first 1000 odd harmonics. Its terms fall as ``1 / (QL^2 k^4)``, so the part left out is below 1e-9 of the sum for ``QL`` of 0.5 and above. ``tclsh study/tank_q.tcl point QU QL`` prints the real part of the tank at ``f0``, the normalised output power, the fundamental's share and, on its last line, ``drain_eff_pct``. ``tclsh study/tank_q.tcl table`` writes ``study/tank_q.txt`` for ``QL`` from 0.5 to 10 in steps of 0.25, with ``QL`` below ``QU`` only, and the gnuplot script ``study/tank_q.gp``, which draws ``doc/tank_q.png`` when run in ``study/``. Both generated files say so on their first line. A loaded or inductor Q of zero or below, a loaded Q at or above the inductor Q and an argument that is not a number are refused.
+
+.. list-table:: Drain efficiency in %, closed form (``study/tank_q.txt``)
+   :header-rows: 1
+
+   * - ``QL``
+     - ``QU`` 5
+     - ``QU`` 10
+     - ``QU`` 20
+     - lossless
+   * - 0.5
+     - 86.6
+     - 90.6
+     - 92.9
+     - 95.4
+   * - 1
+     - 82.3
+     - 89.4
+     - 93.7
+     - 98.4
+   * - 2
+     - 71.8
+     - 83.0
+     - 90.5
+     - 99.6
+   * - 4
+     - 56.4
+     - 71.5
+     - 83.3
+     - 99.9
+   * - 6
+     -
+     - 62.7
+     - 76.9
+     - 99.9
+   * - 10
+     -
+     -
+     - 66.7
+     - 100.0
+
+.. figure:: tank_q.png
+
+   Drain efficiency against loaded Q: the closed form (lines, ``study/tank_q.tcl table``) and the ideal-switch amplifier in ngspice (points, ``study/ideal_switch.tcl``), drawn by ``study/tank_q.gp``.
+
+With the specification's inductor Q of 10 the tank alone costs 17 points at a loaded Q of 2 and 11 points at a loaded Q of 1. Below a loaded Q of about 0.75 the harmonics' share in the load grows faster than the inductor's loss falls, so the curve for ``QU`` 20 peaks at 93.8 % near ``QL`` 0.75 and drops to 92.9 % at 0.5. The loaded Q of the amplifier is bounded from below by the harmonic content that the FFT agreement row allows and by the drain capacitance that the tank must hold (architecture, Tank capacitance budget), not by this curve.
+
+Ideal-switch confirmation
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``study/ideal_switch.sp`` is the amplifier with ideal switches: two ngspice switches (``ron`` 1 mohm, ``roff`` 1 Gohm) driven in antiphase by one ideal 2.45 GHz pulse, the tank inductor of ``bench/inductors.lib`` with ``QU``, a 100 ohm differential load, ``vpa`` at 0.6 V and two chokes of 2 uH. ``study/ideal_switch.tcl`` sets ``L = RL / (QL w0)`` and the capacitor to match at each point, runs the deck in ``build/study/ideal_switch``, passes the load voltage to ``bench/fft.py`` over the window that the deck prints, and writes ``study/ideal_switch.txt``. Drain efficiency is the FFT's output power over the mean power drawn from ``vpa``.
+
+The comparison is kept like for like with the closed form as follows:
+
+- The chokes are lossless (the model with a Q of 1e12).
+- The two chokes in series lie across the tank as a 4 uH inductor. The capacitor is set to resonate with the tank inductor in parallel with it, so that the tank is tuned to ``f0`` as with current-source chokes. What is left is a small error at the harmonics that halves as the chokes double: at ``QU`` 10 and ``QL`` 0.5 the simulated efficiency was 0.037, 0.020 and 0.010 points above the closed form with chokes of 1, 2 and 4 uH (the deck run by hand with ``lchoke`` changed, 2026-12-22).
+- The switch resistance carries twice the choke current half the time. At 1 mohm it dissipates a few uW, less than 1e-4 of the supply power, which is not accounted for.
+- Both switches change state at the same time point, because each compares the one drive with the same threshold with the opposite sign. Neither overlap nor gap is left to discharge the tank or to cut the choke current.
+- The chokes start at the lossless amplifier's current, ``pi^2 vpa / (4 RL)`` = 14.8 mA, and the run lasts 2000 periods. The window is the last 20 periods, from 800 ns. The run counts as settled only if the supply power moved by less than 0.01 % over the 100 periods before the window. The chokes' time constant is about 50 ns, so the start does not set the result.
+
+The tolerance is 0.05 points. It holds the chokes' residual error (0.020 points at the lowest loaded Q), the settling limit (0.01 % of power) and the FFT's own error (below 0.001 dB on the test sines, 0.02 % of power), with room for the step size. Every point is within it (``tclsh study/ideal_switch.tcl``, 2026-12-22, 117 CPU-seconds for the 18 points):
+
+.. list-table:: Ideal switches against the closed form (``study/ideal_switch.txt``)
+   :header-rows: 1
+
+   * - ``QU``
+     - ``QL``
+     - Closed form (%)
+     - Simulated (%)
+     - Difference (points)
+     - FFT less average (dB)
+     - HD3 (dBc)
+     - Drain peak (V)
+   * - 5
+     - 0.5, 1, 1.5, 2, 3, 4
+     - 86.59, 82.27, 76.84, 71.77, 63.20, 56.40
+     - 86.61, 82.27, 76.84, 71.77, 63.20, 56.40
+     - +0.020 to -0.004
+     - -0.244 to -0.015
+     - -13.2 to -25.2
+     - 1.738 to 1.872
+   * - 10
+     - 0.5, 1, 2, 4, 6, 8
+     - 90.64, 89.40, 83.03, 71.52, 62.68, 55.77
+     - 90.66, 89.40, 83.03, 71.52, 62.68, 55.77
+     - +0.020 to -0.003
+     - -0.225 to -0.004
+     - -13.6 to -31.1
+     - 1.747 to 1.882
+   * - 20
+     - 0.5, 1, 2, 4, 6, 10
+     - 92.92, 93.66, 90.49, 83.25, 76.92, 66.70
+     - 92.94, 93.67, 90.49, 83.25, 76.92, 66.70
+     - +0.020 to 0.000
+     - -0.216 to -0.002
+     - -13.8 to -34.6
+     - 1.749 to 1.884
+
+The largest difference, +0.020 points, is at the lowest loaded Q for every inductor Q, where the chokes' error is largest. The output power is 12.05 to 12.51 dBm against the 12.5 dBm of the ideal circuit, and the drain peak rises from 1.74 V at ``QL`` 0.5 to 1.88 V, which is ``pi vpa``, as the half sine sharpens. The chokes here have no DC resistance, which is why the peak is far above the 1.3 V limit (review R5).
+
+The FFT's output power is below the time-averaged load power by the harmonics' share (review R10). At a loaded Q of 0.5 the difference is 0.22 to 0.24 dB, past the 0.2 dB row, and at a loaded Q of 1 it is 0.08 to 0.10 dB. With ideal switches the row therefore floors the loaded Q between 0.5 and 1. The amplifier's devices add harmonic content of their own, so its floor is set in the sizing study.
+
+``tests/ideal_switch.test`` runs the deck at ``QU`` 10 and ``QL`` 2 and requires the point within the tolerance, settled, and with the FFT within 0.1 dB of the average. A difference or drift 0.001 past its limit, of either sign, is a problem, and a deck or ``fft.py`` run that leaves out a figure or a run folder without the load voltage fails.
+
+Inductor model
+~~~~~~~~~~~~~~
+
+``bench/inductors.lib`` holds the specification's lumped model of the tank and choke inductors, ``ind_lumped a b l=1n q=10 f0=2.45g ic=0``: the inductance in series with ``R = 2 pi f0 l / q``, the same resistance at DC. A 10 nH inductor has 15.39 ohm. ``ic`` is the current from ``a`` to ``b`` that a transient with ``uic`` starts from. Every bench of the amplifier includes it, and the inductors stay ports of the macro. ``tests/inductors.test`` drives 1 A into a 10 nH model with the default Q and an 8 nH model with Q 20, and reads Q 10.0 and 20.0 within 1 % at 2.45 GHz in an AC run, 10 nH back from the reactance, and 15.394 ohm and 6.158 ohm at DC, the formula's values.
+
+FFT post-processing
+~~~~~~~~~~~~~~~~~~~
+
+``bench/fft.py`` (numpy and scipy) reads the differential load voltage that a deck writes with ``wrdata FILE v(outp)-v(outn)``, two columns of time and voltage:
+
+.. code-block:: text
+
+   python3 bench/fft.py FILE --start SECONDS --periods N [--f0 2.45e9] [--rl 100] [--points 256]
+
+The window starts at ``start`` and holds ``N`` whole RF periods, as the deck names them. The waveform is resampled on a uniform grid of ``points`` samples a period by a cubic spline through the raw points within one period of the window, and the window's FFT gives the harmonics at bins ``N``, ``2N`` and so on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``pout_dbm``
+     - fundamental into the load, ``A1^2 / (2 RL)``
+   * - ``pload_dbm``
+     - time-averaged load power, ``mean(v^2) / RL`` over the window
+   * - ``pout_fft_err_db``
+     - ``pout_dbm`` less ``pload_dbm``, negative by the harmonics' share
+   * - ``hd3_dbc``
+     - third harmonic against the fundamental
+
+A time written twice at a breakpoint keeps its later value. The script exits non-zero, with one line that names the file and, for a bad line, its number, on a missing or empty file, a line that is not two numbers, a time that goes back, a file that starts after or ends before the window (by more than 1e-6 of a period or the 9-digit precision of the written times, whichever is larger), fewer than 8 raw points a period in the window, a period count that is not a positive whole number and a window without a fundamental.
+
+``tests/fft.test`` runs it on waveforms written by ``tests/cases/fft/make_cases.tcl``. A 1 V sine into 100 ohm reads 6.9897 dBm, the hand value, with the FFT and the average equal. A 1 V fundamental with a third harmonic of 0.1 V on an uneven time grid reads -20.0006 dBc and an FFT-to-average difference of -0.0432 dB, which is ``10 log(1 / 1.01)``. A window that covers only part of a file reads the waveform inside it, 64 and 1024 points a period agree within 0.01 dB, and each bad input above, with a file 1 % of a period short and one at 7.9 points a period beside passing files at the limits, fails. Copies of the script with the deliberate bugs of ``tests/faults/fft_half_amplitude.patch`` (the one-sided spectrum without its factor of 2) and ``tests/faults/fft_hd3_sense.patch`` (the fundamental over the third) read the sine 6.02 dB low and the third at +20.0 dBc, and the figures above refuse both.
+
 Test runner
 -----------
 
@@ -1094,6 +1257,9 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - ``make record``, the three tests that read the ``rflib`` record
      - 0.18
      - 11 s
+   * - ``tclsh study/ideal_switch.tcl``, 18 points of 2000 periods, outside CI
+     - 1.96
+     - 1 min 37 s
    * - ``signoff run signoff/rflib.toml``, the driver's 40 samples and the fault ``ring_gap`` included
      - 19.8
      - 3 min 27 s

@@ -45,7 +45,7 @@ Findings of the design review
      - serious
      - Rows use the specification's inductor model; the datasheet states the choke condition; the study weighs on-chip feed resistance.
      - ``tran`` and ``stress`` once with the choke DC resistance at zero, printed in the study and datasheet.
-     - open: ``tran``, ``stress`` and the study are not built.
+     - open: ``tran``, ``stress`` and the study are not built. With ideal switches and lossless chokes, so with no DC drop at all, the drain peak is 1.74 V at a loaded Q of 0.5 and 1.87 to 1.88 V from a loaded Q of 4 up, close to ``pi * vpa`` (``study/ideal_switch.txt``, 2026-12-22).
    * - R6
      - The first plan needed at least 277 CPU-minutes of sign-off, over CI's limits.
      - serious
@@ -74,8 +74,8 @@ Findings of the design review
      - The most efficient codes showed 0.14 to 0.23 dB between FFT and time-averaged power at low loaded Q.
      - moderate
      - Harmonic power under 4.7 % of the fundamental, which floors the loaded Q; the picker keeps only codes within the agreement.
-     - ``tran`` at each candidate loaded Q in the sizing study, agreement printed beside efficiency.
-     - open: ``tran`` and the sizing study are not built.
+     - ``tran`` at each candidate loaded Q in the sizing study, agreement printed beside efficiency. The measurement's part: ``bench/fft.py`` prints ``pout_fft_err_db`` beside ``pout_dbm``, with ``tests/fft.test``, and ``study/ideal_switch.tcl`` prints the agreement beside the efficiency at each loaded Q with ideal switches.
+     - open: ``tran`` and the sizing study are not built. With ideal switches the FFT is 0.22 to 0.24 dB under the average at a loaded Q of 0.5, past the 0.2 dB row, and 0.08 to 0.10 dB at a loaded Q of 1 (``tclsh study/ideal_switch.tcl``, 2026-12-22), so the ideal circuit alone floors the loaded Q between 0.5 and 1. The devices' own harmonics are measured in the sizing study.
 
 Findings of the review of the sequencer
 ---------------------------------------

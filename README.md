@@ -13,6 +13,8 @@ The design manual is `doc/design.rst`, and the project's review table is `doc/de
 | ngspice 45 | benches, through `signoff` |
 | Netgen, KLayout | used by `signoff` for LVS and DRC |
 | Python 3 with the `klayout` module | the ring check (`lib/ring_check.py`) |
+| Python 3 with numpy and scipy | the FFT post-processing of the load voltage (`bench/fft.py`) |
+| gnuplot | the plots of the studies (`study/*.gp`), outside CI |
 | tclsh 8.6 with tcltest | generators' driver and the tests |
 | GNU make | the two commands below |
 
@@ -46,7 +48,7 @@ The times are from one fresh clone each with an empty `HOME`, the three commands
 | `lib/` | Magic Tcl generators, one primitive per file, the shared drawing helpers, the build script and the ring check |
 | `cells/` | one parameter file per built cell, naming its generator |
 | `spice/` | hand-written SPICE netlist of each cell |
-| `bench/` | ngspice decks |
+| `bench/` | ngspice decks, the lumped inductor model and the FFT post-processing |
 | `study/` | studies outside CI, with the tables that their scripts generate |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | tcltest suites, `cases/`, `fixtures/`, `faults/` and `misses` |
