@@ -67,6 +67,10 @@ Odd rows are mirrored, so that two rows share a drain bus and the next pair shar
      - 0.34
      - as ``pitch`` of ``guard_ring``
      - contact pitch along the ring where ``taps`` is ``ring``
+   * - ``cascode``
+     - 0
+     - 0 or 1; 1 with ``sg13_lv_nmos`` only, and ``bus`` at least 1.1 um
+     - each finger a switch and a cascode in series (Stacked switch and cascode)
 
 The kit's minimum width and length are read from the kit's own Magic device defaults. A finger narrower than 0.8 um has too little room for its contact and via strips to be worth strapping, and is refused. Buses wider than 30 um would need slots (Slt.c).
 
@@ -121,6 +125,119 @@ Tests of the generator
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``tests/switch_array.test`` builds ``sw_ref`` and four test cells from ``tests/cases/`` (``sw_small``: 0.8 um fingers at the minimum width, 1 um buses, an odd finger count, three rows and two dummies; ``sw_single``: one finger in two rows without dummies; ``sw_wide``: 17.93 um fingers, just inside the latch-up reach; ``sw_pmos``: a ``sg13_lv_pmos`` array of two rows of six fingers with one dummy at each end). Each is read back through Magic's extraction, and the number of gates on ``g``, their summed width, each gate's ``w`` and ``l``, and the dummies' connections must equal the parameters. Magic's own DRC must find nothing. The KLayout deck of ``signoff`` was also run once on the three test cells and found nothing. Each limit of the parameter check has a case just past it, and a missing file, a garbled line, a repeated key, an unknown key, an unknown generator and the kit name ``nokit`` are refused with a message and leave no file behind.
+
+Stacked switch and cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``cascode`` 1 every finger is a switch and a cascode in series. The columns of a row run ``s m d m s`` and so on: the switch's gate lies between a source column and a midpoint column, and the cascode's gate between a midpoint column and a drain column, so each switch shares its midpoint diffusion with one cascode. ``fingers`` counts the switches, and the row holds as many cascodes. An even count ends on a source column, an odd count on a drain column, and the dummies take the net of the end column as in the plain array.
+
+The switch's gates run to a second gate bar on the tap side, between the tap row and the diffusion, and the cascode's gates to the bar on the far side, each gate ending 0.18 um short of the other bar. The diffusion moves away from the tap to make room (1.5 um at the least), and the far bar moves 0.18 um further out, so two mirrored rows need a drain bus of at least 1.1 um. Each bar is taken out on Metal1 to its own Metal2 spine at the left, ``g`` next to the array and ``gc`` 0.4 um further out. Every midpoint column is strapped on Metal2 over the diffusion only, and a 0.5 um Metal3 strap across the middle of the row joins them through Via2. Source and drain columns reach their buses as in the plain array, under that strap. With more than one row the Metal4 comb runs source, drain and midpoint fingers in turn, and each midpoint finger lands on the rows' straps. The ports are ``d g gc m s b`` in that order, the order of the cell's netlist. ``m`` is a port because the midpoints of the seven slices of a branch are strapped together in the amplifier (review R13). A stack is drawn in ``sg13_lv_nmos`` only. Rings, rows and dummies work as in the plain array, and the plain array's layouts are unchanged: every cell and test cell was built before and after the change, and their ``.mag`` files are identical but for the time stamp.
+
+``valdrin::switch_array_bar`` draws one gate bar with its contacts and its Metal1 run to a spine, and ``valdrin::switch_array_spine`` one spine over the bars that it joins. The paint procedure returns the cascode bars, the ``gc`` spine and the midpoint straps in its geometry beside what it returned before.
+
+Finger width
+~~~~~~~~~~~~
+
+The finger width is both an electrical and a simulation-cost parameter, because extraction keeps every finger as its own transistor. ``study/finger_width.tcl`` builds five stacks of about 100 um a device (``study/finger_width/stack_w*.tcl``), with fingers of 2, 4, 6, 8 and 10 um, one row and one dummy at each end. The finger counts are even, so that both dummies sit on the source, and the 4, 6 and 8 um stacks are 96 um a device. The script runs the configuration ``study/finger_width.toml``, which holds only these candidates, with ``signoff sim`` on the RC-extracted and on the schematic netlists, and writes ``study/finger_width.txt``. The bench ``study/finger_width_dc.sp`` measures on-resistance and the capacitances as the ``stack`` bench does, and the gate's impedance. ``study/finger_width_tran.sp`` is a 16-period transient from a DC start of seven stacks a branch, two branches, with ideal 40 ps gate drive, the cascode gates at 1.0 V, 8 nH chokes, a 10 nH tank inductor (``bench/inductors.lib``, Q 10), 0.186 pF between the drains and a 100 ohm load, measured over periods 8 to 16. Its CPU time is ngspice's own user time of the transient. Each candidate's transient was run alone, because CPU time on this machine grows with the load.
+
+.. list-table:: Candidates after RC extraction at ``tt``, ``ron`` also at ``ss_hot`` (``tclsh study/finger_width.tcl``, 2026-12-22)
+   :header-rows: 1
+
+   * - Finger
+     - Device
+     - Transistors a slice
+     - ``ron`` (ohm mm)
+     - ``ron`` at ``ss_hot``
+     - Drain (fF/um)
+     - Output (dBm)
+     - Drain efficiency (%)
+     - CPU of the transient (s)
+   * - 2 um x 50
+     - 100 um
+     - 102
+     - 1.431
+     - 1.820
+     - 2.694
+     - 8.35
+     - 46.6
+     - 331.0
+   * - 4 um x 24
+     - 96 um
+     - 50
+     - 1.376
+     - 1.735
+     - 2.638
+     - 8.47
+     - 48.4
+     - 133.9
+   * - 6 um x 16
+     - 96 um
+     - 34
+     - 1.360
+     - 1.704
+     - 2.629
+     - 8.51
+     - 48.5
+     - 65.0
+   * - 8 um x 12
+     - 96 um
+     - 26
+     - 1.363
+     - 1.699
+     - 2.629
+     - 8.52
+     - 48.5
+     - 47.7
+   * - 10 um x 10
+     - 100 um
+     - 22
+     - 1.380
+     - 1.708
+     - 2.630
+     - 8.51
+     - 47.6
+     - 35.8
+
+The transistors a slice count the extracted netlist's instances: two a finger pair, and the dummies. The cost of the transient follows them: 2 um fingers take 331 CPU-seconds for the stacks alone, more than the 3 CPU-minutes that the budget allows a whole ``tran`` run on the extracted amplifier (architecture, Budgets), and 10 um fingers take 36. On-resistance falls by 5 to 6 % from 2 um to 6 um, as the share of contacts and end effects falls, and is flat within 1.5 % from 6 to 10 um. The drain capacitance a micrometre is the same from 4 um up. The transient's output and efficiency are taken with one fixed tank for every candidate, so the 100 um candidates see 4 % more drain capacitance than the 96 um ones and are tuned further off. Between the two 100 um candidates, 10 um fingers are 1.1 points more efficient than 2 um fingers.
+
+The gate of a finger is contacted at one end, so its poly has a distributed resistance of ``Rsheet W / (3 L)``. With the kit's silicided poly sheet of 7.0 ohm (``rsh_rsil`` in the kit's ``cornerRES.lib``, 7.98 ohm at ``ss_hot``), that is 180 ohm for a 10 um finger at ``tt``, against a reactance of 4.2 kohm for its 15.5 fF of extracted gate capacitance at 2.45 GHz, a ratio of 4.3 %. A ladder of ten segments of the kit's device joined by the same poly resistance, simulated at 2.45 GHz, gives 180.4 ohm and 4.1 % (``study/finger_width.txt``). For every candidate the two resistances agree within 0.5 %. The simulated reactance, of one whole finger of the kit's model, is 5 to 16 % above the hand value from the extracted gate capacitance. The finger's time constant is 2.8 ps, against the 40 ps edges of the drive. The kit's Magic extraction gives poly no sheet resistance, so the extracted netlists leave this resistance out. At 10 um the edge it adds is about 7 % of the drive's edge, and the energy of each gate edge is ``C V^2 / 2`` whatever share of it the poly takes.
+
+Fingers of 10 um were chosen. They cost the fewest transistors and the least CPU time, nine times less than 2 um fingers, their on-resistance is within 1.5 % of the best candidate's at both corners, and their poly adds a time constant of 2.8 ps. Ten of them make exactly the 100 um of one slice of a 700 um device. The amplifier's stacks are therefore 10 fingers of 10 um a slice, as ``stack_ref``.
+
+Reference stack
+~~~~~~~~~~~~~~~
+
+``stack_ref`` (``cells/stack_ref.tcl``) is one slice: 10 switch fingers and 10 cascode fingers of 10 um by 0.13 um, one row, one dummy at each end and 4 um buses, 100 um a device. The bench ``bench/stack.sp`` prints ``ron_ohm_mm``, the on-resistance from ``d`` to ``s`` with both gates at the corner's ``vdd`` and 50 mV across, times the active width of one device (0.100 mm, no dummies counted). It also prints ``c_mid_ff``, the capacitance of ``m`` at 2.45 GHz with both gates at ``vdd`` and every other terminal at AC ground, and ``c_drain_ff``, the capacitance of ``d`` with the switch off, the cascode gate at ``vdd`` and the drain at 0.6 V. A midpoint whose admittance is not mostly the channels' conductance prints no ``c_mid_ff``. The project row ``stack_ron`` holds ``ron_ohm_mm`` to 2.0 ohm mm, twice ``switch_ron``'s limit.
+
+.. list-table:: ``stack_ref`` after RC extraction (``signoff run signoff/rflib.toml``, 2026-12-22)
+   :header-rows: 1
+
+   * - Corner
+     - ``ron_ohm_mm``
+     - ``c_mid_ff``
+     - ``c_drain_ff``
+     - Limit of ``stack_ron``
+   * - ``tt``
+     - 1.380
+     - 130.4
+     - 263.0
+     - at most 2.0
+   * - ``ss_hot``
+     - 1.708
+     - 144.0
+     - 224.9
+     - at most 2.0
+   * - ``ff_cold``
+     - 1.187
+     - 121.1
+     - 275.2
+     - at most 2.0
+
+``stack_ron`` is met at every corner, with 15 % to spare at ``ss_hot``. The area of ``stack_ref`` is 251 um2, less than that of ``sw_ref`` alone (284 um2). The off drain's capacitance is lowest at ``ss_hot``, because with ``vdd`` at 1.14 V the cascode's gate leaves the midpoint near ``vdd`` less a threshold and the cascode barely conducts, so less of the midpoint is seen from the drain.
+
+Against two ``sw_ref`` in series (``stack_ron_ohm_mm``, 1.541, 1.947 and 1.302 ohm mm), the stack is 10 % better at ``tt``, 12 % at ``ss_hot`` and 9 % at ``ff_cold``. Part of that is the finger width. At the same 2 um fingers, the study's ``stack_w2`` gives 1.431 ohm mm at ``tt`` and 1.820 at ``ss_hot`` for 100 um of active gate, while ``sw_ref``'s figure counts its two dummies in its 100 um. Counted over the same 96 um of active gate, ``sw_ref``'s stack is 1.479 and 1.869, so the shared diffusion alone is 3 % better at both corners. In two arrays in series the current leaves the first array through its drain contacts and enters the second through its source contacts, while the shared diffusion carries it from switch to cascode without a contact. The midpoint's contacts carry only what flows between slices.
+
+``tests/stack.test`` refuses ``cascode`` 2 and ``yes``, a stack in ``sg13_lv_pmos``, a 1.095 um bus, a finger whose far end is 20.005 um from its tap and a garbled line, accepts the finger at exactly 20 um, and checks the column and gate order of both the plain array and the stack. It builds ``stack_ref``, a two-row stack with two dummies at each end (``tests/cases/stk_two_rows.tcl``) and a three-row stack of odd finger count with 1.1 um buses in its own ring (``tests/cases/stk_ring_three.tcl``). It reads each back through Magic's extraction: the ports must be ``d g gc m s b``, there must be ``fingers`` times ``rows`` switches from ``s`` to ``m`` on ``g`` and as many cascodes from ``m`` to ``d`` on ``gc``, the dummies with their gate on the bulk and nothing else, each finger of the drawn size, and ``m`` must join only switch and cascode fingers. Magic's DRC must find nothing, and the ringed stack must pass the ring check. The KLayout deck of ``signoff`` was also run once on the two test stacks and found nothing. ``tests/stack_bench.test`` runs the bench on a stand-in of gate-controlled conductances and fixed capacitors (``tests/cases/stack/``): 4 and 6 ohm in series read 1.000 ohm mm at a ``vdd`` of 1.2 V and 1.333 at 1.0 V, the midpoint reads its hand value of 115 fF and the off drain 190 fF, a copy of the bench with either gate left low reads above 1e6 ohm mm, a midpoint that reaches nothing prints no ``c_mid_ff``, and a stand-in without a path from ``d`` to ``s`` prints no on-resistance.
 
 Guard ring
 ----------

@@ -107,7 +107,7 @@ Findings of the review of the sequencer
      - serious
      - The midpoints of all seven slices of a branch are one strapped net, which the enabled cascodes hold (0.72 V at ``ff_cold``).
      - ``stress`` at counts 6 and 1 at every corner.
-     - open: ``stress`` is not built and has not been run at counts 6 and 1 (``valdrin:bench:stress``, ``valdrin:bench:stress:counts``).
+     - open: ``stress`` is not built and has not been run at counts 6 and 1 (``valdrin:bench:stress``, ``valdrin:bench:stress:counts``). The stacked switch array now brings the midpoint out as pin ``m`` (``stack_ref``, ``tests/stack.test`` checks that ``m`` joins only switch and cascode fingers), so the amplifier can strap the seven slices' midpoints.
    * - R14
      - ``en[0]`` is the OR of the three count bits. On a change from 4 to 3 the falling bit can lead the rising ones by tens of picoseconds, which pulses ``idle``, and the set-dominant latch completes a whole sequence. With a 5 ns filter the output was lost for about 8 ns on every such step.
      - moderate

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] guard_ring.tcl]
 
 proc valdrin::switch_array_defaults {} {
     return {kit ihp-sg13g2 device sg13_lv_nmos w 2.0 l 0.13 fingers 16 rows 1 dummies 1 bus 2.0
-        taps rows ring_width 0.3 ring_pitch 0.34}
+        taps rows ring_width 0.3 ring_pitch 0.34 cascode 0}
 }
 
 # below 0.8 um a finger has too few contacts to be worth strapping
@@ -45,9 +45,19 @@ proc valdrin::switch_array_check {parameters} {
         error "taps must be rows or ring, not '$taps'"
     }
     guard_ring_check_band ring_width $ring_width ring_pitch $ring_pitch
+    if {$cascode ni {0 1}} {
+        error "cascode must be 0 or 1, not '$cascode'"
+    }
+    if {$cascode && $device ne "sg13_lv_nmos"} {
+        error "cascode is drawn for sg13_lv_nmos only, not $device"
+    }
+    # mirrored rows put two cascode gate bars side by side in a shared drain bus
+    if {$cascode && $bus < 1.1 - 1e-9} {
+        error "bus = $bus um is below the 1.1 um that two rows' cascode gate bars need"
+    }
 
     # the far edge of a finger must stay within 20 um of its tap (LU.b)
-    set reach [expr {[switch_array_offset [to_nm $bus]] - 300 + [to_nm $w]}]
+    set reach [expr {[switch_array_diffusion [to_nm $bus] $cascode] - 300 + [to_nm $w]}]
     if {$reach > 20000} {
         error "w = $w um puts the far end of a finger [expr {$reach / 1000.0}] um from its tap, past the 20 um latch-up limit"
     }
@@ -60,12 +70,38 @@ proc valdrin::switch_array_offset {bus} {
     return [expr {max(850, $yd - $yd % 5)}]
 }
 
-# net of each diffusion column: the first active column is the source
-proc valdrin::switch_array_column_net {column dummies fingers} {
+# the switch's gate bar on the tap side of a stack, clear of the dummies'
+# tap ties; the cascode's gate ends must clear it by a poly space
+namespace eval valdrin {
+    variable switch_bar 840
+}
+
+# distance from a row's tap to its diffusion
+proc valdrin::switch_array_diffusion {bus cascode} {
+    variable switch_bar
+    set yd [switch_array_offset $bus]
+    if {$cascode} {
+        set yd [expr {max($yd, $switch_bar + 660)}]
+    }
+    return $yd
+}
+
+# net of each diffusion column: the first active column is the source, and
+# a stack runs s m d m s with the switch between s and m
+proc valdrin::switch_array_column_net {column dummies fingers {cascode 0}} {
+    set columns [expr {$cascode ? 2 * $fingers : $fingers}]
     set k [expr {$column - $dummies}]
     if {$k < 0} {set k 0}
-    if {$k > $fingers} {set k $fingers}
+    if {$k > $columns} {set k $columns}
+    if {$cascode} {
+        return [lindex {s m d m} [expr {$k % 4}]]
+    }
     return [expr {$k % 2 == 0 ? "s" : "d"}]
+}
+
+# the switch's gates in a stack: those next to a source column
+proc valdrin::switch_array_gate_net {gate dummies} {
+    return [expr {($gate - $dummies) % 4 in {0 3} ? "g" : "gc"}]
 }
 
 # rectangle in a row's own frame, whose y runs from its tap away from it
@@ -87,8 +123,9 @@ proc valdrin::switch_array_layers {device} {
 }
 
 # a row's diffusion, its gates and the contact stack of every column, in
-# the row's own frame; active gates run from y1 to y2, dummies to the tap
-proc valdrin::finger_row {frame device w l gates dummies yd y1 y2} {
+# the row's own frame; active gates run from y1 to y2, or over their own
+# span in spans, and dummies to the tap
+proc valdrin::finger_row {frame device w l gates dummies yd y1 y2 {spans {}}} {
     lassign [switch_array_layers $device] diffusion diffusion_contact
     set contact 160
     set pitch [expr {$l + 2 * 110 + $contact}]
@@ -103,6 +140,8 @@ proc valdrin::finger_row {frame device w l gates dummies yd y1 y2} {
             row_rect $frame poly [expr {$gc - 150}] 400 [expr {$gc + 150}] 700
             row_rect $frame pc [expr {$gc - 80}] 470 [expr {$gc + 80}] 630
             row_rect $frame m1 [expr {$gc - 80}] 20 [expr {$gc + 80}] 680
+        } elseif {[llength $spans]} {
+            row_rect $frame poly $gx [lindex $spans $gate 0] [expr {$gx + $l}] [lindex $spans $gate 1]
         } else {
             row_rect $frame poly $gx $y1 [expr {$gx + $l}] $y2
         }
@@ -118,6 +157,7 @@ proc valdrin::finger_row {frame device w l gates dummies yd y1 y2} {
 
 # paints the array in the current frame and returns where its parts are
 proc valdrin::switch_array_paint {parameters} {
+    variable switch_bar
     set parameters [switch_array_check $parameters]
     dict with parameters {}
     lassign [switch_array_layers $device] - - tap_layer tap_contact ring_tap
@@ -128,14 +168,18 @@ proc valdrin::switch_array_paint {parameters} {
     # finger pitch: contact, two contact-to-gate spaces, gate
     set contact 160
     set pitch [expr {$l + 2 * 110 + $contact}]
-    set gates [expr {$fingers + 2 * $dummies}]
+    set active [expr {$cascode ? 2 * $fingers : $fingers}]
+    set gates [expr {$active + 2 * $dummies}]
     set columns [expr {$gates + 1}]
 
-    # row frame: tap at 0..300, diffusion at yd, drain bus beyond the gate bar
-    set yd [switch_array_offset $bus]
-    set bar [expr {$yd + $w + 180}]
+    # row frame: tap at 0..300, diffusion at yd, drain bus beyond the gate
+    # bar; a stack's switch gates end in a second bar on the tap side, and
+    # its cascode gate bar clears the switch gates' ends by a poly space
+    set yd [switch_array_diffusion $bus $cascode]
+    set ys [switch_array_offset $bus]
+    set bar [expr {$yd + $w + ($cascode ? 360 : 180)}]
     set drain_bus [list [expr {$yd + $w + 220}] [expr {$yd + $w + 220 + $bus}]]
-    set source_bus [list [expr {520 - $yd}] [expr {$yd - 220}]]
+    set source_bus [list [expr {520 - $ys}] [expr {$ys - 220}]]
     set pair [expr {2 * [lindex $drain_bus 0] + $bus - 300}]
 
     set dx1 -70
@@ -144,10 +188,13 @@ proc valdrin::switch_array_paint {parameters} {
     set ex2 [expr {max($dx2, $dx1 + 900)}]
     set gate_x1 [expr {$dx1 - 690}]
     set gate_x2 [expr {$dx1 - 290}]
+    set cascode_x1 [expr {$gate_x1 - 700}]
+    set cascode_x2 [expr {$gate_x1 - 300}]
+    set left_x1 [expr {$cascode ? $cascode_x1 : $gate_x1}]
     set bulk_x1 [expr {$gates * $pitch + $contact + 25 + 300}]
     set bulk_x2 [expr {$bulk_x1 + 400}]
     set bx1 [expr {$dummies * $pitch + $contact + 110}]
-    set bx2 [expr {($dummies + $fingers - 1) * $pitch + $contact + 110 + $l}]
+    set bx2 [expr {($dummies + $active - 1) * $pitch + $contact + 110 + $l}]
     if {$bx2 - $bx1 < 300} {
         set centre [expr {($bx1 + $bx2) / 2}]
         set centre [expr {$centre - $centre % 5}]
@@ -155,10 +202,27 @@ proc valdrin::switch_array_paint {parameters} {
         set bx2 [expr {$centre + 150}]
     }
 
+    # gate spans of a stack's fingers, and its midpoint strap over the diffusion
+    set spans {}
+    if {$cascode} {
+        for {set gate 0} {$gate < $gates} {incr gate} {
+            if {[switch_array_gate_net $gate $dummies] eq "g"} {
+                lappend spans [list $switch_bar [expr {$yd + $w + 180}]]
+            } else {
+                lappend spans [list [expr {$yd - 180}] $bar]
+            }
+        }
+        set centre [expr {$yd + $w / 2}]
+        set centre [expr {$centre - $centre % 5}]
+        set strap [list [expr {$centre - 250}] [expr {$centre + 250}]]
+    }
+
     set tap_rows {}
     set well_ys {}
     set frames {}
     set gate_bars {}
+    set cascode_bars {}
+    set strips {}
     set buses {}
     for {set row 0} {$row < $rows} {incr row} {
         # even rows face up from their tap, odd rows face down, so that
@@ -177,24 +241,42 @@ proc valdrin::switch_array_paint {parameters} {
         }
 
         # diffusion, fingers and column contacts
-        finger_row $frame $device $w $l $gates $dummies $yd [expr {$yd - 180}] $bar
+        finger_row $frame $device $w $l $gates $dummies $yd [expr {$yd - 180}] $bar $spans
         lappend well_ys [expr {$origin + $sense * $yd}] [expr {$origin + $sense * ($yd + $w)}]
 
-        # gate bar across the active fingers, out to the gate spine
-        row_rect $frame poly $bx1 $bar $bx2 [expr {$bar + 300}]
-        row_rect $frame pc [expr {$bx1 + 70}] [expr {$bar + 70}] [expr {$bx2 - 70}] [expr {$bar + 230}]
-        row_rect $frame m1 $gate_x1 [expr {$bar + 20}] [expr {$bx2 - 20}] [expr {$bar + 280}]
-        row_rect $frame via1 [expr {$gate_x1 + 45}] [expr {$bar + 40}] [expr {$gate_x2 - 45}] [expr {$bar + 260}]
-        lappend gate_bars [expr {$origin + $sense * ($bar + 150)}]
+        # gate bars across the active fingers, out to their spines
+        if {$cascode} {
+            switch_array_bar $frame $bx1 $bx2 $switch_bar $gate_x1 $gate_x2
+            lappend gate_bars [expr {$origin + $sense * ($switch_bar + 150)}]
+            switch_array_bar $frame $bx1 $bx2 $bar $cascode_x1 $cascode_x2
+            lappend cascode_bars [expr {$origin + $sense * ($bar + 150)}]
+        } else {
+            switch_array_bar $frame $bx1 $bx2 $bar $gate_x1 $gate_x2
+            lappend gate_bars [expr {$origin + $sense * ($bar + 150)}]
+        }
 
-        # every column strapped on metal2 over its whole length
+        # every column strapped on metal2 over its whole length, a stack's
+        # midpoints only over the diffusion, up to a metal3 strap
         for {set column 0} {$column < $columns} {incr column} {
             set cx [expr {$column * $pitch}]
-            if {[switch_array_column_net $column $dummies $fingers] eq "s"} {
-                row_rect $frame m2 [expr {$cx - 25}] [lindex $source_bus 1] [expr {$cx + 185}] [expr {$yd + $w - 20}]
-            } else {
-                row_rect $frame m2 [expr {$cx - 25}] [expr {$yd + 20}] [expr {$cx + 185}] [lindex $drain_bus 0]
+            switch [switch_array_column_net $column $dummies $fingers $cascode] {
+                s {
+                    row_rect $frame m2 [expr {$cx - 25}] [lindex $source_bus 1] [expr {$cx + 185}] [expr {$yd + $w - 20}]
+                }
+                d {
+                    row_rect $frame m2 [expr {$cx - 25}] [expr {$yd + 20}] [expr {$cx + 185}] [lindex $drain_bus 0]
+                }
+                m {
+                    row_rect $frame m2 [expr {$cx - 25}] [expr {$yd + 20}] [expr {$cx + 185}] [expr {$yd + $w - 20}]
+                    row_rect $frame via2 [expr {$cx - 20}] [expr {[lindex $strap 0] + 45}] [expr {$cx + 180}] [expr {[lindex $strap 1] - 45}]
+                }
             }
+        }
+        if {$cascode} {
+            row_rect $frame m3 $dx1 [lindex $strap 0] $ex2 [lindex $strap 1]
+            set a [expr {$origin + $sense * [lindex $strap 0]}]
+            set b [expr {$origin + $sense * [lindex $strap 1]}]
+            lappend strips [list m [expr {min($a, $b)}] [expr {max($a, $b)}]]
         }
 
         # buses on metal2 and metal3; a shared bus is drawn twice, which is harmless
@@ -227,7 +309,7 @@ proc valdrin::switch_array_paint {parameters} {
     } else {
         # the ring takes the place of the outer tap rows, and the taps
         # shared between row pairs run across it from side to side
-        set ring_x1 [expr {$gate_x1 - 180}]
+        set ring_x1 [expr {$left_x1 - 180}]
         set ring_x2 $bulk_x1
         set ring_y1 [expr {[lindex $tap_rows 0] + 300}]
         if {$rows % 2 == 0} {
@@ -248,15 +330,18 @@ proc valdrin::switch_array_paint {parameters} {
         set bulk [list $ring_x2 $ring_y1 [expr {$ring_x2 + $ring_width}] $ring_y2]
     }
 
-    # gate spine at the left
-    set gate_y1 [expr {[tcl::mathfunc::min {*}$gate_bars] - 200}]
-    set gate_y2 [expr {[tcl::mathfunc::max {*}$gate_bars] + 200}]
-    rect m2 $gate_x1 $gate_y1 $gate_x2 $gate_y2
+    # gate spines at the left
+    set spine [switch_array_spine $gate_bars $gate_x1 $gate_x2]
+    set cascode_spine {}
+    if {$cascode} {
+        set cascode_spine [switch_array_spine $cascode_bars $cascode_x1 $cascode_x2]
+    }
 
-    # buses of one net joined by a metal4 comb
+    # buses of one net joined by a metal4 comb, a stack's midpoint straps too
     if {$rows > 1} {
+        set nets [expr {$cascode ? {s d m} : {s d}}]
         set width [expr {$ex2 - $dx1}]
-        set count [expr {max(2, ($width + 300) / 2300)}]
+        set count [expr {max([llength $nets], ($width + 300) / 2300)}]
         set finger_width [expr {($width - ($count - 1) * 300) / $count}]
         set finger_width [expr {$finger_width - $finger_width % 5}]
         set top [tcl::mathfunc::max {*}[lmap item $buses {lindex $item 2}]]
@@ -266,9 +351,9 @@ proc valdrin::switch_array_paint {parameters} {
             set fx1 [expr {$dx1 + $finger * ($finger_width + 300)}]
             set fx2 [expr {$finger == $count - 1 ? $ex2 : $fx1 + $finger_width}]
             lappend comb_fingers [list $fx1 $fx2]
-            set net [expr {$finger % 2 == 0 ? "s" : "d"}]
+            set net [lindex $nets [expr {$finger % [llength $nets]}]]
             rect m4 $fx1 $bottom $fx2 $top
-            foreach item $buses {
+            foreach item [concat $buses $strips] {
                 lassign $item bus_net y1 y2
                 if {$bus_net eq $net} {
                     rect via3 [expr {$fx1 + 45}] [expr {$y1 + 5}] [expr {$fx2 - 45}] [expr {$y2 - 5}]
@@ -285,10 +370,10 @@ proc valdrin::switch_array_paint {parameters} {
     foreach tap $tap_rows {
         lappend ys $tap [expr {$tap + 300}]
     }
-    foreach bar $gate_bars {
+    foreach bar [concat $gate_bars $cascode_bars] {
         lappend ys [expr {$bar - 150}] [expr {$bar + 150}]
     }
-    set outline [list $gate_x1 [tcl::mathfunc::min {*}$ys] $bulk_x2 [tcl::mathfunc::max {*}$ys]]
+    set outline [list $left_x1 [tcl::mathfunc::min {*}$ys] $bulk_x2 [tcl::mathfunc::max {*}$ys]]
     if {$taps eq "ring"} {
         set outline [list [expr {$ring_x1 - $ring_width}] [expr {$ring_y1 - $ring_width}] \
             [expr {$ring_x2 + $ring_width}] [expr {$ring_y2 + $ring_width}]]
@@ -302,12 +387,29 @@ proc valdrin::switch_array_paint {parameters} {
     }
 
     set geometry [dict create buses $buses tap_rows $tap_rows gate_bars $gate_bars \
-        spine [list $gate_x1 $gate_y1 $gate_x2 $gate_y2] bulk $bulk bus_x [list $dx1 $ex2] \
-        outline $outline comb {}]
+        spine $spine bulk $bulk bus_x [list $dx1 $ex2] \
+        outline $outline comb {} cascode_bars $cascode_bars cascode_spine $cascode_spine strips $strips]
     if {$rows > 1} {
         dict set geometry comb $comb_fingers
     }
     return $geometry
+}
+
+# a gate bar in a row's frame: poly across the fingers from x1 to x2,
+# contacted over its length, and metal1 out to a spine at the left
+proc valdrin::switch_array_bar {frame x1 x2 bar spine_x1 spine_x2} {
+    row_rect $frame poly $x1 $bar $x2 [expr {$bar + 300}]
+    row_rect $frame pc [expr {$x1 + 70}] [expr {$bar + 70}] [expr {$x2 - 70}] [expr {$bar + 230}]
+    row_rect $frame m1 $spine_x1 [expr {$bar + 20}] [expr {$x2 - 20}] [expr {$bar + 280}]
+    row_rect $frame via1 [expr {$spine_x1 + 45}] [expr {$bar + 40}] [expr {$spine_x2 - 45}] [expr {$bar + 260}]
+}
+
+# a metal2 spine over the middles of the gate bars that it joins
+proc valdrin::switch_array_spine {bars x1 x2} {
+    set y1 [expr {[tcl::mathfunc::min {*}$bars] - 200}]
+    set y2 [expr {[tcl::mathfunc::max {*}$bars] + 200}]
+    rect m2 $x1 $y1 $x2 $y2
+    return [list $x1 $y1 $x2 $y2]
 }
 
 # a placed array's shapes in cell coordinates: x shift, frame origin and sense
@@ -372,10 +474,15 @@ proc valdrin::switch_array_draw {parameters} {
     set rows [dict get $parameters rows]
     set pmos [expr {[dict get $parameters device] eq "sg13_lv_pmos"}]
 
+    # a stack's ports run d g gc m s b, as its netlist's
+    set cascode [dict get $parameters cascode]
+    set indices [expr {$cascode ? {d 1 g 2 gc 3 m 4 s 5 b 6} : {d 1 g 2 s 3 b 4}}]
+
     # pins on the first bus of each net, at its middle, or with a comb under
     # the nearest finger of the other net, because magic trims a metal3 label
     # to the part of it that is not under via3
-    foreach net {d s} index {1 3} {
+    foreach net {d s} {
+        set index [dict get $indices $net]
         if {$rows > 1} {
             lassign [lindex $comb [expr {$net eq "d" ? 0 : 1}]] fx1 fx2
             set middle [expr {($fx1 + $fx2) / 2}]
@@ -397,5 +504,19 @@ proc valdrin::switch_array_draw {parameters} {
     }
 
     pin g m2 {*}$spine 2
-    pin b m1 {*}$bulk 4 [expr {$pmos ? "power" : "ground"}]
+    pin b m1 {*}$bulk [dict get $indices b] [expr {$pmos ? "power" : "ground"}]
+
+    # a stack's cascode gate and midpoint; the midpoint's pin lies under a
+    # source finger of the comb, where its strap has no via3
+    if {$cascode} {
+        pin gc m2 {*}$cascode_spine 3
+        if {$rows > 1} {
+            lassign [lindex $comb 0] fx1 fx2
+            lassign [bus_middle $fx1 $fx2] px1 px2
+        } else {
+            lassign [bus_middle $dx1 $ex2] px1 px2
+        }
+        lassign [lindex $strips 0] - y1 y2
+        pin m m3 $px1 $y1 $px2 $y2 4
+    }
 }

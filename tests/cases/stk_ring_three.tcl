@@ -1,0 +1,10 @@
+generator switch_array
+kit ihp-sg13g2
+w 2.0
+l 0.13
+fingers 5
+rows 3
+dummies 1
+bus 1.1
+cascode 1
+taps ring

@@ -1,0 +1,9 @@
+generator switch_array
+kit ihp-sg13g2
+w 2.0
+l 0.13
+fingers 6
+rows 2
+dummies 2
+bus 2.0
+cascode 1
