@@ -1250,7 +1250,7 @@ Ideal-switch confirmation
 The comparison is kept like for like with the closed form as follows:
 
 - The chokes are lossless (the model with a Q of 1e12).
-- The two chokes in series lie across the tank as a 4 uH inductor. The capacitor is set to resonate with the tank inductor in parallel with it, so that the tank is tuned to ``f0`` as with current-source chokes. What is left is a small error at the harmonics that halves as the chokes double: at ``QU`` 10 and ``QL`` 0.5 the simulated efficiency was 0.037, 0.020 and 0.010 points above the closed form with chokes of 1, 2 and 4 uH (the deck run by hand with ``lchoke`` changed, 2026-12-22).
+- The two chokes in series lie across the tank as a 4 uH inductor. The capacitor is set to resonate with the tank inductor in parallel with it, so that the tank is tuned to ``f0`` as with current-source chokes. What is left is a small error at the harmonics that halves as the chokes double: at ``QU`` 10 and ``QL`` 0.5 the simulated efficiency was 0.037, 0.020 and 0.010 points above the closed form with chokes of 1, 2 and 4 uH (the deck run once for each choke value, with ``lchoke`` changed in a copy, 2026-12-22).
 - The switch resistance carries twice the choke current half the time. At 1 mohm it dissipates a few uW, less than 1e-4 of the supply power, which is not accounted for.
 - Both switches change state at the same time point, because each compares the one drive with the same threshold with the opposite sign. Neither overlap nor gap is left to discharge the tank or to cut the choke current.
 - The chokes start at the lossless amplifier's current, ``pi^2 vpa / (4 RL)`` = 14.8 mA, and the run lasts 2000 periods. The window is the last 20 periods, from 800 ns. The run counts as settled only if the supply power moved by less than 0.01 % over the 100 periods before the window. The chokes' time constant is about 50 ns, so the start does not set the result.
@@ -1357,7 +1357,7 @@ Benches
 Run times
 ---------
 
-Times are CPU time (user and system, child processes included) of one run on the 8-core machine, from a clean ``build/``, on 2026-12-22. The ``make test``, ``signoff run`` and ``signoff sim`` rows were run on six cores while the two-core ``.ci/run`` held the other two. The study decks are not part of CI. ``study/pd_pulse.sp`` takes 0.7 CPU-minutes in one thread. CPU time of the same simulations varies by about a quarter with the load on the machine: the driver bench alone took 13.3 CPU-minutes under ``signoff sim`` with eight runs at once, against about 10 within the whole ``rflib`` sign-off below.
+Times are CPU time (user and system, child processes included) of one run on the 8-core machine, from a clean ``build/``, on 2026-12-22. The rows from ``signoff sim signoff/rflib.toml xpair`` to ``signoff run signoff/cmcd_pa.toml`` were run on six cores while a two-core ``.ci/run`` held the other two. The ``rflib`` sign-off with ``stack_ref`` and the ``stack`` bench, and the ``.ci/run`` rows, were run with nothing else on the machine but where a row says otherwise. The study decks are not part of CI. ``study/pd_pulse.sp`` takes 0.7 CPU-minutes in one thread. CPU time of the same simulations varies by about a quarter with the load on the machine: the driver bench alone took 13.3 CPU-minutes under ``signoff sim`` with eight runs at once, against about 10 within the whole ``rflib`` sign-off below.
 
 .. list-table::
    :header-rows: 1
@@ -1368,9 +1368,9 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - ``make``, the ring check included
      - 0.06
      - 3 s
-   * - ``make test``, on a fresh clone after ``make``, without the record tests
-     - 0.98
-     - 56 s
+   * - ``make test``, without the record tests, in the clean clone of the ``.ci/run`` with ``stack_ref``
+     - 1.97
+     - 1 min 10 s
    * - ``make record``, the three tests that read the ``rflib`` record
      - 0.18
      - 11 s
@@ -1378,8 +1378,11 @@ Times are CPU time (user and system, child processes included) of one run on the
      - 1.96
      - 1 min 37 s
    * - ``signoff run signoff/rflib.toml``, the driver's 40 samples and the fault ``ring_gap`` included
-     - 19.8
-     - 3 min 27 s
+     - 24.1
+     - 3 min 50 s
+   * - ``signoff sim signoff/rflib.toml stack``, three corners
+     - 0.08
+     - 3 s
    * - ``signoff sim signoff/rflib.toml xpair``, 40 samples
      - 0.19
      - 3 s
@@ -1389,11 +1392,11 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - ``signoff run signoff/cmcd_pa.toml``
      - 0.02
      - 1 s
-   * - ``.ci/run`` on a clean clone
-     - 28.0
-     - 5 min 28 s
-   * - ``.ci/run`` on a clean clone, pinned to two cores with ``taskset -c 0,1``
-     - 21.5
-     - 11 min 13 s
+   * - ``.ci/run`` on a clean clone, with ``stack_ref``
+     - 24.0
+     - 4 min 56 s
+   * - ``.ci/run`` on a clean clone, with ``stack_ref``, pinned to two cores with ``taskset -c 0,1``
+     - 22.8
+     - 12 min 7 s
 
 The driver bench and the bank bench are nearly all of it: 43 transients of 4 ns on the extracted driver, about 15 s each in one thread, and at each corner the bank's 32 AC points and two transients of 4 ns, about 2.7 CPU-minutes a corner.

@@ -51,7 +51,7 @@ Findings of the design review
      - serious
      - Budgets in CPU-minutes with fault re-runs; short transients; resonance ranking before retune transients; separate steady-state and mode-change stress rows.
      - Timed ``signoff run`` of each configuration with every fault in ``doc/design.rst``; one ``.ci/run`` pinned to two cores within 120 minutes.
-     - open: the times of what is built are in ``doc/design.rst``. One ``.ci/run`` pinned to two cores took 11 min 13 s and 21.5 CPU-minutes, nearly all of it the driver bench's 40 samples and the bank bench's transients; the pair's and latch's benches add about half a CPU-minute (2026-12-22). The amplifier's benches and faults are not built yet.
+     - open: the times of what is built are in ``doc/design.rst``. One ``.ci/run`` on a clean clone with ``stack_ref`` took 4 min 56 s and 24.0 CPU-minutes on eight cores, and 12 min 7 s and 22.8 CPU-minutes pinned to two cores (2026-12-22), nearly all of it the driver bench's 40 samples and the bank bench's transients. The ``stack`` bench adds about 5 CPU-seconds. The finger-width study puts the stacks of one extracted ``tran`` run at 36 CPU-seconds with 10 um fingers, against 331 with 2 um fingers (``study/finger_width.txt``). The amplifier's benches and faults are not built yet.
    * - R7
      - At a loaded Q near 2 the output power moved only 0.2 to 0.5 dB across the bank, so the retune faults might stay inside the 1 dB row.
      - serious
