@@ -14,19 +14,24 @@ set sheet {tt 7.0 ss_hot 7.98}
 # 1 / (2 segments^2) above that of the distributed line
 set segments 10
 
-proc required {figures names source} {
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "$source printed no $name"
-        }
-    }
-}
-
 proc read_text {path} {
     set handle [open $path]
     set text [read $handle]
     close $handle
     return $text
+}
+
+# the dc deck names each candidate's width of one device itself, which must
+# be the parameter file's
+proc dc_width {parameters} {
+    set key [string range [dict get $parameters cell] [string length stack_] end]
+    set deck [read_text [file join $::root study finger_width_dc.sp]]
+    if {![regexp -line "^let ron_${key}_ohm_mm = .* \\* (\\S+)\$" $deck -> millimetres]} {
+        error "finger_width_dc.sp gives no width for [dict get $parameters cell]"
+    }
+    if {abs($millimetres * 1e3 - [dict get $parameters width_um]) > 1e-6} {
+        error "finger_width_dc.sp takes [dict get $parameters cell] as $millimetres mm, its parameters as [dict get $parameters width_um] um"
+    }
 }
 
 # parameters of each candidate, narrowest fingers first
@@ -41,6 +46,7 @@ proc candidates {} {
         }
         dict set parameters width_um [expr {[dict get $parameters w] * [dict get $parameters fingers]}]
         lappend found [list [dict get $parameters w] $parameters]
+        dc_width $parameters
     }
     return [lmap pair [lsort -real -index 0 $found] {lindex $pair 1}]
 }
@@ -69,16 +75,11 @@ proc post {} {
         lappend counts "$name = $value"
     }
 
-    set script [file join $::root bench fft.py]
-    set load [file join $folder load.txt]
-    if {[catch {exec python3 $script $load --start [dict get $figures window_start] \
-            --periods [expr {int([dict get $figures window_periods])}] 2>@1} output]} {
-        error "fft.py failed:\n$output"
+    set spectrum [load_figures $folder [dict get $figures window_start] \
+        [expr {int([dict get $figures window_periods])}]]
+    dict for {name value} $spectrum {
+        puts "$name = $value"
     }
-    set spectrum [log_figures fft.py $output]
-    required $spectrum {pout_dbm pload_dbm pout_fft_err_db hd3_dbc} fft.py
-
-    puts $output
     set pout_mw [expr {10 ** ([dict get $spectrum pout_dbm] / 10.0)}]
     puts [format "drain_eff_pct = %.3f" [expr {100.0 * $pout_mw / [dict get $figures pvpa_mw]}]]
     puts [join $counts \n]

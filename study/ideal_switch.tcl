@@ -30,25 +30,6 @@ proc deck_text {qu ql} {
     return "* ideal switches, qu $qu, ql $ql\n$body"
 }
 
-proc required {figures names source} {
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "$source printed no $name"
-        }
-    }
-}
-
-# figures of the fft of the load voltage, over the window that the deck named
-proc load_figures {folder start periods} {
-    set script [file join $::root bench fft.py]
-    if {[catch {exec sh -c "cd [list $folder] && python3 [list $script] load.txt --start $start --periods $periods --f0 2.45e9 --rl 100" 2>@1} output]} {
-        error "fft.py failed in $folder:\n$output"
-    }
-    set figures [log_figures fft.py $output]
-    required $figures {pout_dbm pload_dbm pout_fft_err_db hd3_dbc} fft.py
-    return $figures
-}
-
 proc run_point {qu ql} {
     set folder [file join $::work qu${qu}_ql${ql}]
     file delete -force $folder
