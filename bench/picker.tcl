@@ -1,24 +1,33 @@
 # usage: tclsh bench/picker.tcl FILE --pout-min DBM --vpeak-max V --err-max DB
 
-proc finite {what value} {
-    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+# only plain decimals are taken, and scan converts them, because expr would
+# read 067 as octal 55 and take 0x10 and 0b1 as numbers
+proc decimal {what value} {
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
         error "$what '$value' is not a number"
     }
+    set number [scan $value %f]
+    if {abs($number) == Inf} {
+        error "$what '$value' is not a number"
+    }
+    return $number
 }
 
 proc check_limits {limits} {
     if {[catch {dict size $limits}]} {
         error "limits '$limits' are not a dict"
     }
+    set checked [dict create]
     foreach key {pout_min vpeak_max err_max} {
         if {![dict exists $limits $key]} {
             error "limits lack $key"
         }
-        finite "limit $key" [dict get $limits $key]
+        dict set checked $key [decimal "limit $key" [dict get $limits $key]]
     }
-    if {[dict get $limits err_max] < 0} {
+    if {[dict get $checked err_max] < 0} {
         error "limit err_max [dict get $limits err_max] is negative"
     }
+    return $checked
 }
 
 proc check_points {points} {
@@ -26,6 +35,7 @@ proc check_points {points} {
         error "no points to pick from"
     }
     set names {}
+    set checked {}
     set number 0
     foreach point $points {
         incr number
@@ -48,16 +58,18 @@ proc check_points {points} {
             if {![dict exists $point $key]} {
                 error "point $name has no $key"
             }
-            finite "point $name $key" [dict get $point $key]
+            dict set point $key [decimal "point $name $key" [dict get $point $key]]
         }
+        lappend checked $point
     }
+    return $checked
 }
 
 # efficiency and drain peak both rise as the tank capacitance falls, so the
 # most efficient point is often the one that breaks the peak bound
 proc pick_point {points limits} {
-    check_limits $limits
-    check_points $points
+    set limits [check_limits $limits]
+    set points [check_points $points]
     set pout_min [dict get $limits pout_min]
     set vpeak_max [dict get $limits vpeak_max]
     set err_max [dict get $limits err_max]
@@ -120,7 +132,7 @@ proc read_table {path} {
             dict set point $column $value
         }
         foreach key {eff pout vpeak err} {
-            if {[catch {finite $key [dict get $point $key]} message]} {
+            if {[catch {dict set point $key [decimal $key [dict get $point $key]]} message]} {
                 error "$path:$number: $message"
             }
         }
@@ -157,8 +169,7 @@ proc main {arguments} {
             error "$word needs a value"
         }
         set arguments [lassign $arguments value]
-        finite $word $value
-        dict set limits $key $value
+        dict set limits $key [decimal $word $value]
     }
     if {[llength $files] != 1} {
         error $usage

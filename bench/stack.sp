@@ -8,11 +8,15 @@ Vron drain_on 0 0.05
 Xmid 0 gate gate mid 0 0 stack_ref
 Vmid mid 0 dc 0 ac 1
 
-* off as in the amplifier's off branch: switch gate at vss, cascode gate at vdd, drain at 0.6 V
-Xoff drain_off 0 gate mid_off 0 0 stack_ref
+* off as in the amplifier's off branch: switch gate at vss, cascode gate at
+* its bias, drain at 0.6 V; the bias is the amplifier's until the operating
+* point records another
+.param vcascode=1.0
+Xoff drain_off 0 cascode mid_off 0 0 stack_ref
 Voff drain_off 0 dc 0.6 ac 1
 
 Vgate gate 0 {vdd}
+Vcascode cascode 0 {vcascode}
 
 .control
 set num_threads=1

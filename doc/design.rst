@@ -138,7 +138,7 @@ The switch's gates run to a second gate bar on the tap side, between the tap row
 Finger width
 ~~~~~~~~~~~~
 
-The finger width is both an electrical and a simulation-cost parameter, because extraction keeps every finger as its own transistor. ``study/finger_width.tcl`` builds five stacks of about 100 um a device (``study/finger_width/stack_w*.tcl``), with fingers of 2, 4, 6, 8 and 10 um, one row and one dummy at each end. The finger counts are even, so that both dummies sit on the source, and the 4, 6 and 8 um stacks are 96 um a device. The script runs the configuration ``study/finger_width.toml``, which holds only these candidates, with ``signoff sim`` on the RC-extracted and on the schematic netlists, and writes ``study/finger_width.txt``. The bench ``study/finger_width_dc.sp`` measures on-resistance and the capacitances as the ``stack`` bench does, and the gate's impedance. ``study/finger_width_tran.sp`` is a 16-period transient from a DC start of seven stacks a branch, two branches, with ideal 40 ps gate drive, the cascode gates at 1.0 V, 8 nH chokes, a 10 nH tank inductor (``bench/inductors.lib``, Q 10), 0.186 pF between the drains and a 100 ohm load, measured over periods 8 to 16. Its CPU time is ngspice's own user time of the transient. Each candidate's transient was run alone, because CPU time on this machine grows with the load.
+The finger width is both an electrical and a simulation-cost parameter, because extraction keeps every finger as its own transistor. ``study/finger_width.tcl`` builds five stacks of about 100 um a device (``study/finger_width/stack_w*.tcl``), with fingers of 2, 4, 6, 8 and 10 um, one row and one dummy at each end. The finger counts are even, so that both dummies sit on the source, and the 4, 6 and 8 um stacks are 96 um a device. The script runs the configuration ``study/finger_width.toml``, which holds only these candidates, with ``signoff sim`` on the RC-extracted and on the schematic netlists, and writes ``study/finger_width.txt``. The bench ``study/finger_width_dc.sp`` measures on-resistance and the capacitances as the ``stack`` bench does, with the off drain's cascode gate at the same 1.0 V bias, and the gate's impedance. ``study/finger_width_tran.sp`` is a 16-period transient from a DC start of seven stacks a branch, two branches, with ideal 40 ps gate drive, the cascode gates at 1.0 V, 8 nH chokes, a 10 nH tank inductor (``bench/inductors.lib``, Q 10), 0.186 pF between the drains and a 100 ohm load, measured over periods 8 to 16. Its CPU time is ngspice's own user time of the transient. The study runs the candidates' transients one at a time, because CPU time on this machine grows with the load. During the run of the table below, three other single-threaded simulations shared the eight-core machine.
 
 .. list-table:: Candidates after RC extraction at ``tt``, ``ron`` also at ``ss_hot`` (``tclsh study/finger_width.tcl``, 2026-12-22)
    :header-rows: 1
@@ -157,57 +157,114 @@ The finger width is both an electrical and a simulation-cost parameter, because 
      - 102
      - 1.431
      - 1.820
-     - 2.694
+     - 1.121
      - 8.35
      - 46.6
-     - 331.0
+     - 277.0
    * - 4 um x 24
      - 96 um
      - 50
      - 1.376
      - 1.735
-     - 2.638
+     - 1.033
      - 8.47
      - 48.4
-     - 133.9
+     - 99.1
    * - 6 um x 16
      - 96 um
      - 34
      - 1.360
      - 1.704
-     - 2.629
+     - 1.010
      - 8.51
      - 48.5
-     - 65.0
+     - 60.5
    * - 8 um x 12
      - 96 um
      - 26
      - 1.363
      - 1.699
-     - 2.629
+     - 1.005
      - 8.52
      - 48.5
-     - 47.7
+     - 46.7
    * - 10 um x 10
      - 100 um
      - 22
      - 1.380
      - 1.708
-     - 2.630
+     - 1.006
      - 8.51
      - 47.6
-     - 35.8
+     - 35.9
 
-The transistors a slice count the extracted netlist's instances: two a finger pair, and the dummies. The cost of the transient follows them: 2 um fingers take 331 CPU-seconds for the stacks alone, more than the 3 CPU-minutes that the budget allows a whole ``tran`` run on the extracted amplifier (architecture, Budgets), and 10 um fingers take 36. On-resistance falls by 5 to 6 % from 2 um to 6 um, as the share of contacts and end effects falls, and is flat within 1.5 % from 6 to 10 um. The drain capacitance a micrometre is the same from 4 um up. The transient's output and efficiency are taken with one fixed tank for every candidate, so the 100 um candidates see 4 % more drain capacitance than the 96 um ones and are tuned further off. Between the two 100 um candidates, 10 um fingers are 1.1 points more efficient than 2 um fingers.
+The transistors a slice count the extracted netlist's instances: two a finger pair, and the dummies. The cost of the transient follows them: 2 um fingers take 277 CPU-seconds for the stacks alone, more than the 3 CPU-minutes that the budget allows a whole ``tran`` run on the extracted amplifier (architecture, Budgets), and 10 um fingers take 36. On-resistance falls by 5 to 6 % from 2 um to 6 um, as the share of contacts and end effects falls, and is flat within 1.5 % from 6 to 10 um. With the cascode gate at its bias the drain capacitance a micrometre is within 0.5 % from 6 um up, 3 % higher at 4 um and 11 % higher at 2 um, where the extracted wiring of 50 fingers adds most. The transient's output and efficiency are taken with one fixed tank for every candidate, so the 100 um candidates see 4 % more drain capacitance than the 96 um ones and are tuned further off. Between the two 100 um candidates, 10 um fingers are 1.1 points more efficient than 2 um fingers.
 
 The gate of a finger is contacted at one end, so its poly has a distributed resistance of ``Rsheet W / (3 L)``. With the kit's silicided poly sheet of 7.0 ohm (``rsh_rsil`` in the kit's ``cornerRES.lib``, 7.98 ohm at ``ss_hot``), that is 180 ohm for a 10 um finger at ``tt``, against a reactance of 4.2 kohm for its 15.5 fF of extracted gate capacitance at 2.45 GHz, a ratio of 4.3 %. A ladder of ten segments of the kit's device joined by the same poly resistance, simulated at 2.45 GHz, gives 180.4 ohm and 4.1 % (``study/finger_width.txt``). For every candidate the two resistances agree within 0.5 %. The simulated reactance, of one whole finger of the kit's model, is 5 to 16 % above the hand value from the extracted gate capacitance. The finger's time constant is 2.8 ps, against the 40 ps edges of the drive. The kit's Magic extraction gives poly no sheet resistance, so the extracted netlists leave this resistance out. At 10 um the edge it adds is about 7 % of the drive's edge, and the energy of each gate edge is ``C V^2 / 2`` whatever share of it the poly takes.
 
-Fingers of 10 um were chosen. They cost the fewest transistors and the least CPU time, nine times less than 2 um fingers, their on-resistance is within 1.5 % of the best candidate's at both corners, and their poly adds a time constant of 2.8 ps. Ten of them make exactly the 100 um of one slice of a 700 um device. The amplifier's stacks are therefore 10 fingers of 10 um a slice, as ``stack_ref``.
+Fingers of 10 um were chosen. They cost the fewest transistors and the least CPU time, eight times less than 2 um fingers, their on-resistance is within 1.5 % of the best candidate's at both corners, and their poly adds a time constant of 2.8 ps. Ten of them make exactly the 100 um of one slice of a 700 um device. The amplifier's stacks are therefore 10 fingers of 10 um a slice, as ``stack_ref``.
+
+The extracted stacks carry one lumped resistor of about 11 ohm on each gate and no poly, so ``study/gate_poly.tcl`` runs the amplifier's point once with the poly put back. The switch sizing has not chosen a point yet, so the point is 700 um a device: seven extracted ``stack_ref`` a branch with their midpoints strapped, one extracted ``drv_ref`` a branch driven by ideal LO phases with 40 ps edges, the cascode gates at 1.0 V, 8 nH chokes, a 14 nH tank inductor, 0.065 pF added between the drains and the 100 ohm load, with the corner's ``vpa`` (``study/gate_poly_tran.sp`` in the configuration ``study/gate_poly.toml``, measured over periods 12 to 20 of a transient from a DC start). The script takes the netlist that ``signoff extract`` writes and puts a resistor of ``rsh_rsil W / (3 L)``, with the temperature terms of the kit's ``rsil`` model, in front of the gate of every switch and cascode finger. It then runs both netlists at the three corners with ``signoff sim`` and writes ``study/gate_poly.txt``. The ten switch fingers of a slice have 17.95 ohm of poly in parallel at ``tt``, the hand figure. In an AC run of one slice the poly adds 16.31 ohm to the real part of the switch gate's impedance at 2.45 GHz. The hand value is the poly times the square of the fingers' share of the gate capacitance, because 7.2 fF of the gate's 154.6 fF is wiring that the poly does not feed, and it gives 16.31 ohm.
+
+.. list-table:: The amplifier at 700 um with ``drv_ref``, extracted, without and with the gate poly (``tclsh study/gate_poly.tcl``, 2026-12-22)
+   :header-rows: 1
+
+   * - Corner
+     - Poly
+     - Output (dBm)
+     - Drain efficiency (%)
+     - Driver supply (mW)
+     - PAE (%)
+     - Drain peak (V)
+   * - ``tt``
+     - no
+     - 8.384
+     - 47.81
+     - 17.65
+     - 20.51
+     - 1.167
+   * - ``tt``
+     - yes
+     - 8.334
+     - 47.18
+     - 17.67
+     - 20.23
+     - 1.159
+   * - ``ss_hot``
+     - no
+     - 7.421
+     - 46.60
+     - 14.49
+     - 20.10
+     - 1.037
+   * - ``ss_hot``
+     - yes
+     - 7.360
+     - 45.89
+     - 14.46
+     - 19.80
+     - 1.029
+   * - ``ff_cold``
+     - no
+     - 9.050
+     - 49.32
+     - 20.59
+     - 20.73
+     - 1.265
+   * - ``ff_cold``
+     - yes
+     - 9.012
+     - 48.80
+     - 20.62
+     - 20.51
+     - 1.257
+
+The poly costs 0.04 to 0.06 dB of output power, 0.5 to 0.7 points of drain efficiency and 0.2 to 0.3 points of PAE, and lowers the drain peak by 8 mV. The driver's supply power does not change, because the energy of a gate edge is ``C V^2 / 2`` whatever share the poly takes, and the switch gate's peak is unchanged. The largest moves, -0.71 points and -0.061 dB at ``ss_hot``, are inside 1 point and 0.1 dB, the bounds past which the finger width would be taken again with the poly or the poly carried into every amplifier bench. The finger width therefore stands, and the amplifier's benches run on the stacks as Magic extracts them. Their output power and efficiency read about 0.05 dB and 0.6 points high, which comes out of the window's allowance for extraction (architecture, Operating point and the stress window). Each 20-period transient of this point took 180 to 210 CPU-seconds with both extracted drivers in place, three at a time beside other runs, against the 3 CPU-minutes that the budget allows one 16-period ``tran`` run on the extracted amplifier (architecture, Budgets).
 
 Reference stack
 ~~~~~~~~~~~~~~~
 
-``stack_ref`` (``cells/stack_ref.tcl``) is one slice: 10 switch fingers and 10 cascode fingers of 10 um by 0.13 um, one row, one dummy at each end and 4 um buses, 100 um a device. The bench ``bench/stack.sp`` prints ``ron_ohm_mm``, the on-resistance from ``d`` to ``s`` with both gates at the corner's ``vdd`` and 50 mV across, times the active width of one device (0.100 mm, no dummies counted). It also prints ``c_mid_ff``, the capacitance of ``m`` at 2.45 GHz with both gates at ``vdd`` and every other terminal at AC ground, and ``c_drain_ff``, the capacitance of ``d`` with the switch off, the cascode gate at ``vdd`` and the drain at 0.6 V. A midpoint whose admittance is not mostly the channels' conductance prints no ``c_mid_ff``. The project row ``stack_ron`` holds ``ron_ohm_mm`` to 2.0 ohm mm, twice ``switch_ron``'s limit.
+``stack_ref`` (``cells/stack_ref.tcl``) is one slice: 10 switch fingers and 10 cascode fingers of 10 um by 0.13 um, one row, one dummy at each end and 4 um buses, 100 um a device. The bench ``bench/stack.sp`` prints ``ron_ohm_mm``, the on-resistance from ``d`` to ``s`` with both gates at the corner's ``vdd`` and 50 mV across, times the active width of one device (0.100 mm, no dummies counted). It also prints ``c_mid_ff``, the capacitance of ``m`` at 2.45 GHz with both gates at ``vdd`` and every other terminal at AC ground, and ``c_drain_ff``, the capacitance of ``d`` with the switch off, the cascode gate at its bias and the drain at 0.6 V. The bias is the deck's parameter ``vcascode``, 1.0 V, the amplifier's cascode bias until the operating-point study records its own. The figure is a small-signal one at the mean drain voltage, so it is not the tank budget's large-signal drain capacitance over the swing, which the operating-point study measures. A midpoint whose admittance is not mostly the channels' conductance prints no ``c_mid_ff``. The project row ``stack_ron`` holds ``ron_ohm_mm`` to 2.0 ohm mm, twice ``switch_ron``'s limit.
 
 .. list-table:: ``stack_ref`` after RC extraction (``signoff run signoff/rflib.toml``, 2026-12-22)
    :header-rows: 1
@@ -220,24 +277,24 @@ Reference stack
    * - ``tt``
      - 1.380
      - 130.4
-     - 263.0
+     - 100.6
      - at most 2.0
    * - ``ss_hot``
      - 1.708
      - 144.0
-     - 224.9
+     - 98.9
      - at most 2.0
    * - ``ff_cold``
      - 1.187
      - 121.1
-     - 275.2
+     - 103.6
      - at most 2.0
 
-``stack_ron`` is met at every corner, with 15 % to spare at ``ss_hot``. The area of ``stack_ref`` is 251 um2, less than that of ``sw_ref`` alone (284 um2). The off drain's capacitance is lowest at ``ss_hot``, because with ``vdd`` at 1.14 V the cascode's gate leaves the midpoint near ``vdd`` less a threshold and the cascode barely conducts, so less of the midpoint is seen from the drain.
+``stack_ron`` is met at every corner, with 15 % to spare at ``ss_hot``. The area of ``stack_ref`` is 251 um2, less than that of ``sw_ref`` alone (284 um2). With its gate at 1.0 V the off cascode charges the midpoint to about a threshold below the gate and then barely conducts, so the drain sees little of the midpoint. At ``tt`` the off drain reads 101 fF with the gate at 1.0 V, 206 fF at 1.1 V and 263 fF at ``vdd`` (``signoff sim signoff/rflib.toml stack --corner tt --at vcascode=1.0,1.1,1.2``), so seven slices put about 0.70 pF on each drain at the mean drain voltage rather than 1.84 pF. The figure moves by under 5 % over the corners.
 
 Against two ``sw_ref`` in series (``stack_ron_ohm_mm``, 1.541, 1.947 and 1.302 ohm mm), the stack is 10 % better at ``tt``, 12 % at ``ss_hot`` and 9 % at ``ff_cold``. Part of that is the finger width. At the same 2 um fingers, the study's ``stack_w2`` gives 1.431 ohm mm at ``tt`` and 1.820 at ``ss_hot`` for 100 um of active gate, while ``sw_ref``'s figure counts its two dummies in its 100 um. Counted over the same 96 um of active gate, ``sw_ref``'s stack is 1.479 and 1.869, so the shared diffusion alone is 3 % better at both corners. In two arrays in series the current leaves the first array through its drain contacts and enters the second through its source contacts, while the shared diffusion carries it from switch to cascode without a contact. The midpoint's contacts carry only what flows between slices.
 
-``tests/stack.test`` refuses ``cascode`` 2 and ``yes``, a stack in ``sg13_lv_pmos``, a 1.095 um bus, a finger whose far end is 20.005 um from its tap and a garbled line, accepts the finger at exactly 20 um, and checks the column and gate order of both the plain array and the stack. It builds ``stack_ref``, a two-row stack with two dummies at each end (``tests/cases/stk_two_rows.tcl``) and a three-row stack of odd finger count with 1.1 um buses in its own ring (``tests/cases/stk_ring_three.tcl``). It reads each back through Magic's extraction: the ports must be ``d g gc m s b``, there must be ``fingers`` times ``rows`` switches from ``s`` to ``m`` on ``g`` and as many cascodes from ``m`` to ``d`` on ``gc``, the dummies with their gate on the bulk and nothing else, each finger of the drawn size, and ``m`` must join only switch and cascode fingers. Magic's DRC must find nothing, and the ringed stack must pass the ring check. The KLayout deck of ``signoff`` was also run once on the two test stacks and found nothing. ``tests/stack_bench.test`` runs the bench on a stand-in of gate-controlled conductances and fixed capacitors (``tests/cases/stack/``): 4 and 6 ohm in series read 1.000 ohm mm at a ``vdd`` of 1.2 V and 1.333 at 1.0 V, the midpoint reads its hand value of 115 fF and the off drain 190 fF, a copy of the bench with either gate left low reads above 1e6 ohm mm, a midpoint that reaches nothing prints no ``c_mid_ff``, and a stand-in without a path from ``d`` to ``s`` prints no on-resistance.
+``tests/stack.test`` refuses ``cascode`` 2 and ``yes``, a stack in ``sg13_lv_pmos``, a 1.095 um bus, a finger whose far end is 20.005 um from its tap and a garbled line, accepts the finger at exactly 20 um, and checks the column and gate order of both the plain array and the stack. It builds ``stack_ref``, a two-row stack with two dummies at each end (``tests/cases/stk_two_rows.tcl``) and a three-row stack of odd finger count with 1.1 um buses in its own ring (``tests/cases/stk_ring_three.tcl``). It reads each back through Magic's extraction: the ports must be ``d g gc m s b``, there must be ``fingers`` times ``rows`` switches from ``s`` to ``m`` on ``g`` and as many cascodes from ``m`` to ``d`` on ``gc``, the dummies with their gate on the bulk and nothing else, each finger of the drawn size, and ``m`` must join only switch and cascode fingers. Magic's DRC must find nothing, and the ringed stack must pass the ring check. The KLayout deck of ``signoff`` was also run once on the two test stacks and found nothing. ``tests/stack_bench.test`` runs the bench on a stand-in of gate-controlled conductances and fixed capacitors (``tests/cases/stack/``): 4 and 6 ohm in series read 1.000 ohm mm at a ``vdd`` of 1.2 V and 1.333 at 1.0 V, the midpoint reads its hand value of 115 fF and the off drain 190 fF, a copy of the bench with the bias at 0.3 V, below the stand-in's threshold, reads the 127.2 fF of the drain with the cascode open (a bench that held the off cascode's gate at ``vdd`` would read 190 fF there), a copy of the bench with either gate left low reads above 1e6 ohm mm, a midpoint that reaches nothing prints no ``c_mid_ff``, and a stand-in without a path from ``d`` to ``s`` prints no on-resistance.
 
 Guard ring
 ----------
@@ -1074,7 +1131,7 @@ Figures of ``signoff run signoff/rflib.toml`` on the RC-extracted ``xpair_ref``,
    * - ``current_a_ua``, ``current_b_ua``, mean
      - 2474 uA, 2471 uA
 
-``tests/record/xpair_spread.test`` compares the sigma with a Pelgrom estimate from the kit's mismatch parameters: each device of the schematic is moved in turn by one sigma of threshold (``delvto`` over the square root of its gate area), current factor (``factuo`` likewise), and length and width (``dl`` and ``dw`` of one finger over the square root of its 16 fingers), the bench is run at ``tt`` for each, and the steps add in quadrature. The estimate is 0.542 % against 0.571 % from the samples.
+``tests/record/xpair_spread.test`` compares the sigma with a Pelgrom estimate from the kit's mismatch parameters: each device of the schematic is moved in turn by one sigma of threshold (``delvto`` over the square root of its gate area), current factor (``factuo`` likewise), and length and width (``dl`` and ``dw`` of one finger over the square root of its 16 fingers), the bench is run at ``tt`` for each, and the steps add in quadrature. The estimate is 0.542 % against 0.571 % from the samples (``signoff run signoff/rflib.toml``, 2026-12-22), a ratio of 1.05. The test holds the ratio within a factor of 1.3 either way. A device lost from the estimate or from the samples moves the ratio by the square root of 2, to 1.49 or 0.74, and a doubled sigma to 2.1 or 0.53, so each fails. ``tests/xpair_spread.test`` tries the factor just inside and just past both ends and these four cases at the recorded figures.
 
 Reference latch
 ~~~~~~~~~~~~~~~
@@ -1195,7 +1252,7 @@ The differential tank is the load ``RL`` in parallel with the capacitor ``C`` an
 - The efficiency falls as ``QL`` rises from 0.5 for ``QU`` of 5 and 10, and rises with ``QU`` (the text under equation 2.55).
 - The share of the network's power at the fundamental is 98.1 % at ``QL`` 1 and ``QU`` 5 (the text under equation 2.56 gives at least 97 % for low ``QL`` and ``QU``). It is 94.9 % at ``QL`` 0.5, so that statement does not hold down to the lowest loaded Q of the table.
 
-The sum runs over the first 1000 odd harmonics. Its terms fall as ``1 / (QL^2 k^4)``, so the part left out is below 1e-9 of the sum for ``QL`` of 0.5 and above. ``tclsh study/tank_q.tcl point QU QL`` prints the real part of the tank at ``f0``, the normalised output power, the fundamental's share and, on its last line, ``drain_eff_pct``. ``tclsh study/tank_q.tcl table`` writes ``study/tank_q.txt`` for ``QL`` from 0.5 to 10 in steps of 0.25, with ``QL`` below ``QU`` only, and the gnuplot script ``study/tank_q.gp``, which draws ``doc/tank_q.png`` when run in ``study/``. Both generated files say so on their first line. A loaded or inductor Q of zero or below, a loaded Q at or above the inductor Q and an argument that is not a number are refused.
+The sum runs over the first 1000 odd harmonics. Its terms fall as ``1 / (QL^2 k^4)``, so the part left out is below 1e-9 of the sum for ``QL`` of 0.5 and above at any ``QU``. ``tclsh study/tank_q.tcl point QU QL`` prints the real part of the tank at ``f0``, the normalised output power, the fundamental's share and, on its last line, ``drain_eff_pct``. ``tclsh study/tank_q.tcl table`` writes ``study/tank_q.txt`` for ``QL`` from 0.5 to 10 in steps of 0.25 and ``QU`` of 5, 10 and 20, and the gnuplot script ``study/tank_q.gp``, which draws ``doc/tank_q.png`` when run in ``study/``. Both generated files say so on their first line. The definition of the loaded Q does not bound it by the inductor Q (the current-mode class-D power amplifier dissertation, section 2.3, equation 2.18), so a loaded Q at or above the inductor Q is evaluated like any other. A loaded or inductor Q of zero or below and an argument that is not a number (``nan`` and ``inf`` among them) are refused.
 
 .. list-table:: Drain efficiency in %, closed form (``study/tank_q.txt``)
    :header-rows: 1
@@ -1226,13 +1283,13 @@ The sum runs over the first 1000 odd harmonics. Its terms fall as ``1 / (QL^2 k^
      - 83.3
      - 99.9
    * - 6
-     -
+     - 46.4
      - 62.7
      - 76.9
      - 99.9
    * - 10
-     -
-     -
+     - 34.2
+     - 50.2
      - 66.7
      - 100.0
 
@@ -1332,6 +1389,19 @@ The window starts at ``start`` and holds ``N`` whole RF periods, as the deck nam
 A time written twice at a breakpoint keeps its later value. The script exits non-zero, with one line that names the file and, for a bad line, its number, on a missing or empty file, a line that is not two numbers, a time that goes back, a file that starts after or ends before the window (by more than 1e-6 of a period or the 9-digit precision of the written times, whichever is larger), fewer than 8 raw points a period in the window, a period count that is not a positive whole number and a window without a fundamental.
 
 ``tests/fft.test`` runs it on waveforms written by ``tests/cases/fft/make_cases.tcl``. A 1 V sine into 100 ohm reads 6.9897 dBm, the hand value, with the FFT and the average equal. A 1 V fundamental with a third harmonic of 0.1 V on an uneven time grid reads -20.0006 dBc and an FFT-to-average difference of -0.0432 dB, which is ``10 log(1 / 1.01)``. A window that covers only part of a file reads the waveform inside it, 64 and 1024 points a period agree within 0.01 dB, and each bad input above, with a file 1 % of a period short and one at 7.9 points a period beside passing files at the limits, fails. Copies of the script with the deliberate bugs of ``tests/faults/fft_half_amplitude.patch`` (the one-sided spectrum without its factor of 2) and ``tests/faults/fft_hd3_sense.patch`` (the fundamental over the third) read the sine 6.02 dB low and the third at +20.0 dBc, and the figures above refuse both.
+
+Retune picker
+~~~~~~~~~~~~~
+
+``bench/picker.tcl`` holds the rule that the amplifier's retune and the switch-sizing study share. Among the points whose output power meets the floor, whose drain peak is at or below the bound and whose FFT-to-average difference is within the agreement either way, ``pick_point`` keeps the most efficient, and of two equally efficient points the one with the lower peak. Efficiency and peak rise together as the tank capacitance falls, so the most efficient point is often the one that breaks the bound (review R4). The script form reads a table with a header line naming at least ``name``, ``eff``, ``pout``, ``vpeak`` and ``err``:
+
+.. code-block:: text
+
+   tclsh bench/picker.tcl FILE --pout-min DBM --vpeak-max V --err-max DB
+
+It prints ``pick = NAME``, or ``pick = none``. Every number, in the table, in the options and in the points given to ``pick_point``, must be a plain decimal (``[+-]`` digits, an optional point and exponent, as ``bench/fft.py`` reads). Leading zeros are read as decimal, so ``067`` is 67 and not the octal 55 that Tcl's ``expr`` would take, and ``0x10``, ``nan``, ``inf`` and a field with spaces are refused, naming the field and line.
+
+``tests/picker.test`` holds the case of five bank codes in which the most efficient breaks the peak bound, in both orders, a point 0.001 past each limit beside one exactly at it, ties, a table with code 7 at ``067`` and code 8 at 65.4 (code 7 is picked in either row order), a power of ``010`` kept against a 9 dBm floor, the refused forms above, and missing or garbled tables and options. It also applies ``tests/faults/retune_worst.patch``, a copy of the picker that keeps the least efficient point, and requires the wrong pick.
 
 Test runner
 -----------

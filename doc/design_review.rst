@@ -33,13 +33,13 @@ Findings of the design review
      - serious
      - Budget written as device, wiring, fixed part and bank at mid code against QL times 0.65 pF; bank sized on its off-state ratio.
      - Drain large-signal charge against width; ``capbank`` bench comparing the off bit with ``Cu/2``; retune showing the extracted resonance inside the bank's range. The bank's part: ``study/bank_topology.tcl`` compares the two topologies' off states and stress, and bench ``capbank`` in ``signoff/rflib.toml`` measures ``bank_ref`` from ``outp`` with ``outn`` at AC ground at all 32 codes and prints the MSB's off-over-on ratio.
-     - open for the budget and the retune: the sizing study and the retune are not built. The bank's part is done. A shunt unit off keeps 0.58 of its capacitance on the schematic, above ``Cu/2`` as the finding says, and does not switch at all between the drains in antiphase, while a series unit with ``rppd`` pull-downs forward-biases its switch junctions by 0.27 V and puts 1.48 V across its on switch at ``ff_cold`` (``study/bank_topology.txt``). The shunt topology was chosen and sized on its ratio. Extracted ``bank_ref`` spans 630 to 938 fF at ``tt`` (LSB 9.9 fF), with an MSB off-over-on ratio of 0.65 to 0.67 and ``capbank_dnl``, ``capbank_vpeak`` and ``capbank_q`` met at every corner (``.ci/run`` on a clean clone, 2026-12-22). Its 630 fF at code 0 is fixed capacitance that the tank budget must hold.
+     - open for the budget and the retune: the sizing study and the retune are not built. The bank's part is done. A shunt unit off keeps 0.58 of its capacitance on the schematic, above ``Cu/2`` as the finding says, and does not switch at all between the drains in antiphase, while a series unit with ``rppd`` pull-downs forward-biases its switch junctions by 0.27 V and puts 1.48 V across its on switch at ``ff_cold`` (``study/bank_topology.txt``). The shunt topology was chosen and sized on its ratio. Extracted ``bank_ref`` spans 630 to 938 fF at ``tt`` (LSB 9.9 fF), with an MSB off-over-on ratio of 0.65 to 0.67 and ``capbank_dnl``, ``capbank_vpeak`` and ``capbank_q`` met at every corner (``.ci/run`` on a clean clone, 2026-12-22). Its 630 fF at code 0 is fixed capacitance that the tank budget must hold. The stack's small-signal drain capacitance is measured with the off cascode's gate at its 1.0 V bias: bench ``stack`` reads 101 fF a slice at ``tt`` (98.9 and 103.6 fF at ``ss_hot`` and ``ff_cold``), about 0.70 pF a side for 700 um, against 263 fF a slice with the gate at ``vdd`` (``signoff run signoff/rflib.toml``, 2026-12-22). The large-signal figure over the swing belongs to the operating-point study.
    * - R4
      - The most efficient code had the highest drain peak (1.325 V at ``tt``, 1.396 V at ``ff_cold``).
      - serious
      - The picker keeps the most efficient code among those meeting the power floor, the corner's peak bound and the FFT agreement.
      - Picker test in which the most efficient code breaks the peak bound, values in both orders; the sizing study prints ``tt`` power beside ``ff_cold`` peak.
-     - open: the retune picker and the sizing study are not built.
+     - open: the sizing study and the retune are not built. The picker is built (``bench/picker.tcl``, shared by the retune and the sizing study). ``tests/picker.test`` holds the case in which the most efficient code breaks the peak bound, with the codes in both orders, a case just past each limit, and fields such as ``067`` and ``0x10``, which must be read as decimal or refused. It also applies the planted ``retune_worst`` patch and catches it.
    * - R5
      - With the choke's DC resistance at zero the typical drain peak rose from 1.21 V to 1.67 V.
      - serious
@@ -51,7 +51,7 @@ Findings of the design review
      - serious
      - Budgets in CPU-minutes with fault re-runs; short transients; resonance ranking before retune transients; separate steady-state and mode-change stress rows.
      - Timed ``signoff run`` of each configuration with every fault in ``doc/design.rst``; one ``.ci/run`` pinned to two cores within 120 minutes.
-     - open: the times of what is built are in ``doc/design.rst``. One ``.ci/run`` on a clean clone with ``stack_ref`` took 4 min 56 s and 24.0 CPU-minutes on eight cores, and 12 min 7 s and 22.8 CPU-minutes pinned to two cores (2026-12-22), nearly all of it the driver bench's 40 samples and the bank bench's transients. The ``stack`` bench adds about 5 CPU-seconds. The finger-width study puts the stacks of one extracted ``tran`` run at 36 CPU-seconds with 10 um fingers, against 331 with 2 um fingers (``study/finger_width.txt``). The amplifier's benches and faults are not built yet.
+     - open: the times of what is built are in ``doc/design.rst``. One ``.ci/run`` on a clean clone with ``stack_ref`` took 4 min 56 s and 24.0 CPU-minutes on eight cores, and 12 min 7 s and 22.8 CPU-minutes pinned to two cores (2026-12-22), nearly all of it the driver bench's 40 samples and the bank bench's transients. The ``stack`` bench adds about 5 CPU-seconds. The finger-width study puts the stacks of one extracted ``tran`` run at 36 CPU-seconds with 10 um fingers, against 277 with 2 um fingers (``study/finger_width.txt``). With both extracted ``drv_ref`` in place of the ideal drive, a 20-period transient of the 700 um point took 180 to 210 CPU-seconds (``study/gate_poly.txt``). The amplifier's benches and faults are not built yet.
    * - R7
      - At a loaded Q near 2 the output power moved only 0.2 to 0.5 dB across the bank, so the retune faults might stay inside the 1 dB row.
      - serious
@@ -68,7 +68,7 @@ Findings of the design review
      - Pairs of 10 um by 0.13 um showed 16 % mismatch at mean plus three sigma against 3 %.
      - moderate
      - Reference pair sized to about 38 um2 of gate per device; the latch in the amplifier judged by the duty-cycle row.
-     - ``xpair`` bench at the chosen size with 40 samples; ``duty`` bench with the latch in place. The pair's part: bench ``xpair`` in ``signoff/rflib.toml`` on ``xpair_ref`` (16 fingers of 4.75 um by 0.5 um a device, 38 um2) with 40 samples at ``tt``, and ``tests/record/xpair_spread.test``, which compares their sigma with a Pelgrom estimate from the kit's mismatch parameters.
+     - ``xpair`` bench at the chosen size with 40 samples; ``duty`` bench with the latch in place. The pair's part: bench ``xpair`` in ``signoff/rflib.toml`` on ``xpair_ref`` (16 fingers of 4.75 um by 0.5 um a device, 38 um2) with 40 samples at ``tt``, and ``tests/record/xpair_spread.test``, which compares their sigma with a Pelgrom estimate from the kit's mismatch parameters within a factor of 1.3, so that a device lost from either side (a factor of 1.41) or a doubled sigma fails.
      - open for the amplifier's latch: ``duty`` is not built (``valdrin:bench:duty``). The pair's part is met: ``xpair_mismatch`` is -1.61 % to 1.81 % at mean plus and minus three sigma, sigma 0.571 % against an estimate of 0.542 % (``signoff run signoff/rflib.toml``, 2026-12-22). At 38 um2 the row holds only above the minimum length: ``study/xpair_length.txt`` gives 3.7 % at 0.13 um and 1.5 % at 0.5 um on the schematic. ``latch_ref`` (20 um NMOS and 40 um PMOS a device) is sized for its role by ``study/latch_role.txt``.
    * - R10
      - The most efficient codes showed 0.14 to 0.23 dB between FFT and time-averaged power at low loaded Q.

@@ -1,6 +1,10 @@
 * finger width candidates: on-resistance, and midpoint, drain and gate at 2.45 GHz
 
+* the cascode gate's bias in the amplifier
+.param vcascode=1.0
+
 Von on 0 {vdd}
+Vcascode cascode 0 {vcascode}
 
 * on-resistance, both gates on, 50 mV from d to s
 Xron2 ron2 on on mron2 0 0 stack_w2
@@ -26,16 +30,16 @@ Vmid8 mid8 0 dc 0 ac 1
 Xmid10 0 on on mid10 0 0 stack_w10
 Vmid10 mid10 0 dc 0 ac 1
 
-* drain, switch off, cascode on, d at 0.6 V
-Xdrain2 drain2 0 on mdrain2 0 0 stack_w2
+* drain, switch off, cascode gate at its bias, d at 0.6 V
+Xdrain2 drain2 0 cascode mdrain2 0 0 stack_w2
 Vdrain2 drain2 0 dc 0.6 ac 1
-Xdrain4 drain4 0 on mdrain4 0 0 stack_w4
+Xdrain4 drain4 0 cascode mdrain4 0 0 stack_w4
 Vdrain4 drain4 0 dc 0.6 ac 1
-Xdrain6 drain6 0 on mdrain6 0 0 stack_w6
+Xdrain6 drain6 0 cascode mdrain6 0 0 stack_w6
 Vdrain6 drain6 0 dc 0.6 ac 1
-Xdrain8 drain8 0 on mdrain8 0 0 stack_w8
+Xdrain8 drain8 0 cascode mdrain8 0 0 stack_w8
 Vdrain8 drain8 0 dc 0.6 ac 1
-Xdrain10 drain10 0 on mdrain10 0 0 stack_w10
+Xdrain10 drain10 0 cascode mdrain10 0 0 stack_w10
 Vdrain10 drain10 0 dc 0.6 ac 1
 
 * switch gate, both gates on, d and s at 0

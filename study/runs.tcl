@@ -2,6 +2,19 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set ::env(PDK) ihp-sg13g2
 set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 # cpu seconds of every reaped child, ngspice included
 proc child_seconds {} {
     set handle [open /proc/self/stat]

@@ -7,7 +7,7 @@ set ylabel 'drain efficiency (%)'
 set xrange [0:10]
 set yrange [30:100]
 set grid
-set key bottom right
+set key bottom left
 plot 'tank_q.txt' using 1:2 with lines lw 2 lc 1 title 'closed form, QU = 5', \
      'tank_q.txt' using 1:3 with lines lw 2 lc 2 title 'closed form, QU = 10', \
      'tank_q.txt' using 1:4 with lines lw 2 lc 3 title 'closed form, QU = 20', \

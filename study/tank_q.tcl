@@ -9,7 +9,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# odd harmonics summed; the tail beyond is below 1e-9 of the sum for QL >= 0.5
+# odd harmonics summed; the tail beyond is below 1e-9 of the sum for QL >= 0.5 at any QU
 set harmonics 1000
 
 set table_inductor_q {5 10 20}
@@ -31,9 +31,6 @@ proc quality {name text} {
 proc check_pair {qu ql} {
     set qu [quality "inductor Q" $qu]
     set ql [quality "loaded Q" $ql]
-    if {$ql >= $qu} {
-        error "loaded Q $ql must be below the inductor Q $qu"
-    }
     return [list $qu $ql]
 }
 
@@ -104,11 +101,7 @@ proc table {folder} {
     foreach ql $::table_loaded_q {
         set row [list [format %.2f $ql]]
         foreach qu $::table_inductor_q {
-            if {$ql < $qu} {
-                lappend row [format %.3f [efficiency $qu $ql]]
-            } else {
-                lappend row -
-            }
+            lappend row [format %.3f [efficiency $qu $ql]]
         }
         lappend row [format %.3f [ideal_efficiency $ql]]
         lappend lines [join $row " "]
@@ -131,7 +124,7 @@ proc table {folder} {
         "set xrange \[0:10\]" \
         "set yrange \[30:100\]" \
         "set grid" \
-        "set key bottom right" \
+        "set key bottom left" \
         "plot [join [concat $curves $points] ", \\\n     "]"]
     write_file [file join $folder tank_q.gp] [join $script \n]\n
 }

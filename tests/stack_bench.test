@@ -46,11 +46,36 @@ test stack-mid "the midpoint reads its own 115 fF, the drain's left out" -body {
     near [figure [standin channels] c_mid_ff] 115 1.15
 } -result 1
 
-# the 105 fF on d and the 85 fF from m to s, b and g through the on
-# cascode; the 30 fF from m to d is shorted by it
+# the 105 fF on d and the 85 fF from m to s, b and g through the cascode,
+# on at its bias; the 30 fF from m to d is shorted by it
 test stack-drain "the off drain reads 190 fF with the midpoint through the cascode" -body {
     near [figure [standin channels] c_drain_ff] 190 1.9
 } -result 1
+
+# the deck with the cascode bias set to the given value
+proc bias_deck {tag bias} {
+    set handle [open $::deck]
+    set text [read $handle]
+    close $handle
+    set biased [string map [list ".param vcascode=1.0\n" ".param vcascode=$bias\n"] $text]
+    if {$biased eq $text} {
+        error "$::deck has no cascode bias of 1.0 V to move"
+    }
+    set path [file join [scratch stack-$tag] stack.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $biased
+    close $handle
+    return $path
+}
+
+# below the stand-in's 0.4 V threshold the cascode is open, and the drain
+# sees its own 105 fF and the 30 fF from d to m in series with the 85 fF
+# from m to the rest, 127.2 fF; a deck that holds the off cascode's gate at
+# vdd would read 190 fF at either bias
+test stack-drain-bias "the off cascode's gate follows the bias, not vdd: 127.2 fF at 0.3 V, 190 fF at 1.0 V" -body {
+    list [near [figure [bench_run bias-0_3 [bias_deck bias-0_3 0.3] channels] c_drain_ff] 127.17 0.13] \
+        [near [figure [standin channels] c_drain_ff] 190 1.9]
+} -result {1 1}
 
 # each channel is set by its overdrive above 0.4 V: 0.6 V in place of 0.8 V
 # makes 13.33 ohm

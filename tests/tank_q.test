@@ -23,13 +23,27 @@ test hand-point "QU 10 and QL 2 give the hand value of 83.03 %" -body {
     expr {abs([last_figure point 10 2] - 83.03) < 0.01}
 } -result 1
 
+# QU 5 and QL 5, worked term by term: Re{Z_k}/RL / k^2 is 0.504950,
+# 0.00068860, 0.000072073, 0.000017699 and 0.0000063238 for k = 1 to 9, and
+# the tail is about (1 / QL^2) sum 1/k^4 over k >= 11, 0.0000065; the load's
+# share is 26 / 101 = 0.257426, so 0.257426 / 0.505742 = 50.90 %
+test hand-equal "QU 5 and QL 5 give the hand value of 50.90 %" -body {
+    expr {abs([last_figure point 5 5] - 50.90) < 0.01}
+} -result 1
+
+# QU 5 and QL 7, worked term by term: Re{Z_k}/RL / k^2 is 0.420690,
+# 0.00036645, 0.000037370, 0.0000091061 and 0.0000032430 for k = 1 to 9, and
+# the tail is about 0.0000033; the load's share is 26 / 145 = 0.179310, so
+# 0.179310 / 0.421109 = 42.58 %
+test hand-above "QU 5 and QL 7 give the hand value of 42.58 %" -body {
+    expr {abs([last_figure point 5 7] - 42.58) < 0.01}
+} -result 1
+
 foreach {name arguments pattern} {
     ql-zero       {point 10 0}      {loaded Q must be above zero*}
     ql-negative   {point 10 -0.5}   {loaded Q must be above zero*}
     qu-zero       {point 0 1}       {inductor Q must be above zero*}
     qu-negative   {point -5 1}      {inductor Q must be above zero*}
-    ql-at-qu      {point 5 5}       {loaded Q 5.0 must be below the inductor Q 5.0}
-    ql-above-qu   {point 5 5.01}    {loaded Q 5.01 must be below the inductor Q 5.0}
     garbled-ql    {point 10 2x}     {loaded Q '2x' is not a number}
     garbled-qu    {point ten 2}     {inductor Q 'ten' is not a number}
     not-a-number  {point 10 nan}    {loaded Q 'nan' is not a number}
@@ -44,10 +58,6 @@ foreach {name arguments pattern} {
         list $status [string match "tank_q: $pattern" $line]
     } -result {1 1}
 }
-
-test just-below "a loaded Q just below the inductor Q is accepted" -body {
-    expr {[last_figure point 5 4.99] > 0}
-} -result 1
 
 # the lossy form at a very high QU is the dissertation's lossless form
 test lossless-limit "QU of 1e8 gives the lossless inductor's efficiency" -body {
@@ -96,11 +106,24 @@ test table-current "the committed table and plot script are what the generator w
     list $status {*}$same
 } -result {0 1 1}
 
-test table-gaps "QU 5 has no entry at QL 5 and above" -body {
+test table-complete "the table has an efficiency for every QU at every QL" -body {
     set handle [open [file join $root study tank_q.txt]]
-    set rows [lsearch -all -inline -regexp [split [read $handle] \n] {^5\.00 }]
+    set rows [lsearch -all -inline -not -regexp [split [string trim [read $handle]] \n] {^#}]
     close $handle
-    lindex [split [lindex $rows 0]] 1
-} -result -
+    set complete [expr {[llength $rows] == [llength $table_loaded_q]}]
+    foreach row $rows ql $table_loaded_q {
+        set fields [split $row]
+        if {[llength $fields] != [llength $table_inductor_q] + 2 || [lindex $fields 0] != $ql} {
+            set complete 0
+            continue
+        }
+        foreach value [lrange $fields 1 end] {
+            if {![string is double -strict $value] || $value <= 0 || $value >= 100} {
+                set complete 0
+            }
+        }
+    }
+    set complete
+} -result 1
 
 cleanupTests

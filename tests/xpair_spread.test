@@ -2,12 +2,23 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # Signoff's bounds of the pair's mismatch, read for the spread comparison in
 # tests/record/xpair_spread.test, which runs after the sign-off that writes
-# the record ('make signoff'), and the factor-of-2 test that it applies.
+# the record ('make signoff'), and the factor that it applies.
 
-test factor-limits "a spread just inside a factor of 2 either way passes, just past it fails" -body {
-    list [within_factor 1.99 1.0 2] [within_factor 2.01 1.0 2] \
-        [within_factor 0.501 1.0 2] [within_factor 0.499 1.0 2]
+test factor-limits "a spread just inside the factor of 1.3 either way passes, just past it fails" -body {
+    list [within_factor 1.299 1.0 $xpair_spread_factor] [within_factor 1.301 1.0 $xpair_spread_factor] \
+        [within_factor 0.770 1.0 $xpair_spread_factor] [within_factor 0.768 1.0 $xpair_spread_factor]
 } -result {1 0 1 0}
+
+# the sign-off of 2026-12-22 gave 0.571 % against an estimate of 0.542 %
+test factor-faults "at the recorded point a device lost from either side or a doubled sigma fails" -body {
+    set measured 0.571
+    set expected 0.542
+    list [within_factor $measured $expected $xpair_spread_factor] \
+        [within_factor $measured [expr {$expected / sqrt(2)}] $xpair_spread_factor] \
+        [within_factor [expr {$measured / sqrt(2)}] $expected $xpair_spread_factor] \
+        [within_factor [expr {2 * $measured}] $expected $xpair_spread_factor] \
+        [within_factor [expr {$measured / 2}] $expected $xpair_spread_factor]
+} -result {1 0 0 0 0}
 
 test bounds-missing "a missing signoff record is refused" -body {
     signoff_sigma [case xpair/nowhere.csv] xpair_mismatch

@@ -47,12 +47,12 @@ proc estimate {} {
 }
 
 # a swapped sense in the estimate would not show, because only the size of
-# each step counts; a lost device or a factor of 2 would
-test spread "signoff's mismatch spread is within a factor of 2 of the Pelgrom estimate" -body {
+# each step counts; a device lost from either side or a factor of 2 would
+test spread "signoff's mismatch spread is within a factor of $xpair_spread_factor of the Pelgrom estimate" -body {
     set measured [signoff_sigma [signoff_record spec values.csv] xpair_mismatch]
     set expected [estimate]
     puts "mismatch sigma: signoff [format %.4f $measured] %, estimate [format %.4f $expected] %"
-    within_factor $measured $expected 2
+    within_factor $measured $expected $xpair_spread_factor
 } -result 1
 
 cleanupTests

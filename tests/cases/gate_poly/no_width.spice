@@ -1,0 +1,5 @@
+* a switch finger without its width
+.subckt stack_ref d g gc m s b
+X0 m g s b sg13_lv_nmos l=0.13u
+X1 d gc m b sg13_lv_nmos w=10u l=0.13u
+.ends

@@ -1,0 +1,5 @@
+* a netlist of another cell
+.subckt stack_other d g gc m s b
+X0 m g s b sg13_lv_nmos w=10u l=0.13u
+X1 d gc m b sg13_lv_nmos w=10u l=0.13u
+.ends
