@@ -68,7 +68,6 @@ proc post {} {
     set folder $::env(SIGNOFF_DIR)
     set log [read_text [file join $folder run.log]]
     set figures [log_figures run.log $log]
-    required $figures {pvpa_mw window_start window_periods} run.log
     set counts {}
     foreach {label name} $::usage {
         if {![regexp -line "^$label = (\\S+)\$" $log -> value]} {
@@ -77,13 +76,7 @@ proc post {} {
         lappend counts "$name = $value"
     }
 
-    set spectrum [load_figures $folder [dict get $figures window_start] \
-        [expr {int([dict get $figures window_periods])}]]
-    dict for {name value} $spectrum {
-        puts "$name = $value"
-    }
-    set pout_mw [expr {10 ** ([dict get $spectrum pout_dbm] / 10.0)}]
-    puts [format "drain_eff_pct = %.3f" [expr {100.0 * $pout_mw / [dict get $figures pvpa_mw]}]]
+    post_spectrum $folder $figures
     puts [join $counts \n]
 }
 

@@ -123,19 +123,13 @@ proc post {} {
     set folder $::env(SIGNOFF_DIR)
     set log [read_text [file join $folder run.log]]
     set figures [log_figures run.log $log]
-    required $figures {pvpa_mw pdrive_mw plo_mw window_start window_periods} run.log
+    required $figures {pvpa_mw pdrive_mw plo_mw} run.log
     foreach name {pvpa_mw pdrive_mw} {
         if {[dict get $figures $name] <= 0} {
             error "$name is [dict get $figures $name], not a power drawn"
         }
     }
-    set spectrum [load_figures $folder [dict get $figures window_start] \
-        [expr {int([dict get $figures window_periods])}]]
-    dict for {name value} $spectrum {
-        puts "$name = $value"
-    }
-    set pout_mw [expr {10 ** ([dict get $spectrum pout_dbm] / 10.0)}]
-    puts [format "drain_eff_pct = %.4f" [expr {100.0 * $pout_mw / [dict get $figures pvpa_mw]}]]
+    set pout_mw [post_spectrum $folder $figures]
     puts [format "pae_pct = %.4f" [expr {100.0 * ($pout_mw - [dict get $figures plo_mw]) /
         ([dict get $figures pvpa_mw] + [dict get $figures pdrive_mw])}]]
     foreach {label name} $::usage {

@@ -80,3 +80,17 @@ proc load_figures {folder start periods} {
     required $figures {pout_dbm pload_dbm pout_fft_err_db hd3_dbc} fft.py
     return $figures
 }
+
+# a transient's post: the load voltage's spectrum over the window that the
+# deck printed, and drain efficiency from vpa; returns the output in mW
+proc post_spectrum {folder figures} {
+    required $figures {pvpa_mw window_start window_periods} run.log
+    set spectrum [load_figures $folder [dict get $figures window_start] \
+        [expr {int([dict get $figures window_periods])}]]
+    dict for {name value} $spectrum {
+        puts "$name = $value"
+    }
+    set pout_mw [expr {10 ** ([dict get $spectrum pout_dbm] / 10.0)}]
+    puts [format "drain_eff_pct = %.4f" [expr {100.0 * $pout_mw / [dict get $figures pvpa_mw]}]]
+    return $pout_mw
+}

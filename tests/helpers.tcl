@@ -168,12 +168,12 @@ proc moved_netlist {header devices target gate_shift width_factor length_step} {
     return [join $lines \n]
 }
 
-# 1 if measured is within a factor of factor of expected, either way
 # bound of the pair's mismatch sigma against its estimate: a device lost
 # from either side moves the ratio by sqrt(2), which must fail from the
 # observed 1.05, so the bound is below 1.05 * sqrt(2) and 1.414 / 1.05
 set xpair_spread_factor 1.3
 
+# 1 if measured is within a factor of factor of expected, either way
 proc within_factor {measured expected factor} {
     expr {$measured >= $expected / $factor && $measured <= $expected * $factor}
 }

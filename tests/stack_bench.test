@@ -20,20 +20,25 @@ proc near {value expected tolerance} {
     return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
 }
 
-# the deck with the on-resistance instance's gates wired as given
-proc gates_deck {tag gates} {
+# a copy of the deck with one piece of text replaced, which must be there
+proc edited_deck {tag from to} {
     set handle [open $::deck]
     set text [read $handle]
     close $handle
-    set faulted [string map [list "Xron drain_on gate gate " "Xron drain_on $gates "] $text]
-    if {$faulted eq $text} {
-        error "$::deck has no on-resistance instance to rewire"
+    set edited [string map [list $from $to] $text]
+    if {$edited eq $text} {
+        error "$::deck has no '[string trim $from]' to replace"
     }
     set path [file join [scratch stack-$tag] stack.sp]
     set handle [open $path w]
-    puts -nonewline $handle $faulted
+    puts -nonewline $handle $edited
     close $handle
     return $path
+}
+
+# the deck with the on-resistance instance's gates wired as given
+proc gates_deck {tag gates} {
+    edited_deck $tag "Xron drain_on gate gate " "Xron drain_on $gates "
 }
 
 # 4 ohm and 6 ohm in series on 0.1 mm
@@ -54,18 +59,7 @@ test stack-drain "the off drain reads 190 fF with the midpoint through the casco
 
 # the deck with the cascode bias set to the given value
 proc bias_deck {tag bias} {
-    set handle [open $::deck]
-    set text [read $handle]
-    close $handle
-    set biased [string map [list ".param vcascode=1.0\n" ".param vcascode=$bias\n"] $text]
-    if {$biased eq $text} {
-        error "$::deck has no cascode bias of 1.0 V to move"
-    }
-    set path [file join [scratch stack-$tag] stack.sp]
-    set handle [open $path w]
-    puts -nonewline $handle $biased
-    close $handle
-    return $path
+    edited_deck $tag ".param vcascode=1.0\n" ".param vcascode=$bias\n"
 }
 
 # below the stand-in's 0.4 V threshold the cascode is open, and the drain
