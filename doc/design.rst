@@ -204,7 +204,7 @@ The gate of a finger is contacted at one end, so its poly has a distributed resi
 
 Fingers of 10 um were chosen. They cost the fewest transistors and the least CPU time, eight times less than 2 um fingers, their on-resistance is within 1.5 % of the best candidate's at both corners, and their poly adds a time constant of 2.8 ps. Ten of them make exactly the 100 um of one slice of a 700 um device. The amplifier's stacks are therefore 10 fingers of 10 um a slice, as ``stack_ref``.
 
-The extracted stacks carry one lumped resistor of about 11 ohm on each gate and no poly, so ``study/gate_poly.tcl`` runs the amplifier's point once with the poly put back. The switch sizing has not chosen a point yet, so the point is 700 um a device: seven extracted ``stack_ref`` a branch with their midpoints strapped, one extracted ``drv_ref`` a branch driven by ideal LO phases with 40 ps edges, the cascode gates at 1.0 V, 8 nH chokes, a 14 nH tank inductor, 0.065 pF added between the drains and the 100 ohm load, with the corner's ``vpa`` (``study/gate_poly_tran.sp`` in the configuration ``study/gate_poly.toml``, measured over periods 12 to 20 of a transient from a DC start). The script takes the netlist that ``signoff extract`` writes and puts a resistor of ``rsh_rsil W / (3 L)``, with the temperature terms of the kit's ``rsil`` model, in front of the gate of every switch and cascode finger. It then runs both netlists at the three corners with ``signoff sim`` and writes ``study/gate_poly.txt``. The ten switch fingers of a slice have 17.95 ohm of poly in parallel at ``tt``, the hand figure. In an AC run of one slice the poly adds 16.31 ohm to the real part of the switch gate's impedance at 2.45 GHz. The hand value is the poly times the square of the fingers' share of the gate capacitance, because 7.2 fF of the gate's 154.6 fF is wiring that the poly does not feed, and it gives 16.31 ohm.
+The extracted stacks carry one lumped resistor of about 11 ohm on each gate and no poly, so ``study/gate_poly.tcl`` runs the amplifier's point once with the poly put back. The switch sizing had not chosen a point then (it has since chosen 560 um, Switch sizing), so the point is 700 um a device: seven extracted ``stack_ref`` a branch with their midpoints strapped, one extracted ``drv_ref`` a branch driven by ideal LO phases with 40 ps edges, the cascode gates at 1.0 V, 8 nH chokes, a 14 nH tank inductor, 0.065 pF added between the drains and the 100 ohm load, with the corner's ``vpa`` (``study/gate_poly_tran.sp`` in the configuration ``study/gate_poly.toml``, measured over periods 12 to 20 of a transient from a DC start). The script takes the netlist that ``signoff extract`` writes and puts a resistor of ``rsh_rsil W / (3 L)``, with the temperature terms of the kit's ``rsil`` model, in front of the gate of every switch and cascode finger. It then runs both netlists at the three corners with ``signoff sim`` and writes ``study/gate_poly.txt``. The ten switch fingers of a slice have 17.95 ohm of poly in parallel at ``tt``, the hand figure. In an AC run of one slice the poly adds 16.31 ohm to the real part of the switch gate's impedance at 2.45 GHz. The hand value is the poly times the square of the fingers' share of the gate capacitance, because 7.2 fF of the gate's 154.6 fF is wiring that the poly does not feed, and it gives 16.31 ohm.
 
 .. list-table:: The amplifier at 700 um with ``drv_ref``, extracted, without and with the gate poly (``tclsh study/gate_poly.tcl``, 2026-12-22)
    :header-rows: 1
@@ -489,6 +489,8 @@ Reference driver
 ~~~~~~~~~~~~~~~~
 
 ``drv_ref`` (``cells/drv_ref.tcl``, ``spice/drv_ref.spice``) is the switch-gate driver of one branch, with its force holding ``out`` at ``vdd``. It has two stages. The first is a NOR of ten fingers of 2.0 um per NMOS, with a 120 um force PMOS at ``vdd`` and an 80 um ``in`` PMOS at the node (``series_force`` 3, ``series_in`` 2). The second is an inverter of 160 um NMOS and 320 um PMOS in two rows (taper 8, ``ratio`` 2.0). Its area is 1521 um2.
+
+``drv_pa`` (``cells/drv_pa.tcl``, ``spice/drv_pa.spice``) is the amplifier's own branch driver, a smaller two-stage chain of the same form that the switch sizing chose for 560 um switches (Switch sizing). The bench and the rows below are those of ``drv_ref``.
 
 ``bench/driver.sp`` drives ``in`` with a 2.45 GHz LO of 50 % duty and 40 ps linear edges and loads ``out`` with the gate of one 700 um ``sg13_lv_nmos`` of the kit's model (350 fingers in one instance, drain held at 0.45 V), which is the switch gates of a branch. The load is a model device that is in no layout, which ``signoff`` notes. The LO runs for six periods and stops low, ``force`` rises at 2.9 ns with a 40 ps edge, and the LO starts again at 3.3 ns under the force. The bench prints:
 
@@ -1403,6 +1405,155 @@ It prints ``pick = NAME``, or ``pick = none``. Every number, in the table, in th
 
 ``tests/picker.test`` holds the case of five bank codes in which the most efficient breaks the peak bound, in both orders, a point 0.001 past each limit beside one exactly at it, ties, a table with code 7 at ``067`` and code 8 at 65.4 (code 7 is picked in either row order), a power of ``010`` kept against a 9 dBm floor, the refused forms above, and missing or garbled tables and options. It also applies ``tests/faults/retune_worst.patch``, a copy of the picker that keeps the least efficient point, and requires the wrong pick.
 
+Switch sizing
+-------------
+
+``study/switch_sizing.tcl`` sizes the switches against the power that their gates take, with the stacks extracted and a real driver in each branch. It sweeps the device width per branch over 420, 560, 700, 840 and 980 um, seven slices of 6 to 14 fingers of 10 um, each slice a stack of the finger width chosen above (``study/switch_sizing/stack_*.tcl``). Each branch has its own driver from the ``driver`` generator, run as the schematic of the generator's own plan: two stages, a NOR with its force at ``vdd`` and the force device at the rail (``series_force`` 3) and an inverter, whose final NMOS has as many fingers as a slice has switch fingers. The driver is therefore scaled with the switch. The transient ``study/switch_sizing_tran.sp`` is the amplifier's point of the gate-poly run with the corner's ``vpa``: 8 nH chokes, a tank inductor of 14 nH (11 nH at 840 um and 8.5 nH at 980 um, where the drains alone hold more capacitance than 14 nH resonates with at the grid's lowest point), the cascode gates at 1.0 V, the 100 ohm load and ideal LO phases of 40 ps edges, measured over periods 12 to 20 from a DC start. The study runs it with ``signoff sim`` in the configuration ``study/switch_sizing.toml`` at ``tt``, ``ss_hot`` and ``ff_cold``, over added tank capacitance from 0.02 to 0.30 pF in steps of 0.04 pF, and picks each width's capacitance with the retune rule of ``bench/picker.tcl`` (review R4): the most efficient point at ``tt`` whose output at ``tt`` is at least 8 dBm, whose drain peak at ``ff_cold`` is at most 1.3 V and whose FFT agreement is within 0.2 dB at every corner. The agreement holds at every corner because its row does, and at 420 um and 0.02 pF it is -0.247 dB at ``ss_hot`` while it is -0.162 dB at ``tt``.
+
+The duty cycle at the switch gates moved by several percent with the driver's taper, PMOS ratio and ``series_in``, and by different amounts at each corner: the first stage is a few fingers rounded to whole ones, so a driver scaled in proportion does not keep its duty cycle. A width compared with a driver whose duty is off would be judged on the duty, which moves efficiency and output by more than the width does: in a probe before the study, whose runs were not kept, a driver at 560 um with -5.9 % of duty error read 50.0 % and 7.68 dBm at ``tt`` against 49.8 % and 8.13 dBm for one with -0.5 %. Each width's driver is therefore centred first. Every candidate of taper 4, 5, 6, 8 and 10, PMOS ratio 1.75 to 3.0 in steps of 0.25 and ``series_in`` 1.5, 2 and 3 runs at the three corners on a lumped load (``study/switch_sizing_duty.sp``: the LO, the driver and one device of the kit's model as wide as a branch's switches, its drain at 0.45 V), about 0.4 s a run in one thread. The four of least worst duty error run in the amplifier at the three corners with 0.14 pF added, and the width's driver is the one of least driver power at ``tt`` among those within 0.5 % of duty at every corner there, or the one of least worst error if none is. ``study/switch_sizing_centring.txt`` lists the 402 candidates that the generator draws, and the generator's refusals: a first stage of one or two fingers with a high ratio puts a PMOS finger past the 20 um latch-up reach. For the 20 drivers run in both, the lumped load's duty error differs from the amplifier's by up to 1.0 % at ``tt``, 2.2 % at ``ss_hot`` and 0.5 % at ``ff_cold`` (``study/switch_sizing.txt``), because the switch's drain couples into its gate in the amplifier. The lumped load screens and the amplifier decides for that reason.
+
+A pick is eligible for the decision when its duty error is within 1 % and its output at least 6 dBm at every corner; 1 % leaves room for three sigma of the 40 mismatch samples of the ``duty_err`` row, about 0.7 % for ``drv_ref`` (Reference driver). The width of the eligible pick of highest PAE at ``tt`` is chosen. At that width the final stage's finger width, 6 um in the sweep, is tried at 4 and 5 um with the centred taper, ratio and ``series_in``; 7 um is refused by the generator at a ratio of 3. The chosen point is then run once more with the driver extracted from its own layout (``cells/drv_pa.tcl``).
+
+.. list-table:: Each width's pick with its centred driver, extracted stacks and schematic drivers (``tclsh study/switch_sizing.tcl``, 2026-12-22)
+   :header-rows: 1
+
+   * - Width (um)
+     - Driver: taper, ratio, ``series_in``
+     - Added (pF)
+     - Output at ``tt`` (dBm)
+     - Output at ``ss_hot`` (dBm)
+     - Drain efficiency at ``tt`` (%)
+     - Driver supply at ``tt`` (mW)
+     - PAE at ``tt`` (%)
+     - Drain peak at ``ff_cold`` (V)
+   * - 420
+     - 6, 2.5, 1.5
+     - none
+     - 7.93 at best
+     - 6.43
+     - 49.8
+     - 7.1
+     - 30.9
+     - 1.29 to 1.38
+   * - 560
+     - 4, 3.0, 2.0
+     - 0.10
+     - 8.269
+     - 7.141
+     - 50.06
+     - 10.23
+     - 27.09
+     - 1.290
+   * - 700
+     - 4, 3.0, 1.5
+     - 0.02
+     - 8.390
+     - 7.374
+     - 48.72
+     - 12.70
+     - 24.51
+     - 1.277
+   * - 840
+     - 4, 3.0, 2.0
+     - 0.02
+     - 8.401
+     - 7.484
+     - 45.87
+     - 15.33
+     - 21.27
+     - 1.266
+   * - 980
+     - 5, 2.5, 2.0
+     - 0.02
+     - 8.359
+     - 7.496
+     - 42.89
+     - 16.81
+     - 19.82
+     - 1.259
+   * - 560, final stage of 5 um fingers
+     - 4, 3.0, 2.0
+     - 0.10
+     - 8.223
+     - 7.037
+     - 49.63
+     - 9.57
+     - 27.81
+     - 1.286
+   * - 560, final stage of 4 um fingers
+     - 4, 3.0, 2.0
+     - 0.06
+     - 8.190
+     - 6.902
+     - 49.00
+     - 8.86
+     - 28.64
+     - 1.299
+
+.. figure:: switch_sizing.png
+
+   Drain efficiency, PAE, driver supply and output at ``tt`` of each width's pick, drawn by ``study/switch_sizing.gp`` from ``study/switch_sizing.dat``, both written by ``study/switch_sizing.tcl``.
+
+No point at 420 um reaches 8 dBm at ``tt``: the best is 7.93 dBm with its centred driver, and 7.98 dBm with another of its screened drivers (taper 4, ratio 2.5, at 0.14 pF). From 560 um up the driver's supply grows with the width, 10.2 to 16.8 mW, while drain efficiency falls, 50.1 % to 42.9 %. On-resistance is not what limits efficiency: of the 2.96 mW that the stacks take at 560 um, 0.77 mW is taken while the switch gates are fully on, and the rest at the edges, where the stacks charge and discharge the drains; that rest grows with width from 2.2 to 3.4 mW while the on part falls from 0.77 to 0.43 mW. From 700 um up the drain peak at ``ff_cold`` stays under 1.3 V at every added capacitance of the grid, so the pick is the grid's lowest point, 0.02 pF. The full table of each width, with the agreement and duty error at each corner, the loss split and the CPU seconds of each run, is ``study/switch_sizing.txt``. The whole study took 210.8 CPU-minutes and 30 min 3 s on the eight cores (``tclsh study/switch_sizing.tcl`` under ``/usr/bin/time``, every run made again, 2026-12-22): 1206 lumped runs, 60 amplifier runs for the centring, 168 for the sweeps and 3 with the extracted driver. With ``-reuse`` it reads a sweep again instead of running it when its deck, corners and grid are those of the last run; the run above did not use it, and its figures are those of earlier runs with ``-reuse`` to the last digit.
+
+Decision
+~~~~~~~~
+
+The switch is 560 um a device: seven slices of 8 fingers of 10 um by 0.13 um in each branch, with a tank inductor of 14 nH and 0.06 pF added at the nominal point. The branch driver is ``drv_pa`` (``cells/drv_pa.tcl``, ``spice/drv_pa.spice``): two stages, taper 4, a final inverter of 32 um NMOS (8 fingers of 4 um in two rows) and 96 um PMOS (``ratio`` 3.0), and a first-stage NOR of 8 um NMOS with a 48 um ``in`` PMOS (``series_in`` 2) and a 72 um force PMOS at ``vdd`` (``series_force`` 3). Its area is 751 um2, against 1521 um2 for ``drv_ref``, and its extracted netlist holds 30 transistors against 230. The stage count was not swept: the generator allows 1 to 8, one stage would leave the LO to charge the switch gates, and each stage more adds its own capacitance to the driver's supply. ``make`` builds ``drv_pa`` and runs the ring check on it, and one run of ``signoff``'s DRC and LVS on it alone, in a configuration of that cell only that was not kept, passed. It is signed off with the amplifier.
+
+.. list-table:: The chosen point with ``drv_pa`` extracted too (``tclsh study/switch_sizing.tcl``, 2026-12-22)
+   :header-rows: 1
+
+   * - Figure
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+     - Row
+   * - Output (dBm)
+     - 8.122
+     - 6.684
+     - 8.946
+     - ``pout_typ`` at least 8 at ``tt``; ``pout`` at least 6
+   * - Drain efficiency (%)
+     - 48.37
+     - 44.33
+     - 50.50
+     - ``drain_eff`` at least 35
+   * - PAE (%)
+     - 28.08
+     - 25.53
+     - 29.29
+     - ``pae`` at least 25, stretch
+   * - FFT less average (dB)
+     - -0.045
+     - -0.100
+     - -0.032
+     - ``pout_agreement`` within 0.2
+   * - Drain peak (V)
+     - 1.172
+     - 1.015
+     - 1.294
+     - ``vpeak`` at most 1.3, over every device pair in ``stress``
+   * - Duty error at the switch gates (%)
+     - +0.95
+     - -0.98
+     - +0.72
+     - ``duty_err`` within 2 at three sigma of 40 samples
+   * - HD3 (dBc)
+     - -20.8
+     - -16.8
+     - -24.0
+     - ``hd3`` at most -30, stretch
+   * - Driver supply (mW)
+     - 9.02
+     - 7.11
+     - 10.50
+     -
+
+The margins at this point are 0.12 dB on ``pout_typ``, 0.68 dB on ``pout`` at ``ss_hot``, 9.3 points on ``drain_eff``, 0.10 dB on the agreement and 6 mV on the drain peak at ``ff_cold``. The duty error leaves about 1 % on either side for the spread of the 40 samples. The PAE stretch row is met at every corner, by 3.1 points at ``tt``, against 20.5 % with ``drv_ref`` at 700 um (gate poly run above): the two drivers draw 9.0 mW at ``tt`` against 17.7 mW. The HD3 stretch row is not met at any width or point of the sweep (-14.7 to -22.3 dBc at ``tt`` over the 56 points): at a loaded Q of about 0.9 the third harmonic is only the tank's attenuation of a square-wave current below the fundamental, and a higher loaded Q, which the operating-point study weighs, costs tank efficiency (Tank efficiency against loaded Q). The extracted driver cost 0.07 dB of output and 0.6 points of PAE at ``tt`` against its schematic, and moved the duty error at ``ss_hot`` from -0.08 to -0.98 %. The gate poly, which the extracted stacks leave out, costs about another 0.05 dB (gate poly run above), so the amplifier's own bank, wiring and code step must fit in about 0.07 dB at ``tt``: the operating-point study takes the tank inductor and the added capacitance again with the amplifier's bank, and may trade PAE for output there, for example with the 5 um final stage (0.03 dB more output and 0.8 points less PAE on the schematic driver).
+
+Both hand checks at the chosen point are within their bounds, which the study fixes before it runs and tests. The loss while the gates are fully on, 0.687 mW, is 1.015 times the branch's on-resistance (2.850 ohm, seven slices at the cascode bias, from ``study/switch_sizing_dc.sp``) times the drain current's square over the same time, 0.677 mW; the bound is 0.8 to 1.25. The drivers' supply, 8.86 mW on the schematic driver, is 1.274 times ``C vdd^2 f`` of both branches, 6.95 mW from 985 fF a branch: the switch gates of seven slices and the final stage's gates and drains and the first stage's drains on ``n1``, each the mean of the kit's model at its two levels at 2.45 GHz. The bound is 0.9 to 1.4. The rest is the crowbar current of the two stages and the switch drain's coupling into its gate, which the hand value leaves out. ``tests/switch_sizing.test`` holds the study's measurement code to cases just past each bound, the choices of pick, width and centred driver with unequal values in both orders, and missing and garbled input, and runs the transient deck on stand-ins (``tests/cases/switch_sizing/``): a branch of 1 ohm reads its on-part loss as 1 ohm times the current's square within 1 %, two 1 kohm driver loads read 2.88 mW, the LO's 1 kohm loads read their hand value of 1.346 mW, and an LO of 48 % and 52 % reads -2.00 % and +2.00 % of duty error.
+
 Test runner
 -----------
 
@@ -1447,6 +1598,9 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - ``tclsh study/ideal_switch.tcl``, 18 points of 2000 periods, outside CI
      - 1.96
      - 1 min 37 s
+   * - ``tclsh study/switch_sizing.tcl``, every run made again, outside CI
+     - 210.8
+     - 30 min 3 s
    * - ``signoff run signoff/rflib.toml``, the driver's 40 samples and the fault ``ring_gap`` included
      - 24.1
      - 3 min 50 s

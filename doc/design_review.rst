@@ -39,7 +39,7 @@ Findings of the design review
      - serious
      - The picker keeps the most efficient code among those meeting the power floor, the corner's peak bound and the FFT agreement.
      - Picker test in which the most efficient code breaks the peak bound, values in both orders; the sizing study prints ``tt`` power beside ``ff_cold`` peak.
-     - open: the sizing study and the retune are not built. The picker is built (``bench/picker.tcl``, shared by the retune and the sizing study). ``tests/picker.test`` holds the case in which the most efficient code breaks the peak bound, with the codes in both orders, a case just past each limit, and fields such as ``067`` and ``0x10``, which must be read as decimal or refused. It also applies the planted ``retune_worst`` patch and catches it.
+     - open: the retune and the decision on the cascode's well (operating-point study) are not built. The picker is built (``bench/picker.tcl``, shared by the retune and the sizing study). The switch sizing study (``tclsh study/switch_sizing.tcl``, 2026-12-22, doc/design.rst, Switch sizing) picks each width's added capacitance with it and prints the ``tt`` output beside the ``ff_cold`` drain peak at every point; at 560 um the most efficient point of the grid, 0.02 pF, reads 1.327 V at ``ff_cold`` and the pick is 0.10 pF at 1.290 V. At the chosen point, with the extracted driver, ``tt`` reads 8.122 dBm and ``ff_cold`` 1.294 V. ``tests/switch_sizing.test`` also holds a case in which the most efficient point fails the agreement at ``ss_hot`` only and is passed over. ``tests/picker.test`` holds the case in which the most efficient code breaks the peak bound, with the codes in both orders, a case just past each limit, and fields such as ``067`` and ``0x10``, which must be read as decimal or refused. It also applies the planted ``retune_worst`` patch and catches it.
    * - R5
      - With the choke's DC resistance at zero the typical drain peak rose from 1.21 V to 1.67 V.
      - serious
@@ -51,7 +51,7 @@ Findings of the design review
      - serious
      - Budgets in CPU-minutes with fault re-runs; short transients; resonance ranking before retune transients; separate steady-state and mode-change stress rows.
      - Timed ``signoff run`` of each configuration with every fault in ``doc/design.rst``; one ``.ci/run`` pinned to two cores within 120 minutes.
-     - open: the times of what is built are in ``doc/design.rst``. One ``.ci/run`` on a clean clone with ``stack_ref`` took 4 min 56 s and 24.0 CPU-minutes on eight cores, and 12 min 7 s and 22.8 CPU-minutes pinned to two cores (2026-12-22), nearly all of it the driver bench's 40 samples and the bank bench's transients. The ``stack`` bench adds about 5 CPU-seconds. The finger-width study puts the stacks of one extracted ``tran`` run at 36 CPU-seconds with 10 um fingers, against 277 with 2 um fingers (``study/finger_width.txt``). With both extracted ``drv_ref`` in place of the ideal drive, a 20-period transient of the 700 um point took 180 to 210 CPU-seconds (``study/gate_poly.txt``). The amplifier's benches and faults are not built yet.
+     - open: the times of what is built are in ``doc/design.rst``. One ``.ci/run`` on a clean clone with ``stack_ref`` took 4 min 56 s and 24.0 CPU-minutes on eight cores, and 12 min 7 s and 22.8 CPU-minutes pinned to two cores (2026-12-22), nearly all of it the driver bench's 40 samples and the bank bench's transients. The ``stack`` bench adds about 5 CPU-seconds. The finger-width study puts the stacks of one extracted ``tran`` run at 36 CPU-seconds with 10 um fingers, against 277 with 2 um fingers (``study/finger_width.txt``). With both extracted ``drv_ref`` in place of the ideal drive, a 20-period transient of the 700 um point took 180 to 210 CPU-seconds (``study/gate_poly.txt``). With the amplifier's own ``drv_pa`` extracted (30 transistors against 230) and 560 um stacks, the same transient took 49 to 52 CPU-seconds, three at once (``study/switch_sizing.txt``). The amplifier's benches and faults are not built yet.
    * - R7
      - At a loaded Q near 2 the output power moved only 0.2 to 0.5 dB across the bank, so the retune faults might stay inside the 1 dB row.
      - serious
@@ -75,7 +75,7 @@ Findings of the design review
      - moderate
      - Harmonic power under 4.7 % of the fundamental, which floors the loaded Q; the picker keeps only codes within the agreement.
      - ``tran`` at each candidate loaded Q in the sizing study, agreement printed beside efficiency. The measurement's part: ``bench/fft.py`` prints ``pout_fft_err_db`` beside ``pout_dbm``, with ``tests/fft.test``, and ``study/ideal_switch.tcl`` prints the agreement beside the efficiency at each loaded Q with ideal switches.
-     - open: ``tran`` and the sizing study are not built. With ideal switches the FFT is 0.22 to 0.24 dB under the average at a loaded Q of 0.5, past the 0.2 dB row, and 0.08 to 0.10 dB at a loaded Q of 1 (``tclsh study/ideal_switch.tcl``, 2026-12-22), so the ideal circuit alone floors the loaded Q between 0.5 and 1. The devices' own harmonics are measured in the sizing study.
+     - open: ``tran`` and the loaded-Q sweep of the operating-point study are not built. The switch sizing study prints the agreement at every corner beside the efficiency at every point of its grid, and its picker takes the agreement farthest from zero over the corners (``study/switch_sizing.txt``, 2026-12-22): at a loaded Q of about 0.9 (14 nH) the picks read -0.03 to -0.10 dB, and at 420 um and 0.02 pF ``ss_hot`` reads -0.247 dB, past the row, where ``tt`` reads -0.162 dB. With ideal switches the FFT is 0.22 to 0.24 dB under the average at a loaded Q of 0.5, past the 0.2 dB row, and 0.08 to 0.10 dB at a loaded Q of 1 (``tclsh study/ideal_switch.tcl``, 2026-12-22), so the ideal circuit alone floors the loaded Q between 0.5 and 1. The devices' own harmonics are measured in the sizing study.
 
 Findings of the review of the sequencer
 ---------------------------------------

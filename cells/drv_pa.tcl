@@ -1,0 +1,16 @@
+generator driver
+kit ihp-sg13g2
+stages 2
+taper 4.0
+w 4.0
+fingers 8
+ratio 3.0
+l 0.13
+rows 2
+force vdd
+force_position rail
+series_in 2.0
+series_force 3.0
+bus 2.0
+ring_width 0.3
+ring_pitch 0.34

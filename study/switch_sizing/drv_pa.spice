@@ -1,0 +1,1 @@
+../../spice/drv_pa.spice

@@ -1,0 +1,9 @@
+generator switch_array
+kit ihp-sg13g2
+w 10.0
+l 0.13
+fingers 6
+rows 1
+dummies 1
+bus 4.0
+cascode 1

@@ -1,0 +1,8 @@
+* switch sizing candidate: one of seven slices of a 980 um device, 14 switch
+* fingers and 14 cascode fingers of 10 um by 0.13 um, one dummy at each end
+.subckt stack_980 d g gc m s b
+XS m g s b sg13_lv_nmos w=140u l=0.13u ng=14
+XC d gc m b sg13_lv_nmos w=140u l=0.13u ng=14
+XD1 s b s b sg13_lv_nmos w=10u l=0.13u ng=1
+XD2 s b s b sg13_lv_nmos w=10u l=0.13u ng=1
+.ends
