@@ -75,7 +75,7 @@ Findings of the design review
      - moderate
      - Harmonic power under 4.7 % of the fundamental, which floors the loaded Q; the picker keeps only codes within the agreement.
      - ``tran`` at each candidate loaded Q in the sizing study, agreement printed beside efficiency. The measurement's part: ``bench/fft.py`` prints ``pout_fft_err_db`` beside ``pout_dbm``, with ``tests/fft.test``, and ``study/ideal_switch.tcl`` prints the agreement beside the efficiency at each loaded Q with ideal switches.
-     - open: ``tran`` and the loaded-Q sweep of the operating-point study are not built. The switch sizing study prints the agreement at every corner beside the efficiency at every point of its grid, and its picker takes the agreement farthest from zero over the corners (``study/switch_sizing.txt``, 2026-12-22): at a loaded Q of about 0.9 (14 nH) the picks read -0.03 to -0.10 dB, and at 420 um and 0.02 pF ``ss_hot`` reads -0.247 dB, past the row, where ``tt`` reads -0.162 dB. With ideal switches the FFT is 0.22 to 0.24 dB under the average at a loaded Q of 0.5, past the 0.2 dB row, and 0.08 to 0.10 dB at a loaded Q of 1 (``tclsh study/ideal_switch.tcl``, 2026-12-22), so the ideal circuit alone floors the loaded Q between 0.5 and 1. The devices' own harmonics are measured in the sizing study.
+     - open: ``tran`` and the loaded-Q sweep of the operating-point study are not built. The switch sizing study prints the agreement at every corner beside the efficiency at every point of its grid, and its picker takes the agreement farthest from zero over the corners (``study/switch_sizing.txt``, 2026-12-22): at a loaded Q of about 0.9 (14 nH) the picks read -0.03 to -0.10 dB, and at 420 um and 0.02 pF ``ss_hot`` reads -0.247 dB, past the row, where ``tt`` reads -0.162 dB. With ideal switches the FFT is 0.22 to 0.24 dB under the average at a loaded Q of 0.5, past the 0.2 dB row, and 0.08 to 0.10 dB at a loaded Q of 1 (``tclsh study/ideal_switch.tcl``, 2026-12-22), so the ideal circuit alone floors the loaded Q between 0.5 and 1. The devices' own harmonics are measured in the sizing study: HD3 reads -14.7 to -22.3 dBc at ``tt`` over its 56 points.
 
 Findings of the review of the sequencer
 ---------------------------------------

@@ -188,15 +188,23 @@ proc post {} {
 # one signoff sim in a folder of its own; signoff sim exits non-zero when a
 # row of the limits is missed, which a point of the sweep may do, so a run
 # counts as finished by its closing line
-proc simulate {mode bench out corners jobs args} {
+proc sim_command {mode bench out corners jobs args} {
     set command [list signoff sim $::config $bench --corner $corners --out $out -j $jobs {*}$args]
     if {$mode eq "schematic"} {
         lappend command --schematic
     }
-    catch {exec {*}$command 2>@1} output
+    return $command
+}
+
+proc finished {name output} {
     if {![regexp -line {^Not a sign-off} $output]} {
-        error "signoff sim of $bench did not finish:\n$output"
+        error "signoff sim of $name did not finish:\n$output"
     }
+}
+
+proc simulate {mode bench out corners jobs args} {
+    catch {exec {*}[sim_command $mode $bench $out $corners $jobs {*}$args] 2>@1} output
+    finished $bench $output
 }
 
 # figures of the deck and of its post in one run folder
@@ -246,11 +254,8 @@ proc sweeps {mode list parallel} {
         if {$::reuse && [file exists $stamp_file] && [read_text $stamp_file] eq $stamp} {
             continue
         }
-        set command [list signoff sim $::config tran --corner [join $corners ,] --out $out \
-            -j [expr {max(1, 8 / $parallel)}] -D tran_deck=$deck --at ctank=[join $grid ,]]
-        if {$mode eq "schematic"} {
-            lappend command --schematic
-        }
+        set command [sim_command $mode tran $out [join $corners ,] [expr {max(1, 8 / $parallel)}] \
+            -D tran_deck=$deck --at ctank=[join $grid ,]]
         lappend commands "[join $command] > [file join $::work $name.out] 2>&1"
     }
     if {[llength $commands]} {
@@ -261,10 +266,8 @@ proc sweeps {mode list parallel} {
     foreach read $reads {
         lassign $read name out corners grid stamp stamp_file
         set log [file join $::work $name.out]
-        # signoff sim exits non-zero when a row of the limits is missed, which
-        # a point may do, so a run counts as finished by its closing line
-        if {[file exists $log] && ![regexp -line {^Not a sign-off} [read_text $log]]} {
-            error "signoff sim of $name did not finish:\n[read_text $log]"
+        if {[file exists $log]} {
+            finished $name [read_text $log]
         }
         set results [dict create]
         foreach corner $corners {
@@ -493,22 +496,27 @@ proc limit_corners {path} {
 # figures
 set centre_bound 0.5
 
+# a candidate's worst duty error over its corners and its drive at tt
+proc duty_and_drive {name candidate} {
+    if {![dict size $candidate]} {
+        error "the candidate $name has no corners"
+    }
+    set worst 0.0
+    dict for {corner figures} $candidate {
+        required $figures {duty_err_pct pdrive_mw} "the candidate $name at $corner"
+        set worst [expr {max($worst, abs([decimal duty_err_pct [dict get $figures duty_err_pct]]))}]
+    }
+    if {![dict exists $candidate tt]} {
+        error "the candidate $name has no run at tt"
+    }
+    return [list $worst [decimal pdrive_mw [dict get $candidate tt pdrive_mw]]]
+}
+
 proc centred {candidates bound} {
     set chosen ""
     set within 0
     dict for {name candidate} $candidates {
-        if {![dict size $candidate]} {
-            error "the candidate $name has no corners"
-        }
-        set worst 0.0
-        dict for {corner figures} $candidate {
-            required $figures {duty_err_pct pdrive_mw} "the candidate $name at $corner"
-            set worst [expr {max($worst, abs([decimal duty_err_pct [dict get $figures duty_err_pct]]))}]
-        }
-        if {![dict exists $candidate tt]} {
-            error "the candidate $name has no run at tt"
-        }
-        set drive [decimal pdrive_mw [dict get $candidate tt pdrive_mw]]
+        lassign [duty_and_drive $name $candidate] worst drive
         set inside [expr {$worst <= $bound}]
         if {$chosen eq "" || ($inside && !$within) ||
                 ($inside && $within && $drive < $best_drive) ||
@@ -545,15 +553,7 @@ proc centring_figures {name log} {
 proc ranked {candidates} {
     set keys {}
     dict for {name candidate} $candidates {
-        set worst 0.0
-        dict for {corner figures} $candidate {
-            required $figures {duty_err_pct pdrive_mw} "the candidate $name at $corner"
-            set worst [expr {max($worst, abs([decimal duty_err_pct [dict get $figures duty_err_pct]]))}]
-        }
-        if {![dict exists $candidate tt]} {
-            error "the candidate $name has no run at tt"
-        }
-        lappend keys [list $name $worst [decimal pdrive_mw [dict get $candidate tt pdrive_mw]]]
+        lappend keys [list $name {*}[duty_and_drive $name $candidate]]
     }
     return [lmap key [lsort -real -index 1 [lsort -real -index 2 $keys]] {lindex $key 0}]
 }
@@ -679,11 +679,9 @@ proc check_driver_cell {driver} {
     if {![file exists $path]} {
         error "cells/drv_pa.tcl does not exist; the chosen driver is: $driver"
     }
-    set cell [dict create]
-    foreach line [split [read_text $path] \n] {
-        if {[llength $line] == 2} {
-            dict set cell {*}$line
-        }
+    set cell [read_cell $path]
+    if {[dict get $cell generator] ne "driver"} {
+        error "cells/drv_pa.tcl names the generator [dict get $cell generator], not driver"
     }
     set cell [valdrin::driver_check [dict remove $cell generator]]
     set driver [valdrin::driver_check $driver]
@@ -928,6 +926,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             post
         } else {
             source [file join $root lib driver.tcl]
+            source [file join $root lib build.tcl]
             main [expr {$mode eq "" ? "rc" : $mode}]
         }
     } message]} {

@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root study switch_sizing.tcl]
 source [file join $root lib driver.tcl]
+source [file join $root lib build.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -279,6 +280,17 @@ test driver-netlist "the netlist holds the plan's devices" -body {
         [regexp -line {^XP\d+ out n1 vdd vdd sg13_lv_pmos w=150u l=0.13u ng=10$} $text] \
         [regexp -all -line {^X[NP]\d+ n1 (in|force) } $text] [regexp -line {^XP\d+ mid force vdd vdd } $text]
 } -result {1 1 3 1}
+
+# the committed driver is the study's decision, and another is refused
+set chosen [driver_parameters 560 {taper 4.0 ratio 3.0 series_in 2.0 w 4.0}]
+
+test driver-cell "cells/drv_pa.tcl holds the chosen driver" -body {
+    check_driver_cell $chosen
+} -result {}
+
+test driver-cell-other "a chosen driver that cells/drv_pa.tcl does not hold is refused" -body {
+    check_driver_cell [dict replace $chosen ratio 2.5]
+} -returnCodes error -result {cells/drv_pa.tcl has ratio 3.0, the chosen driver 2.5}
 
 test driver-width "a width that is not seven slices of whole fingers is refused" -body {
     driver_parameters 710
