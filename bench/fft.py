@@ -61,7 +61,7 @@ def read_waveform(path):
     return np.array(times), np.array(values)
 
 
-def measure(path, start, periods, f0, rl, points):
+def measure(path, start, periods, f0, rl, points, crest=None):
     times, values = read_waveform(path)
     period = 1.0 / f0
     end = start + periods * period
@@ -101,12 +101,20 @@ def measure(path, start, periods, f0, rl, points):
     pload_dbm = 10 * math.log10(pload / 1e-3)
     with np.errstate(divide="ignore"):
         hd3 = 20 * np.log10(third / fundamental)
-    return [
+    figures = [
         ("pout_dbm", pout_dbm),
         ("pload_dbm", pload_dbm),
         ("pout_fft_err_db", pout_dbm - pload_dbm),
         ("hd3_dbc", hd3),
     ]
+
+    # the bin's angle is the fundamental's phase at the window start, so its
+    # crest lies at start - angle / w, and a crest before the given time leads
+    if crest is not None:
+        angle = np.angle(spectrum[periods]) + 2 * math.pi * f0 * (crest - start)
+        lead = math.degrees(math.remainder(angle, 2 * math.pi))
+        figures.append(("lead_deg", 180.0 if lead == -180.0 else lead))
+    return figures
 
 
 def main():
@@ -117,6 +125,7 @@ def main():
     parser.add_argument("--f0", type=float, default=2.45e9, help="fundamental in Hz")
     parser.add_argument("--rl", type=float, default=100.0, help="differential load in ohm")
     parser.add_argument("--points", type=int, default=256, help="samples a period")
+    parser.add_argument("--crest", type=float, help="time in s against which the fundamental's lead is printed")
     arguments = parser.parse_args()
 
     if not math.isfinite(arguments.start):
@@ -127,10 +136,12 @@ def main():
         parser.error("--rl must be a positive resistance")
     if arguments.points < 8:
         parser.error("--points must be 8 or more to hold a third harmonic")
+    if arguments.crest is not None and not math.isfinite(arguments.crest):
+        parser.error("--crest must be a finite time")
 
     try:
         figures = measure(arguments.file, arguments.start, arguments.periods,
-                          arguments.f0, arguments.rl, arguments.points)
+                          arguments.f0, arguments.rl, arguments.points, arguments.crest)
     except Failure as failure:
         print(f"fft.py: {failure}", file=sys.stderr)
         return 1

@@ -1034,6 +1034,107 @@ The capacitance and Q of each code, from the same run:
 
 The bench took 8.2 CPU-minutes for the three corners under ``signoff sim signoff/rflib.toml capbank`` (2 min 49 s, 2026-12-22), nearly all of it in the two transients on the extracted netlist, which has 1335 capacitors and a resistor network from the RC extraction.
 
+Amplifier bank
+~~~~~~~~~~~~~~
+
+``bank_pa`` (``cells/bank_pa.tcl``, ``spice/bank_pa.spice``) is the amplifier's own bank: the grid, spare unit and dummy ring of ``bank_ref`` with 2.6 um capacitors and a unit switch of three 2.0 um fingers. Its area is 3423 um2. The unit is as small as the bank's rows allow, because the amplifier's tank can hold little fixed capacitance (Operating point). ``study/bank_pa.tcl`` builds five candidates (``study/bank_pa/*.tcl`` with their netlists), signs off their DRC, LVS and extraction in the configuration ``study/bank_pa.toml``, runs the bank bench on each at the three corners and writes ``study/bank_pa.txt``. The unit switch follows the unit capacitance at about 0.6 um per fF, as in ``bank_ref``. The generator refuses fingers under 1.75 um in a 5-bit bank, because the ``vss`` strap above the five bit tracks no longer fits. With an odd finger count the row ends on a drain column, so the dummy at that end sits on the unit's node, and the netlists of those candidates hold it there.
+
+``bench/capbank_deck.tcl`` writes the bench for any 5-bit shunt bank from ``bench/capbank.sp``: it changes only the bank's instance and the threshold device, which it sizes to the cell's own unit switch. ``bench/capbank_pa.sp`` is its output for ``bank_pa`` and says so on its second line, and ``tests/capbank_deck.test`` checks that the committed deck is what the script writes.
+
+.. list-table:: Candidates, RC-extracted (``tclsh study/bank_pa.tcl``, 2026-12-22, 32.7 CPU-minutes)
+   :header-rows: 1
+
+   * - Candidate
+     - Capacitor, switch
+     - Area (um2)
+     - Code 0 at ``tt`` (fF)
+     - Range at ``tt`` (fF)
+     - ``q_min`` at ``ss_hot``
+     - Largest step (LSB)
+     - Rows
+   * - ``bank_cap24``
+     - 2.4 um, 3 x 1.8 um
+     - 3192
+     - 256.3
+     - 88.6
+     - 38.4
+     - +0.253
+     - met
+   * - ``bank_cap26``
+     - 2.6 um, 3 x 2.0 um
+     - 3423
+     - 290.2
+     - 105.6
+     - 36.3
+     - +0.232
+     - met
+   * - ``bank_cap26_half``
+     - 2.6 um, 2 x 1.75 um
+     - 3308
+     - 264.1
+     - 127.9
+     - 21.4
+     - +0.284
+     - ``capbank_q``, ``capbank_vpeak`` missed
+   * - ``bank_cap30``
+     - 3.0 um, 4 x 2.0 um
+     - 3786
+     - 349.4
+     - 157.1
+     - 34.1
+     - +0.223
+     - met
+   * - ``bank_cap34``
+     - 3.4 um, 6 x 1.75 um
+     - 4295
+     - 434.7
+     - 201.2
+     - 31.7
+     - +0.193
+     - met
+
+Every candidate is clean in the kit's DRC and matches in LVS, the 2.4 um capacitors included. Code 0 is 2.1 to 2.9 times the range, against about 1.0 if an off unit kept exactly half of its capacitance, because the wiring and the node's own capacitance to ``vss`` keep an off unit at 0.66 to 0.75 of its on value. A smaller unit therefore lowers code 0 and the range together, and the smallest capacitor that the kit's rules allow does not make the range too coarse: the LSB is 2.9 to 3.4 fF at ``tt``, 0.2 % of the tank's capacitance. Halving the switch at 2.6 um saves 26 fF at code 0 but costs the Q row at ``ss_hot`` and the stress row at ``ff_cold``. The pick rule, fixed before the runs, takes the least code-0 capacitance among the candidates that meet every row at every corner with every DNL step within 0.25 LSB, half the row. That is ``bank_cap26``: ``bank_cap24`` meets every row too and would save 34 fF at code 0, but its largest step is 0.253 LSB and its range 16 % smaller.
+
+``bank_pa`` is signed off in ``signoff/rflib.toml`` beside ``bank_ref`` with the bench ``capbank_pa`` and the project's rows ``capbank_pa_dnl``, ``capbank_pa_vpeak``, ``capbank_pa_q``, ``capbank_pa_forward`` and ``capbank_pa_off_margin``, which hold the same limits as the reference bank's. Its figures (``signoff sim signoff/rflib.toml capbank_pa``, 2026-12-22, 6.8 CPU-minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+   * - ``c_min_ff``, ``c_max_ff``
+     - 290.2, 395.9
+     - 309.6, 427.5
+     - 270.9, 364.0
+   * - ``dnl_lsb``, least and greatest
+     - -0.145, 0.217
+     - -0.135, 0.203
+     - -0.156, 0.232
+   * - ``q_min``, at code 31
+     - 48.5
+     - 36.3
+     - 61.8
+   * - ``off_ratio``
+     - 0.724
+     - 0.715
+     - 0.735
+   * - ``vpeak_v``
+     - 1.2981
+     - 1.2968
+     - 1.2989
+   * - ``forward_mv``
+     - 30.1
+     - 39.6
+     - 24.1
+   * - ``off_margin_mv``, with ``vth_v``
+     - 449.9, 0.451 V
+     - 475.7, 0.478 V
+     - 419.1, 0.421 V
+
+Every row is met. ``tests/bank_pa.test`` holds the study's own figures (the LSB, the range and the least and greatest step) to cases just past their limits, in both orders and with missing and garbled logs, and checks that ``cells/bank_pa.tcl`` and ``spice/bank_pa.spice`` are the chosen candidate under the names ``bank_pa`` and ``bank_pa_unit``.
+
 Tests of the bank
 ~~~~~~~~~~~~~~~~~
 
@@ -1553,6 +1654,60 @@ The switch is 560 um a device: seven slices of 8 fingers of 10 um by 0.13 um in 
 The margins at this point are 0.12 dB on ``pout_typ``, 0.68 dB on ``pout`` at ``ss_hot``, 9.3 points on ``drain_eff``, 0.10 dB on the agreement and 6 mV on the drain peak at ``ff_cold``. The duty error leaves about 1 % on either side for the spread of the 40 samples. The PAE stretch row is met at every corner, by 3.1 points at ``tt``, against 20.5 % with ``drv_ref`` at 700 um (gate poly run above): the two drivers draw 9.0 mW at ``tt`` against 17.7 mW. The HD3 stretch row is not met at any width or point of the sweep (-14.7 to -22.3 dBc at ``tt`` over the 56 points): at a loaded Q of about 0.9 the third harmonic is only the tank's attenuation of a square-wave current below the fundamental, and a higher loaded Q, which the operating-point study weighs, costs tank efficiency (Tank efficiency against loaded Q). The extracted driver cost 0.07 dB of output and 0.6 points of PAE at ``tt`` against its schematic, and moved the duty error at ``ss_hot`` from -0.08 to -0.98 %. The gate poly, which the extracted stacks leave out, costs about another 0.05 dB (gate poly run above), so the amplifier's own bank, wiring and code step must fit in about 0.07 dB at ``tt``: the operating-point study takes the tank inductor and the added capacitance again with the amplifier's bank, and may trade PAE for output there, for example with the 5 um final stage (0.03 dB more output and 0.8 points less PAE on the schematic driver).
 
 Both hand checks at the chosen point are within their bounds, which the study fixes before it runs and tests. The loss while the gates are fully on, 0.687 mW, is 1.015 times the branch's on-resistance (2.850 ohm, seven slices at the cascode bias, from ``study/switch_sizing_dc.sp``) times the drain current's square over the same time, 0.677 mW; the bound is 0.8 to 1.25. The drivers' supply, 8.86 mW on the schematic driver, is 1.274 times ``C vdd^2 f`` of both branches, 6.95 mW from 985 fF a branch: the switch gates of seven slices and the final stage's gates and drains and the first stage's drains on ``n1``, each the mean of the kit's model at its two levels at 2.45 GHz. The bound is 0.9 to 1.4. The rest is the crowbar current of the two stages and the switch drain's coupling into its gate, which the hand value leaves out. ``tests/switch_sizing.test`` holds the study's measurement code to cases just past each bound, the choices of pick, width and centred driver with unequal values in both orders, and missing and garbled input, and runs the transient deck on stand-ins (``tests/cases/switch_sizing/``): a branch of 1 ohm reads its on-part loss as 1 ohm times the current's square within 1 %, two 1 kohm driver loads read 2.88 mW, the LO's 1 kohm loads read their hand value of 1.346 mW, and an LO of 48 % and 52 % reads -2.00 % and +2.00 % of duty error.
+
+Operating point
+---------------
+
+The switch sizing fixed the devices and the driver. ``study/operating_point.tcl`` fixes the rest of the operating point on the same extracted stacks and ``drv_pa``: the tank inductor, the chokes, the cascode bias, the feed and the amplifier's bank, with the tank's capacitance budget and the decision on the cascode's well.
+
+Drain charge
+~~~~~~~~~~~~
+
+The tank must hold the charge that the off drain takes over its swing, which is not the small-signal capacitance at the mean drain voltage. ``study/drain_charge.tcl`` measures it on one RC-extracted slice of each width of the sizing study, with ``signoff sim`` in the configuration ``study/drain_charge.toml`` at the three corners, and writes ``study/drain_charge.txt``. In ``study/drain_charge.sp`` the switch gate, source and bulk are at ``vss``, the cascode gate is at ``vdd`` times 1.0/1.2 as the bias divider sets it, and the drain rises from a settled DC state at 0 V as the first quarter period of a 2.45 GHz sine, to 1.2 V and in a second instance to 1.3 V. The charge is the integral of the drain source's current, and the large-signal capacitance is that charge over the peak. The on switch grounds the midpoint every half period, so the off cascode recharges it from the drain each time, up to about the bias less a threshold. The midpoint's capacitance is therefore part of the drain's charge.
+
+.. list-table:: Large-signal drain capacitance of a device of seven slices, to 1.2 V (``tclsh study/drain_charge.tcl``, 2026-12-22, 0.9 CPU-minutes)
+   :header-rows: 1
+
+   * - Width (um)
+     - ``tt`` (fF)
+     - ``ss_hot`` (fF)
+     - ``ff_cold`` (fF)
+     - fF/um at ``tt``
+     - Midpoint at the peak, ``tt`` (V)
+   * - 420
+     - 732.4
+     - 691.4
+     - 775.6
+     - 1.744
+     - 0.598
+   * - 560
+     - 974.8
+     - 920.1
+     - 1032.3
+     - 1.741
+     - 0.599
+   * - 700
+     - 1217.4
+     - 1149.1
+     - 1289.3
+     - 1.739
+     - 0.600
+   * - 840
+     - 1460.3
+     - 1378.5
+     - 1546.6
+     - 1.739
+     - 0.601
+   * - 980
+     - 1703.6
+     - 1608.2
+     - 1804.2
+     - 1.738
+     - 0.602
+
+The figure is 1.74 fF a micrometre of device width at ``tt``, within 0.4 % from 420 to 980 um, against about 1.0 fF for the small-signal figure of ``bench/stack.sp`` at 0.6 V. It follows the cascode bias, which sets the midpoint's final voltage: 1.64 fF/um at ``ss_hot`` and 1.84 fF/um at ``ff_cold``. Over a 1.3 V swing the charge per volt is 4 % lower, because near the peak only the drain's own junction, overlap and fringe take charge.
+
+The script checks the 560 um slice at ``tt`` against a hand value from the kit's PSP terms of ``sg13_lv_nmos``. The drain's junction terms (bottom, STI edge and gate edge, each with its grading coefficient and built-in voltage at 27 C) are integrated to 1.2 V over the extracted areas and perimeters, and the overlap and outer fringe to the held gates and the extracted wiring to held nets are added. The midpoint's junctions, overlaps, fringe and wiring and the cascode's gate-channel capacitance are charged to the midpoint's measured final voltage, so the hand value is not independent of the run in that one input. A capacitor between drain and midpoint stores no charge taken from the drain's source and is left out. The hand value is 182.1 fC, of which the midpoint takes 110 fC, against 167.1 fC measured: a ratio of 0.918, inside the bound of 0.8 to 1.25 that the script holds. The bound was fixed in the script before the full run, after a probe at ``tt`` had been seen. The hand value takes the whole overlap capacitance where the model reduces it with the gate below the drain, and it leaves out the channel's body factor. ``tests/drain_charge.test`` runs the deck's measurement on stand-ins of an ideal 1 pF capacitor, one behind a resistor and a junction whose charge follows by hand, each within 1 %, and holds the hand check to cases just past its bound and to missing and garbled logs and model files.
 
 Test runner
 -----------

@@ -71,9 +71,9 @@ proc required {figures names source} {
 
 # figures of bench/fft.py on the load voltage in a run folder, over the
 # window that the deck named
-proc load_figures {folder start periods} {
+proc load_figures {folder start periods {options {}}} {
     set script [file join $::root bench fft.py]
-    if {[catch {exec sh -c "cd [list $folder] && python3 [list $script] load.txt --start $start --periods $periods --f0 2.45e9 --rl 100" 2>@1} output]} {
+    if {[catch {exec sh -c "cd [list $folder] && python3 [list $script] load.txt --start $start --periods $periods --f0 2.45e9 --rl 100 $options" 2>@1} output]} {
         error "fft.py failed in $folder:\n$output"
     }
     set figures [log_figures fft.py $output]
@@ -85,8 +85,14 @@ proc load_figures {folder start periods} {
 # deck printed, and drain efficiency from vpa; returns the output in mW
 proc post_spectrum {folder figures} {
     required $figures {pvpa_mw window_start window_periods} run.log
+    # a deck that names the middle of the p branch's off time gets the
+    # fundamental's lead against it
+    set options {}
+    if {[dict exists $figures crest_ref]} {
+        set options "--crest [dict get $figures crest_ref]"
+    }
     set spectrum [load_figures $folder [dict get $figures window_start] \
-        [expr {int([dict get $figures window_periods])}]]
+        [expr {int([dict get $figures window_periods])}] $options]
     dict for {name value} $spectrum {
         puts "$name = $value"
     }

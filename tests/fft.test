@@ -137,4 +137,35 @@ test planted-sense "a copy that turns the third's ratio round reads +20 dBc" -bo
     list [near $hd3 -20.0 0.05] [format %.1f $hd3]
 } -result {0 20.0}
 
+# the case's sine crests at a quarter period, and every period after it
+test fft-lead-zero "a crest at the given time leads by nothing" -body {
+    set log [fft [case fft/sine_1v.txt] --start 0 --periods 10 --crest [expr {5.25 * $period}]]
+    near [figure $log lead_deg] 0 0.01
+} -result 1
+
+test fft-lead-early "a crest an eighth of a period before the given time leads by 45 degrees" -body {
+    format %.2f [figure [fft [case fft/sine_1v.txt] --start 0 --periods 10 --crest [expr {0.375 * $period}]] lead_deg]
+} -result 45.00
+
+test fft-lead-late "a crest an eighth of a period after the given time lags by 45 degrees" -body {
+    format %.2f [figure [fft [case fft/sine_1v.txt] --start 0 --periods 10 --crest [expr {0.125 * $period}]] lead_deg]
+} -result -45.00
+
+test fft-lead-third "a third harmonic does not move the fundamental's crest" -body {
+    set log [fft [case fft/hd3_20dbc.txt] --start 0 --periods 10 --crest [expr {0.25 * $period}]]
+    near [figure $log lead_deg] 0 0.05
+} -result 1
+
+test fft-lead-none "no lead is printed without a crest time" -body {
+    regexp {lead_deg} [fft [case fft/sine_1v.txt] --start 0 --periods 10]
+} -result 0
+
+test fft-lead-nan "a crest time that is not finite is refused" -body {
+    lindex [refusal [case fft/sine_1v.txt] --start 0 --periods 10 --crest nan] 0
+} -result 2
+
+test fft-lead-word "a crest time that is not a number is refused" -body {
+    lindex [refusal [case fft/sine_1v.txt] --start 0 --periods 10 --crest late] 0
+} -result 2
+
 cleanupTests

@@ -1,0 +1,10 @@
+generator cap_bank
+kit ihp-sg13g2
+topology shunt
+bits 5
+cap 2.6
+w 2.0
+l 0.13
+fingers 3
+dummies 1
+bus 1.0

@@ -1,0 +1,569 @@
+# usage: tclsh study/operating_point.tcl [-reuse] STEP, and as the post of the bench tran: tclsh study/operating_point.tcl post
+
+source [file join [file dirname [file normalize [info script]]] switch_sizing.tcl]
+
+set config study/operating_point.toml
+set template [file join $root study operating_point_tran.sp]
+set work [file join $root build study operating_point]
+set f0 2.45e9
+set rl 100.0
+
+# tank inductor and chokes with the ideal tank capacitor over a grid around
+# the point where the drain peak at ff_cold reaches its bound, and the
+# cascode bias at the chosen pair
+set tanks {
+    l10c8       {ltank 10n lchoke 8n}       {0.10p 0.15p 0.20p 0.25p 0.30p}
+    l12c8       {ltank 12n lchoke 8n}       {0.02p 0.06p 0.10p 0.14p 0.18p}
+    l10c7       {ltank 10n lchoke 7n}       {0.25p 0.30p 0.35p 0.40p 0.45p}
+    l12c7       {ltank 12n lchoke 7n}       {0.20p 0.25p 0.30p 0.35p 0.40p}
+    l10c6.5     {ltank 10n lchoke 6.5n}     {0.35p 0.40p 0.45p 0.50p 0.55p}
+    l10.5c6.5   {ltank 10.5n lchoke 6.5n}   {0.30p 0.35p 0.40p 0.45p 0.50p}
+    l12c6.5     {ltank 12n lchoke 6.5n}     {0.25p 0.30p 0.35p 0.40p 0.45p}
+    l10c6       {ltank 10n lchoke 6n}       {0.50p 0.55p 0.60p 0.65p 0.70p}
+    l12c6       {ltank 12n lchoke 6n}       {0.40p 0.45p 0.50p 0.55p 0.60p}
+    casc0.75    {ltank 10.5n lchoke 6.5n casc_ratio 0.75}   {0.30p 0.35p 0.40p 0.45p 0.50p}
+    casc0.92    {ltank 10.5n lchoke 6.5n casc_ratio 0.9167} {0.30p 0.35p 0.40p 0.45p 0.50p}
+}
+
+# the chosen point: the bank in place of the ideal capacitor and the drain
+# wiring estimated below; the retune rule picks its nominal code
+set chosen {ltank 10.5n lchoke 6.5n casc_ratio 0.8333}
+set wiring {length 141 width 6 area_af 3.233 perimeter_af 31.175}
+set limits {pout_min 8.0 vpeak_max 1.3 err_max 0.2}
+set floors {tt 8.0 ss_hot 6.0 ff_cold 6.0}
+
+# codes the nominal code must keep from either end: the wiring estimate
+# half wrong either way moves the pick by about 12 fF, under four codes
+set end_margin 4
+
+# the on-chip feed weighed at the nominal code: an rppd of this width and
+# 0.5 um length in series with each choke
+set feed_width 60
+
+# the tank capacitor as the amplifier's bank, its code a parameter
+set bank_lines {
+.param code=16
+Xbank outp outn b0 b1 b2 b3 b4 0 bank_pa
+Vb0 b0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+Vb1 b1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vb2 b2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+Vb3 b3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+Vb4 b4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}}
+
+# chokes that lose their dc resistance and keep their loss at the carrier
+# within 1 %: an inductor of the choke's own value carries the dc current
+# past the series resistor, 10 times its reactance at f0, and takes over the
+# dc current in l / r, 0.65 ns, so the run settles
+set nodc_model {
+.subckt ind_nodc a b l=1n q=10 f0=2.45g
+L1 a mid {l}
+R1 mid b {6.283185307179586 * f0 * l / q}
+Lbypass mid b {l}
+.ends}
+
+# the deck with some of its parameters changed; the keys bank, nodc and feed
+# put the bank in place of the ideal tank capacitor, give the chokes no dc
+# resistance, and feed each choke through an rppd of the given width and
+# 0.5 um length in place of rfeed
+proc op_deck {name changes} {
+    set bank [expr {[dict exists $changes bank] && [dict get $changes bank]}]
+    set nodc [expr {[dict exists $changes nodc] && [dict get $changes nodc]}]
+    set feed [expr {[dict exists $changes feed] ? [dict get $changes feed] : ""}]
+    set changes [dict remove $changes bank nodc feed]
+    set text [read_text $::template]
+    set library [file join $::root bench inductors.lib]
+    if {![regsub -line {^\.include \.\./bench/inductors\.lib$} $text ".include $library" text]} {
+        error "operating_point_tran.sp has no include of the inductor models"
+    }
+    dict for {key value} $changes {
+        if {[regsub -line "^(\\.param .*\\m$key=)\\S+" $text "\\1$value" text] != 1} {
+            error "operating_point_tran.sp has no parameter $key"
+        }
+    }
+    if {$bank && [regsub -line {^Ctank outp outn \{ctank\}$} $text [string trim $::bank_lines] text] != 1} {
+        error "operating_point_tran.sp has no tank capacitor to replace"
+    }
+    if {$nodc} {
+        if {[regsub -all -line {^(Xchoke[pn] \S+ \S+) ind_lumped } $text {\1 ind_nodc } text] != 2} {
+            error "operating_point_tran.sp does not have two chokes"
+        }
+        set text [string map [list "\n.control\n" "\n[string trim $::nodc_model]\n\n.control\n"] $text]
+    }
+    if {$feed ne ""} {
+        if {[regsub -all -line {^Rfeed([pn]) vpa f([pn]) .*$} $text "Xfeed\\1 vpa f\\2 0 rppd w=${feed}u l=0.5u" text] != 2} {
+            error "operating_point_tran.sp does not have two feed resistors"
+        }
+    }
+    file mkdir $::work
+    write_text [file join $::work tran_$name.sp] $text
+    set relative [string range [file join $::work tran_$name.sp] [string length $::root/] end]
+    if {[file join $::root $relative] ne [file join $::work tran_$name.sp]} {
+        error "the work folder $::work is not under $::root"
+    }
+    return $relative
+}
+
+# several sweeps over ctank or the bank's code, each one signoff sim,
+# `parallel` at a time
+proc op_sweeps {list parallel jobs {swept ctank}} {
+    set commands {}
+    set reads {}
+    foreach item $list {
+        lassign $item name changes corners grid
+        set out build/signoff/operating_point.$name
+        set deck [op_deck $name $changes]
+        set stamp [list [read_text [file join $::root $deck]] $corners $grid]
+        set stamp_file [file join $::root $out stamp]
+        lappend reads [list $name $out $corners $grid $stamp $stamp_file]
+        if {$::reuse && [file exists $stamp_file] && [read_text $stamp_file] eq $stamp} {
+            continue
+        }
+        set command [sim_command rc tran $out [join $corners ,] $jobs -D tran_deck=$deck --at $swept=[join $grid ,]]
+        lappend commands "[join $command] > [file join $::work $name.out] 2>&1"
+    }
+    if {[llength $commands]} {
+        write_text [file join $::work sweeps.sh] [join $commands \n]\n
+        catch {exec sh -c "xargs -P $parallel -I @ sh -c @ < [file join $::work sweeps.sh]" 2>@1}
+    }
+    set all [dict create]
+    foreach read $reads {
+        lassign $read name out corners grid stamp stamp_file
+        set log [file join $::work $name.out]
+        if {[file exists $log]} {
+            finished $name [read_text $log]
+        }
+        foreach corner $corners {
+            foreach capacitance $grid {
+                # signoff names a whole-number value's folder as a float
+                set label [expr {[string is integer -strict $capacitance] ? "$capacitance.0" : $capacitance}]
+                set figures [run_figures $out/spec/tran/${corner}_${swept}_$label]
+                required $figures $::point_names "$name at $corner, $capacitance"
+                dict set all $name $corner $capacitance $figures
+            }
+        }
+        write_text $stamp_file $stamp
+    }
+    return $all
+}
+
+# least and greatest output over the codes at one corner, each with its
+# code (the lower code on a tie), and the span between them
+proc code_span {results corner} {
+    if {![dict exists $results $corner] || [dict size [dict get $results $corner]] == 0} {
+        error "no codes run at $corner"
+    }
+    set least ""
+    set greatest ""
+    dict for {code figures} [dict get $results $corner] {
+        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+            error "'$code' is not a code of the bank"
+        }
+        required $figures pout_dbm "code $code at $corner"
+        set pout [decimal pout_dbm [dict get $figures pout_dbm]]
+        if {$least eq "" || $pout < [lindex $least 1] || ($pout == [lindex $least 1] && $code < [lindex $least 0])} {
+            set least [list $code $pout]
+        }
+        if {$greatest eq "" || $pout > [lindex $greatest 1] || ($pout == [lindex $greatest 1] && $code < [lindex $greatest 0])} {
+            set greatest [list $code $pout]
+        }
+    }
+    return [dict create least $least greatest $greatest span [expr {[lindex $greatest 1] - [lindex $least 1]}]]
+}
+
+# the picker's points over the codes: efficiency and output at tt, peak at
+# ff_cold, and the agreement farthest from zero over the corners run
+proc code_points {results} {
+    foreach corner {tt ff_cold} {
+        if {![dict exists $results $corner]} {
+            error "no codes run at $corner"
+        }
+    }
+    set points {}
+    foreach code [lsort -integer [dict keys [dict get $results tt]]] {
+        set errors {}
+        dict for {corner codes} $results {
+            if {![dict exists $codes $code]} {
+                error "code $code was not run at $corner"
+            }
+            required [dict get $codes $code] pout_fft_err_db "code $code at $corner"
+            lappend errors [dict get $codes $code pout_fft_err_db]
+        }
+        set tt [dict get $results tt $code]
+        set ff [dict get $results ff_cold $code]
+        required $tt {drain_eff_pct pout_dbm} "code $code at tt"
+        required $ff vpeak_v "code $code at ff_cold"
+        lappend points [dict create name $code eff [dict get $tt drain_eff_pct] pout [dict get $tt pout_dbm] \
+            vpeak [dict get $ff vpeak_v] err [worst_err $errors]]
+    }
+    return $points
+}
+
+# where the drain peak at ff_cold falls to the bound as the added
+# capacitance grows, by straight lines between the grid's points, with the
+# output and efficiency at tt there; a grid whose peaks are all on one side
+# of the bound gives none with the side
+proc crossing {points bound} {
+    set bound [decimal bound $bound]
+    set rows {}
+    foreach point $points {
+        foreach key {c vpeak pout eff} {
+            if {![dict exists $point $key]} {
+                error "a point has no $key"
+            }
+        }
+        lappend rows [list [decimal c [dict get $point c]] [decimal vpeak [dict get $point vpeak]] \
+            [decimal pout [dict get $point pout]] [decimal eff [dict get $point eff]]]
+    }
+    if {[llength $rows] < 2} {
+        error "a crossing needs two points, not [llength $rows]"
+    }
+    set rows [lsort -real -index 0 $rows]
+    for {set index 1} {$index < [llength $rows]} {incr index} {
+        if {[lindex $rows $index 0] == [lindex $rows $index-1 0]} {
+            error "two points at [lindex $rows $index 0]"
+        }
+    }
+    if {[lindex $rows 0 1] <= $bound} {
+        return [dict create side below]
+    }
+    foreach low [lrange $rows 0 end-1] high [lrange $rows 1 end] {
+        lassign $low c0 v0 p0 e0
+        lassign $high c1 v1 p1 e1
+        if {$v1 <= $bound} {
+            set share [expr {($v0 - $bound) / ($v0 - $v1)}]
+            return [dict create side inside c [expr {$c0 + $share * ($c1 - $c0)}] \
+                pout [expr {$p0 + $share * ($p1 - $p0)}] eff [expr {$e0 + $share * ($e1 - $e0)}]]
+        }
+    }
+    return [dict create side above]
+}
+
+# the drain wiring of the amplifier until its layout is drawn: each drain a
+# TopMetal2 bus along the seven slices and on to its pin, over substrate
+# (area and perimeter terms of the kit's magic extraction), and as much again
+# to the nets beside it
+proc wiring_estimate {length width area_af perimeter_af} {
+    foreach value [list $length $width $area_af $perimeter_af] {
+        if {[decimal wiring $value] <= 0} {
+            error "the wiring estimate needs positive sizes, not $value"
+        }
+    }
+    set ground [expr {($length * $width * $area_af + 2 * ($length + $width) * $perimeter_af) / 1000.0}]
+    return [expr {2 * $ground}]
+}
+
+# a spice value with its scale suffix, in base units
+proc spice_value {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp {^([+-]?[0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?)([fpnum]?)$} $text -> number suffix]} {
+        error "'$text' is not a spice value"
+    }
+    set value [decimal value $number]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales $suffix]}]
+    }
+    return $value
+}
+
+# the bank bench's capacitance of every code, in code order
+proc bank_codes {name log} {
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp {^code_c_ff = (\S+)$} $line -> value]} {
+            lappend values [decimal "$name code_c_ff" $value]
+        }
+    }
+    if {[llength $values] != 32} {
+        error "$name printed [llength $values] values of code_c_ff, not 32"
+    }
+    return $values
+}
+
+# the off drain's large-signal capacitance of a width at a corner, from the
+# drain charge study's table
+proc drain_capacitance {path width corner} {
+    if {![file exists $path]} {
+        error "$path: no such file"
+    }
+    set found {}
+    foreach line [split [read_text $path] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq $width && [lindex $fields 1] eq $corner && [llength $fields] == 13} {
+            lappend found [lindex $fields 5]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$path has [llength $found] rows of $width um at $corner, not one"
+    }
+    return [decimal "$path c_device" [lindex $found 0]]
+}
+
+# the tank's budget: the inductance that each drain sees while the other is
+# grounded is the tank inductor beside its choke, and the capacitance that
+# resonates with it at f0 is the loaded q times 1 / (w0 rl)
+proc tank_budget {ltank lchoke parts} {
+    set ltank [spice_value $ltank]
+    set lchoke [spice_value $lchoke]
+    if {$ltank <= 0 || $lchoke <= 0} {
+        error "the tank needs positive inductors, not $ltank and $lchoke"
+    }
+    set w0 [expr {2 * acos(-1) * $::f0}]
+    set leff [expr {$ltank * $lchoke / ($ltank + $lchoke)}]
+    set resonant [expr {1e15 / ($w0 * $w0 * $leff)}]
+    set sum 0.0
+    dict for {part value} $parts {
+        set sum [expr {$sum + [decimal $part $value]}]
+    }
+    return [dict create leff_nh [expr {$leff * 1e9}] resonant_ff $resonant \
+        ql [expr {$w0 * $::rl * $resonant * 1e-15}] unit_ff [expr {1e15 / ($w0 * $::rl)}] sum_ff $sum]
+}
+
+# the bank's capacitance of every code at the three corners, from its own
+# bench in the library's configuration
+proc bank_figures {} {
+    set out build/signoff/operating_point.bank
+    set deck [file join $::root bench capbank_pa.sp]
+    set stamp [list [read_text $deck] [read_text [file join $::root spice bank_pa.spice]] \
+        [read_text [file join $::root cells bank_pa.tcl]]]
+    set stamp_file [file join $::root $out stamp]
+    if {!($::reuse && [file exists $stamp_file] && [read_text $stamp_file] eq $stamp)} {
+        catch {exec signoff sim signoff/rflib.toml capbank_pa --corner tt,ss_hot,ff_cold --out $out -j 3 2>@1} output
+        finished capbank_pa $output
+    }
+    set bank [dict create]
+    foreach corner {tt ss_hot ff_cold} {
+        set log [file join $::root $out spec capbank_pa $corner run.log]
+        if {![file exists $log]} {
+            error "the bank bench left no run.log at $corner"
+        }
+        dict set bank $corner [bank_codes "capbank_pa at $corner" [read_text $log]]
+    }
+    write_text $stamp_file $stamp
+    return $bank
+}
+
+proc build_missing {} {
+    foreach {path out} {study/switch_sizing/stack_560.tcl build/study/switch_sizing cells/drv_pa.tcl build/layout
+            cells/bank_pa.tcl build/layout} {
+        set gds [file join $::root $out [file rootname [file tail $path]].gds]
+        if {![file exists $gds] && [catch {exec tclsh [file join $::root lib build.tcl] $path $out 2>@1} output]} {
+            error "[file tail $path] did not build:\n$output"
+        }
+    }
+}
+
+proc code_row {corner code figures} {
+    return [format "%-8s %4d %7.3f %6.2f %6.2f %6.3f %+7.3f %+6.1f %6.1f %+6.2f" $corner $code \
+        [dict get $figures pout_dbm] [dict get $figures drain_eff_pct] [dict get $figures pae_pct] \
+        [dict get $figures vpeak_v] [dict get $figures pout_fft_err_db] [dict get $figures lead_deg] \
+        [dict get $figures hd3_dbc] [dict get $figures duty_err_pct]]
+}
+
+proc main {} {
+    set started [clock seconds]
+    set cpu_start [child_seconds]
+    file mkdir $::work
+    build_missing
+    set lines [list "generated by study/operating_point.tcl: the amplifier's operating point, its bank and the tank budget" ""]
+
+    # drain charge and the bank
+    set device [drain_capacitance [file join $::root study drain_charge.txt] 560 tt]
+    set bank [bank_figures]
+    set cwire [wiring_estimate {*}[dict values $::wiring]]
+
+    # tank inductor and chokes with the ideal capacitor
+    set items {}
+    foreach {name changes grid} $::tanks {
+        lappend items [list $name $changes {tt ff_cold} $grid]
+    }
+    set tank_results [op_sweeps $items 4 2]
+    lappend lines "tank inductor, chokes and cascode bias with an ideal tank capacitor (study/operating_point_tran.sp, rc-extracted stacks and drv_pa)" \
+        "crossing: the added capacitance at which the drain peak at ff_cold falls to 1.3 V, with output and efficiency at tt there" \
+        [format "  %-11s %-40s %6s %7s %7s %6s %6s %7s %7s %6s" variant changes ctank pout pout eff pae vpeak vpeak err] \
+        [format "  %-11s %-40s %6s %7s %7s %6s %6s %7s %7s %6s" "" "" pF tt ff_cold tt tt tt ff_cold worst]
+    set crossings [dict create]
+    foreach {name changes grid} $::tanks {
+        set points {}
+        foreach capacitance $grid {
+            set tt [dict get $tank_results $name tt $capacitance]
+            set ff [dict get $tank_results $name ff_cold $capacitance]
+            set err [worst_err [list [dict get $tt pout_fft_err_db] [dict get $ff pout_fft_err_db]]]
+            lappend lines [format "  %-11s %-40s %6s %7.3f %7.3f %6.2f %6.2f %7.3f %7.3f %+6.3f" $name $changes \
+                [string trimright $capacitance p] [dict get $tt pout_dbm] [dict get $ff pout_dbm] \
+                [dict get $tt drain_eff_pct] [dict get $tt pae_pct] [dict get $tt vpeak_v] [dict get $ff vpeak_v] $err]
+            lappend points [dict create c [expr {[spice_value $capacitance] * 1e12}] vpeak [dict get $ff vpeak_v] \
+                pout [dict get $tt pout_dbm] eff [dict get $tt drain_eff_pct]]
+        }
+        dict set crossings $name [crossing $points [dict get $::limits vpeak_max]]
+    }
+    lappend lines "" "crossings" [format "  %-11s %-40s %8s %8s %8s %8s" variant changes ctank_pF pout_tt margin_db eff_tt]
+    dict for {name crossing} $crossings {
+        set changes [lindex $::tanks [expr {[lsearch -exact $::tanks $name] + 1}]]
+        if {[dict get $crossing side] ne "inside"} {
+            lappend lines [format "  %-11s %-40s the peak is %s 1.3 V over the whole grid" $name $changes \
+                [expr {[dict get $crossing side] eq "below" ? "under" : "over"}]]
+            continue
+        }
+        lappend lines [format "  %-11s %-40s %8.3f %8.3f %+8.3f %8.2f" $name $changes [dict get $crossing c] \
+            [dict get $crossing pout] [expr {[dict get $crossing pout] - [dict get $::limits pout_min]}] [dict get $crossing eff]]
+    }
+
+    # the chosen point over the bank's 32 codes
+    set codes {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend codes $code
+    }
+    set changes [dict merge $::chosen [list bank 1 cwire [format %.2ff $cwire]]]
+    set coded [dict get [op_sweeps [list [list chosen $changes {tt ff_cold} $codes]] 1 8 code] chosen]
+    set nominal [pick_point [code_points $coded] $::limits]
+    set code_check $nominal
+    if {$code_check eq ""} {
+        set code_check 16
+    }
+
+    # ss_hot at both ends and the nominal code, the chokes without dc
+    # resistance and the on-chip feed at the nominal code
+    set items [list [list chosen_ss $changes ss_hot [lsort -integer -unique [list 0 $code_check 31]]]]
+    foreach {name extra} [list nodc {nodc 1} feed [list feed $::feed_width] feed_nodc [list feed $::feed_width nodc 1]] {
+        lappend items [list chosen_$name [dict merge $changes $extra] {tt ss_hot ff_cold} [list $code_check]]
+    }
+    set weighed [op_sweeps $items 4 2 code]
+    dict set coded ss_hot [dict get $weighed chosen_ss ss_hot]
+    lappend lines "" "the chosen point over the bank's codes: $changes" \
+        [format "%-8s %4s %7s %6s %6s %6s %7s %6s %6s %6s" corner code pout eff pae vpeak err lead hd3 duty] \
+        [format "%-8s %4s %7s %6s %6s %6s %7s %6s %6s %6s" "" "" dBm % % V dB deg dBc %]
+    set csv [list "# generated by study/operating_point.tcl: the chosen point over the bank's codes" \
+        "code,c_tt_ff,pout_tt_dbm,eff_tt_pct,vpeak_tt_v,err_tt_db,c_ff_ff,pout_ff_dbm,eff_ff_pct,vpeak_ff_v,err_ff_db"]
+    foreach corner {tt ss_hot ff_cold} {
+        foreach code [lsort -integer [dict keys [dict get $coded $corner]]] {
+            lappend lines [code_row $corner $code [dict get $coded $corner $code]]
+        }
+    }
+    foreach code $codes {
+        set tt [dict get $coded tt $code]
+        set ff [dict get $coded ff_cold $code]
+        lappend csv [format "%d,%.1f,%.3f,%.2f,%.3f,%+.3f,%.1f,%.3f,%.2f,%.3f,%+.3f" $code \
+            [lindex [dict get $bank tt] $code] [dict get $tt pout_dbm] [dict get $tt drain_eff_pct] [dict get $tt vpeak_v] \
+            [dict get $tt pout_fft_err_db] [lindex [dict get $bank ff_cold] $code] [dict get $ff pout_dbm] \
+            [dict get $ff drain_eff_pct] [dict get $ff vpeak_v] [dict get $ff pout_fft_err_db]]
+    }
+
+    # spans, the nominal code and its margins
+    lappend lines "" "output over the codes"
+    foreach corner {tt ss_hot ff_cold} {
+        set span [code_span $coded $corner]
+        lappend lines [format "  %-8s greatest %.3f dBm at code %d, least %.3f dBm at code %d, span %.3f dB" $corner \
+            {*}[lreverse [dict get $span greatest]] {*}[lreverse [dict get $span least]] [dict get $span span]]
+    }
+    set failures {}
+    if {$nominal eq ""} {
+        lappend lines "" "nominal code: none of the 32 meets the retune rule"
+        lappend failures "no code meets the retune rule"
+    } else {
+        lappend lines "" "nominal code by the retune rule (most efficient at tt with output at least 8 dBm at tt, drain peak at ff_cold at most 1.3 V, agreement within 0.2 dB at tt and ff_cold): $nominal"
+        if {$nominal < $::end_margin || $nominal > 31 - $::end_margin} {
+            lappend failures "the nominal code $nominal is within $::end_margin codes of an end of the bank"
+        }
+        foreach corner {tt ss_hot ff_cold} {
+            set figures [dict get $coded $corner $nominal]
+            lappend lines [format "  %-8s output %.3f dBm (%+.3f dB on its floor), efficiency %.2f %%, pae %.2f %%, peak %.3f V (%+.3f V on 1.3 V), agreement %+.3f dB, duty %+.2f %%, hd3 %.1f dBc, bank %.1f fF" \
+                $corner [dict get $figures pout_dbm] [expr {[dict get $figures pout_dbm] - [dict get $::floors $corner]}] \
+                [dict get $figures drain_eff_pct] [dict get $figures pae_pct] [dict get $figures vpeak_v] \
+                [expr {1.3 - [dict get $figures vpeak_v]}] [dict get $figures pout_fft_err_db] [dict get $figures duty_err_pct] \
+                [dict get $figures hd3_dbc] [lindex [dict get $bank $corner] $nominal]]
+        }
+    }
+    lappend lines "" "at code $code_check: the chokes' dc resistance taken to zero (their loss at f0 kept) and an rppd feed of $::feed_width um by 0.5 um in series with each choke" \
+        [format "  %-12s %-8s %7s %6s %6s %6s %7s" case corner pout eff pae vpeak mean]
+    foreach corner {tt ss_hot ff_cold} {
+        lappend lines [format "  %-12s %-8s %7.3f %6.2f %6.2f %6.3f %7.3f" model $corner {*}[lmap key {pout_dbm drain_eff_pct pae_pct vpeak_v vmean_v} \
+            {dict get $coded $corner $code_check $key}]]
+    }
+    foreach name {nodc feed feed_nodc} {
+        foreach corner {tt ss_hot ff_cold} {
+            lappend lines [format "  %-12s %-8s %7.3f %6.2f %6.2f %6.3f %7.3f" $name $corner {*}[lmap key {pout_dbm drain_eff_pct pae_pct vpeak_v vmean_v} \
+                {dict get $weighed chosen_$name $corner $code_check $key}]]
+        }
+    }
+
+    # the budget at tt
+    set budget [tank_budget [dict get $::chosen ltank] [dict get $::chosen lchoke] \
+        [list devices $device wiring $cwire fixed 0 bank [lindex [dict get $bank tt] 16]]]
+    lappend lines "" "tank budget at tt, each drain with the other grounded" \
+        [format "  devices %.1f fF (study/drain_charge.txt, 560 um to 1.2 V), wiring %.1f fF (estimate), fixed 0, bank at code 16 %.1f fF: %.1f fF" \
+            $device $cwire [lindex [dict get $bank tt] 16] [dict get $budget sum_ff]] \
+        [format "  tank %s beside choke %s: %.3f nH, resonant with %.1f fF at f0, loaded q %.3f times %.1f fF" \
+            [dict get $::chosen ltank] [dict get $::chosen lchoke] [dict get $budget leff_nh] [dict get $budget resonant_ff] \
+            [dict get $budget ql] [dict get $budget unit_ff]]
+
+    lappend lines "" [format "%.1f cpu-minutes and %d s for the study (signoff's extractions included)" \
+        [expr {([child_seconds] - $cpu_start) / 60.0}] [expr {[clock seconds] - $started}]]
+    write_text [file join $::root study operating_point.txt] [join $lines \n]\n
+    write_text [file join $::root study operating_point_codes.csv] [join $csv \n]\n
+    puts [join $lines \n]
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+}
+
+proc show {all names} {
+    foreach name [dict keys $all] {
+        puts "$name"
+        puts [format "  %6s %7s %7s %7s %6s %6s %7s %7s %7s %6s %6s %6s %6s" ctank pout_tt pout_ss pout_ff eff_tt pae_tt err_wst vpk_tt vpk_ff duty_t duty_s duty_f mean_t]
+        set one [dict get $all $name]
+        foreach capacitance [dict keys [dict get $one tt]] {
+            set tt [dict get $one tt $capacitance]
+            set ss [dict get $one ss_hot $capacitance]
+            set ff [dict get $one ff_cold $capacitance]
+            set err [worst_err [list [dict get $tt pout_fft_err_db] [dict get $ss pout_fft_err_db] [dict get $ff pout_fft_err_db]]]
+            puts [format "  %6s %7.3f %7.3f %7.3f %6.2f %6.2f %7.3f %7.3f %7.3f %+6.2f %+6.2f %+6.2f %6.3f" $capacitance \
+                [dict get $tt pout_dbm] [dict get $ss pout_dbm] [dict get $ff pout_dbm] [dict get $tt drain_eff_pct] \
+                [dict get $tt pae_pct] $err [dict get $tt vpeak_v] [dict get $ff vpeak_v] [dict get $tt duty_err_pct] \
+                [dict get $ss duty_err_pct] [dict get $ff duty_err_pct] [dict get $tt vmean_v]]
+        }
+    }
+}
+
+set reuse 0
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    cd $root
+    if {[lindex $argv 0] eq "-reuse"} {
+        set reuse 1
+        set argv [lrange $argv 1 end]
+    }
+    set step [lindex $argv 0]
+    if {[catch {
+        switch -- $step {
+            post { post }
+            probe {
+                lassign [lrange $argv 1 end] name changes grid parallel jobs
+                show [op_sweeps [list [list $name $changes {tt ss_hot ff_cold} $grid]] 1 $jobs] {}
+            }
+            codes {
+                lassign [lrange $argv 1 end] name changes codes corners parallel jobs
+                set all [op_sweeps [list [list $name [dict merge $changes {bank 1}] $corners $codes]] $parallel $jobs code]
+                dict for {corner runs} [dict get $all $name] {
+                    dict for {code figures} $runs {
+                        puts [format "%-8s %2d pout %.3f eff %.2f pae %.2f vpeak %.3f err %+.3f lead %+.1f duty %+.2f hd3 %.1f" $corner $code \
+                            [dict get $figures pout_dbm] [dict get $figures drain_eff_pct] [dict get $figures pae_pct] \
+                            [dict get $figures vpeak_v] [dict get $figures pout_fft_err_db] [dict get $figures lead_deg] \
+                            [dict get $figures duty_err_pct] [dict get $figures hd3_dbc]]
+                    }
+                }
+            }
+            sweep {
+                lassign [lrange $argv 1 end] list parallel jobs
+                set items {}
+                foreach {name changes grid} $list {
+                    lappend items [list $name $changes {tt ss_hot ff_cold} $grid]
+                }
+                show [op_sweeps $items $parallel $jobs] {}
+            }
+            "" { main }
+            default { error "unknown step '$step'" }
+        }
+    } message]} {
+        puts stderr "operating_point: $message"
+        exit 1
+    }
+}

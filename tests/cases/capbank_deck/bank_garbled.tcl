@@ -1,0 +1,2 @@
+generator cap_bank
+cap 3.0 um

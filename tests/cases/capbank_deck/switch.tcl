@@ -1,0 +1,3 @@
+generator switch_array
+w 2.0
+fingers 8

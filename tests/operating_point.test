@@ -1,0 +1,247 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root study operating_point.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc point {c vpeak pout eff} {
+    dict create c $c vpeak $vpeak pout $pout eff $eff
+}
+
+# crossing of the drain peak bound
+test crossing-hand "halfway between two points the output and efficiency are halfway too" -body {
+    set crossing [crossing [list [point 0.1 1.4 8.0 40] [point 0.5 1.2 7.0 30]] 1.3]
+    list [dict get $crossing side] [near [dict get $crossing c] 0.3 1e-12] \
+        [near [dict get $crossing pout] 7.5 1e-12] [near [dict get $crossing eff] 35 1e-12]
+} -result {inside 1 1 1}
+
+test crossing-order "the points are read in either order" -body {
+    set one [crossing [list [point 0.2 1.31 8.3 50] [point 0.3 1.29 8.2 48] [point 0.4 1.27 8.1 46]] 1.3]
+    set two [crossing [list [point 0.4 1.27 8.1 46] [point 0.3 1.29 8.2 48] [point 0.2 1.31 8.3 50]] 1.3]
+    list [expr {$one eq $two}] [near [dict get $one c] 0.25 1e-12]
+} -result {1 1}
+
+test crossing-first "a grid whose first point is at the bound is under it throughout" -body {
+    crossing [list [point 0.2 1.3 8.3 50] [point 0.3 1.29 8.2 48]] 1.3
+} -result {side below}
+
+test crossing-just-over "a first point 0.1 mV over the bound crosses just after it" -body {
+    set crossing [crossing [list [point 0.2 1.3001 8.3 50] [point 0.3 1.2001 8.2 48]] 1.3]
+    list [dict get $crossing side] [near [dict get $crossing c] 0.2001 1e-9]
+} -result {inside 1}
+
+test crossing-above "a grid over the bound throughout has no crossing" -body {
+    crossing [list [point 0.2 1.32 8.3 50] [point 0.3 1.3001 8.2 48]] 1.3
+} -result {side above}
+
+test crossing-twice "two points at one capacitance are refused" -body {
+    crossing [list [point 0.2 1.32 8.3 50] [point 0.2 1.29 8.2 48]] 1.3
+} -returnCodes error -result {two points at 0.2}
+
+test crossing-one "one point is refused" -body {
+    crossing [list [point 0.2 1.32 8.3 50]] 1.3
+} -returnCodes error -result {a crossing needs two points, not 1}
+
+test crossing-garbled "a peak that is not a number is refused" -body {
+    crossing [list [point 0.2 1.3x 8.3 50] [point 0.3 1.29 8.2 48]] 1.3
+} -returnCodes error -result {vpeak '1.3x' is not a number}
+
+test crossing-missing "a point without its output is refused" -body {
+    crossing [list [dict create c 0.2 vpeak 1.31 eff 50] [point 0.3 1.29 8.2 48]] 1.3
+} -returnCodes error -result {a point has no pout}
+
+# output over the codes
+proc coded {pairs} {
+    set runs [dict create]
+    foreach {code pout} $pairs {
+        dict set runs $code [dict create pout_dbm $pout]
+    }
+    return [dict create tt $runs]
+}
+
+test span-order "the greatest and least output are found in either order" -body {
+    list [code_span [coded {0 8.4 1 8.2 2 8.3}] tt] [code_span [coded {2 8.3 1 8.2 0 8.4}] tt]
+} -match glob -result {{least {1 8.2} greatest {0 8.4} span 0.2*} {least {1 8.2} greatest {0 8.4} span 0.2*}}
+
+test span-tie "of two equal outputs the lower code is named" -body {
+    set span [code_span [coded {5 8.3 3 8.3 4 8.1}] tt]
+    list [dict get $span greatest] [dict get $span least]
+} -result {{3 8.3} {4 8.1}}
+
+test span-corner "a corner without runs is refused" -body {
+    code_span [coded {0 8.4}] ff_cold
+} -returnCodes error -result {no codes run at ff_cold}
+
+test span-code "a code past 31 is refused" -body {
+    code_span [coded {0 8.4 32 8.2}] tt
+} -returnCodes error -result {'32' is not a code of the bank}
+
+test span-garbled "an output that is not a number is refused" -body {
+    code_span [coded {0 8.4 1 8.2dBm}] tt
+} -returnCodes error -result {pout_dbm '8.2dBm' is not a number}
+
+# the picker's points over the codes
+proc run {eff pout vpeak err} {
+    dict create drain_eff_pct $eff pout_dbm $pout vpeak_v $vpeak pout_fft_err_db $err
+}
+
+test points-worst "the agreement farthest from zero is taken over the corners, in either order" -body {
+    set results [dict create tt [dict create 0 [run 48 8.3 1.2 -0.05]] ss_hot [dict create 0 [run 45 6.5 1.0 -0.12]] \
+        ff_cold [dict create 0 [run 50 9.1 1.29 +0.08]]]
+    set other [dict create ff_cold [dict create 0 [run 50 9.1 1.29 -0.12]] tt [dict create 0 [run 48 8.3 1.2 +0.08]] \
+        ss_hot [dict create 0 [run 45 6.5 1.0 -0.05]]]
+    list [code_points $results] [dict get [lindex [code_points $other] 0] err]
+} -result {{{name 0 eff 48 pout 8.3 vpeak 1.29 err -0.12}} -0.12}
+
+test points-missing-corner "results without ff_cold are refused" -body {
+    code_points [dict create tt [dict create 0 [run 48 8.3 1.2 -0.05]]]
+} -returnCodes error -result {no codes run at ff_cold}
+
+test points-missing-code "a code run at tt and not at ff_cold is refused" -body {
+    code_points [dict create tt [dict create 0 [run 48 8.3 1.2 -0.05] 1 [run 47 8.2 1.2 -0.05]] \
+        ff_cold [dict create 0 [run 50 9.1 1.29 -0.05]]]
+} -returnCodes error -result {code 1 was not run at ff_cold}
+
+# wiring estimate, 141 um by 6 um: 846 um2 at 3.233 aF and 294 um at
+# 31.175 aF give 11.90 fF, doubled for the nets beside it
+test wiring-hand "the estimate is twice the bus's area and perimeter terms" -body {
+    near [wiring_estimate 141 6 3.233 31.175] 23.801 0.001
+} -result 1
+
+test wiring-zero "a bus of no width is refused" -body {
+    wiring_estimate 141 0 3.233 31.175
+} -returnCodes error -result {the wiring estimate needs positive sizes, not 0}
+
+test wiring-word "a size that is not a number is refused" -body {
+    wiring_estimate 141 six 3.233 31.175
+} -returnCodes error -result {wiring 'six' is not a number}
+
+# spice values
+test spice-values "suffixes scale and a bare number stands" -body {
+    list [near [spice_value 11.5n] 11.5e-9 1e-20] [near [spice_value 24f] 24e-15 1e-25] [spice_value 0.3]
+} -result {1 1 0.3}
+
+test spice-garbled "an unknown suffix and a bare suffix are refused" -body {
+    list [catch {spice_value 3x} one] $one [catch {spice_value n} two] $two
+} -result {1 {'3x' is not a spice value} 1 {'n' is not a spice value}}
+
+# tank budget, 11.5 nH beside 6.5 nH: 4.1528 nH, 1 / (w0^2 L) = 1016.18 fF,
+# w0 rl C = 1.5643 and 1 / (w0 rl) = 649.61 fF
+test budget-hand "the chosen tank's inductance, resonant capacitance and loaded q" -body {
+    set budget [tank_budget 11.5n 6.5n {devices 974.8 wiring 23.8 bank 343.0}]
+    list [near [dict get $budget leff_nh] 4.1528 1e-4] [near [dict get $budget resonant_ff] 1016.18 0.01] \
+        [near [dict get $budget ql] 1.5643 1e-4] [near [dict get $budget unit_ff] 649.61 0.01] \
+        [near [dict get $budget sum_ff] 1341.6 1e-9]
+} -result {1 1 1 1 1}
+
+test budget-zero "a choke of no inductance is refused" -body {
+    tank_budget 11.5n 0n {devices 974.8}
+} -returnCodes error -result {the tank needs positive inductors, not 1.15e-8 and 0.0}
+
+test budget-garbled "a part that is not a number is refused" -body {
+    tank_budget 11.5n 6.5n {devices 97x.8}
+} -returnCodes error -result {devices '97x.8' is not a number}
+
+# the bank bench's codes
+proc bank_log {count} {
+    set lines {"vth_v = 0.45"}
+    for {set code 0} {$code < $count} {incr code} {
+        lappend lines "code_c_ff = [expr {290.0 + 3.4 * $code}]" "code_q = 100"
+    }
+    return [join $lines \n]
+}
+
+test bank-codes "32 capacitances are read in code order" -body {
+    set values [bank_codes test [bank_log 32]]
+    list [llength $values] [lindex $values 0] [lindex $values 31]
+} -result {32 290.0 395.4}
+
+test bank-short "31 capacitances are refused" -body {
+    bank_codes test [bank_log 31]
+} -returnCodes error -result {test printed 31 values of code_c_ff, not 32}
+
+test bank-garbled "a capacitance that is not a number is refused" -body {
+    bank_codes test [string map {"code_c_ff = 293.4" "code_c_ff = 293.4fF"} [bank_log 32]]
+} -returnCodes error -result {test code_c_ff '293.4fF' is not a number}
+
+# the drain charge study's table
+test charge-read "the 560 um device at tt is read from the committed table" -body {
+    drain_capacitance [file join $root study drain_charge.txt] 560 tt
+} -result 974.8
+
+test charge-twice "a table with two rows of one width and corner is refused" -body {
+    drain_capacitance [case operating_point/charge_twice.txt] 560 tt
+} -returnCodes error -match glob -result {*has 2 rows of 560 um at tt, not one}
+
+test charge-none "a width the table lacks is refused" -body {
+    drain_capacitance [file join $root study drain_charge.txt] 600 tt
+} -returnCodes error -match glob -result {*has 0 rows of 600 um at tt, not one}
+
+test charge-garbled "a capacitance that is not a number is refused" -body {
+    drain_capacitance [case operating_point/charge_garbled.txt] 560 tt
+} -returnCodes error -match glob -result {*c_device '97x.8' is not a number}
+
+test charge-missing "a missing table is refused" -body {
+    drain_capacitance [case operating_point/none.txt] 560 tt
+} -returnCodes error -match glob -result {*none.txt: no such file}
+
+# the deck on stand-ins: each gate follows its lo, which crosses half the
+# rail 20 ps into each edge, so the p branch is off from 12.5 periods and
+# 20 ps to 13 periods and 20 ps, and its middle is 12.75 periods and 20 ps;
+# the chokes' 12.315 ohm at dc drop half the feed current each
+proc standin_deck {tag changes} {
+    set ::work [scratch operating-point-$tag]
+    set path [op_deck $tag $changes]
+    bench_deck [file join $::root $path] $tag [list ".param vdd=1.2 vpa=0.6" [list .include [case operating_point/standin.spice]]]
+}
+
+set plain [standin_deck plain {}]
+
+test deck-crest "the crest's reference is the middle of the p branch's off time" -body {
+    near [figure $plain crest_ref] [expr {12.75 / 2.45e9 + 20e-12}] 0.1e-12
+} -result 1
+
+test deck-feed "the feed current times vpa is the power from vpa" -body {
+    near [expr {0.6 * [figure $plain ifeed_ma]}] [figure $plain pvpa_mw] 0.001
+} -result 1
+
+test deck-mean "the mean drain is vpa less half the feed current through a choke's dc resistance" -body {
+    set drop [expr {[figure $plain ifeed_ma] / 2000.0 * 2 * acos(-1) * 2.45e9 * 8e-9 / 10}]
+    near [figure $plain vmean_v] [expr {0.6 - $drop}] 0.001
+} -result 1
+
+# the choke without dc resistance: 1 V through 1 ohm into it draws 1 A at dc,
+# and at f0 its series resistance is 12.315 ohm times 100 / 101
+proc nodc_log {} {
+    set path [file join [scratch operating-point-nodc-model] model.sp]
+    write_text $path [join [list "* choke model" "V1 a 0 dc 1 ac 1" "R1 a b 1" "Xc b 0 ind_nodc l=8n" \
+        [string trim $::nodc_model] ".control" "op" "let idc = -i(v1)" "echo \"idc = \$&idc\"" \
+        "ac lin 1 2.45g 2.45g" "let z = v(b) / (-i(v1))" "let rf = real(z)" "echo \"rf = \$&rf\"" ".endc" ".end"] \n]
+    bench_deck $path model {}
+}
+
+set model [nodc_log]
+
+test nodc-dc "the choke without dc resistance passes 1 A from 1 V through 1 ohm" -body {
+    near [figure $model idc] 1.0 1e-6
+} -result 1
+
+test nodc-rf "the choke without dc resistance keeps its loss at f0 within 1 %" -body {
+    near [figure $model rf] [expr {6.283185307179586 * 2.45e9 * 8e-9 / 10 * 100 / 101}] 0.01
+} -result 1
+
+test deck-nodc-count "a deck without two chokes is refused" -body {
+    set saved $::template
+    set ::template [file join [scratch operating-point-one-choke] template.sp]
+    write_text $::template [regsub -line {^Xchoken .*$} [read_text $saved] {}]
+    set status [catch {op_deck one {nodc 1}} message]
+    set ::template $saved
+    list $status $message
+} -result {1 {operating_point_tran.sp does not have two chokes}}
+
+test deck-parameter "a parameter the deck lacks is refused" -body {
+    op_deck bad {lfeed 3n}
+} -returnCodes error -result {operating_point_tran.sp has no parameter lfeed}
+
+cleanupTests
