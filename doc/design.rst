@@ -264,7 +264,7 @@ The poly costs 0.04 to 0.06 dB of output power, 0.5 to 0.7 points of drain effic
 Reference stack
 ~~~~~~~~~~~~~~~
 
-``stack_ref`` (``cells/stack_ref.tcl``) is one slice: 10 switch fingers and 10 cascode fingers of 10 um by 0.13 um, one row, one dummy at each end and 4 um buses, 100 um a device. The bench ``bench/stack.sp`` prints ``ron_ohm_mm``, the on-resistance from ``d`` to ``s`` with both gates at the corner's ``vdd`` and 50 mV across, times the active width of one device (0.100 mm, no dummies counted). It also prints ``c_mid_ff``, the capacitance of ``m`` at 2.45 GHz with both gates at ``vdd`` and every other terminal at AC ground, and ``c_drain_ff``, the capacitance of ``d`` with the switch off, the cascode gate at its bias and the drain at 0.6 V. The bias is the deck's parameter ``vcascode``, 1.0 V, the amplifier's cascode bias until the operating-point study records its own. The figure is a small-signal one at the mean drain voltage, so it is not the tank budget's large-signal drain capacitance over the swing, which the operating-point study measures. A midpoint whose admittance is not mostly the channels' conductance prints no ``c_mid_ff``. The project row ``stack_ron`` holds ``ron_ohm_mm`` to 2.0 ohm mm, twice ``switch_ron``'s limit.
+``stack_ref`` (``cells/stack_ref.tcl``) is one slice: 10 switch fingers and 10 cascode fingers of 10 um by 0.13 um, one row, one dummy at each end and 4 um buses, 100 um a device. The bench ``bench/stack.sp`` prints ``ron_ohm_mm``, the on-resistance from ``d`` to ``s`` with both gates at the corner's ``vdd`` and 50 mV across, times the active width of one device (0.100 mm, no dummies counted). It also prints ``c_mid_ff``, the capacitance of ``m`` at 2.45 GHz with both gates at ``vdd`` and every other terminal at AC ground, and ``c_drain_ff``, the capacitance of ``d`` with the switch off, the cascode gate at its bias and the drain at 0.6 V. The bias is the deck's parameter ``vcascode``, 1.0 V, the amplifier's cascode bias at ``tt`` (``vdd`` times 0.8333, Operating point). The figure is a small-signal one at the mean drain voltage, so it is not the tank budget's large-signal drain capacitance over the swing, which the operating-point study measures. A midpoint whose admittance is not mostly the channels' conductance prints no ``c_mid_ff``. The project row ``stack_ron`` holds ``ron_ohm_mm`` to 2.0 ohm mm, twice ``switch_ron``'s limit.
 
 .. list-table:: ``stack_ref`` after RC extraction (``signoff run signoff/rflib.toml``, 2026-12-22)
    :header-rows: 1
@@ -1709,6 +1709,230 @@ The figure is 1.74 fF a micrometre of device width at ``tt``, within 0.4 % from 
 
 The script checks the 560 um slice at ``tt`` against a hand value from the kit's PSP terms of ``sg13_lv_nmos``. The drain's junction terms (bottom, STI edge and gate edge, each with its grading coefficient and built-in voltage at 27 C) are integrated to 1.2 V over the extracted areas and perimeters, and the overlap and outer fringe to the held gates and the extracted wiring to held nets are added. The midpoint's junctions, overlaps, fringe and wiring and the cascode's gate-channel capacitance are charged to the midpoint's measured final voltage, so the hand value is not independent of the run in that one input. A capacitor between drain and midpoint stores no charge taken from the drain's source and is left out. The hand value is 182.1 fC, of which the midpoint takes 110 fC, against 167.1 fC measured: a ratio of 0.918, inside the bound of 0.8 to 1.25 that the script holds. The bound was fixed in the script before the full run, after a probe at ``tt`` had been seen. The hand value takes the whole overlap capacitance where the model reduces it with the gate below the drain, and it leaves out the channel's body factor. ``tests/drain_charge.test`` runs the deck's measurement on stand-ins of an ideal 1 pF capacitor, one behind a resistor and a junction whose charge follows by hand, each within 1 %, and holds the hand check to cases just past its bound and to missing and garbled logs and model files.
 
+Tank inductor, chokes and cascode bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``study/operating_point_tran.sp`` is the transient of the switch sizing with the seven 560 um stacks a branch and ``drv_pa`` extracted, and with the tank inductor, the chokes, the added capacitance, a feed resistor and the cascode bias as parameters. The cascode bias is a fraction of the corner's ``vdd``, as the bias cell's divider will give it: 0.8333 puts the gate at 1.0 V at ``tt``, 0.95 V at ``ss_hot`` and 1.05 V at ``ff_cold``. The deck also prints the mean drain level, the feed current, and the middle of the p branch's off time, against which ``bench/fft.py`` reads the lead of the load voltage's fundamental (``--crest``): a tank tuned to the carrier crests there, and a tank that holds more capacitance lags.
+
+The binding pair of rows is the output at ``tt`` against the drain peak at ``ff_cold``, so each pair of inductors is run with an ideal capacitor between the drains over a grid at ``tt`` and ``ff_cold``, and the study finds where the ``ff_cold`` peak falls to 1.3 V as the capacitance grows, by straight lines between the grid's points. The retune rule picks that point, because efficiency rises as the capacitance falls, and the output at ``tt`` there, less 8 dBm, is the margin left for what extraction has not yet seen.
+
+.. list-table:: Where the drain peak at ``ff_cold`` reaches 1.3 V (``tclsh study/operating_point.tcl``, 2026-12-22)
+   :header-rows: 1
+
+   * - Tank, chokes
+     - Cascode bias at ``tt``
+     - Added (pF)
+     - Output at ``tt`` (dBm)
+     - Margin (dB)
+     - Drain efficiency at ``tt`` (%)
+   * - 10 nH, 8 nH
+     - 1.0 V
+     - 0.151
+     - 8.108
+     - 0.108
+     - 47.5
+   * - 12 nH, 8 nH
+     - 1.0 V
+     - 0.083
+     - 8.122
+     - 0.122
+     - 48.0
+   * - 10 nH, 7 nH
+     - 1.0 V
+     - 0.336
+     - 8.286
+     - 0.286
+     - 48.0
+   * - 12 nH, 7 nH
+     - 1.0 V
+     - 0.262
+     - 8.307
+     - 0.307
+     - 48.6
+   * - 10 nH, 6.5 nH
+     - 1.0 V
+     - 0.465
+     - 8.327
+     - 0.327
+     - 47.0
+   * - 10.5 nH, 6.5 nH
+     - 1.0 V
+     - 0.444
+     - 8.334
+     - 0.334
+     - 47.2
+   * - 12 nH, 6.5 nH
+     - 1.0 V
+     - 0.390
+     - 8.351
+     - 0.351
+     - 47.6
+   * - 10 nH, 6 nH
+     - 1.0 V
+     - 0.660
+     - 8.272
+     - 0.272
+     - 43.6
+   * - 12 nH, 6 nH
+     - 1.0 V
+     - 0.592
+     - 8.290
+     - 0.290
+     - 44.0
+   * - 10.5 nH, 6.5 nH
+     - 0.9 V
+     - 0.450
+     - 8.250
+     - 0.250
+     - 48.2
+   * - 10.5 nH, 6.5 nH
+     - 1.1 V
+     - 0.395
+     - 8.361
+     - 0.361
+     - 46.4
+
+The chokes set the margin. Their DC resistance (12.3 ohm at 8 nH, 10.0 ohm at 6.5 nH) sets the mean drain level, and with it the output and the peak together, while the tank's capacitance sets the ratio of the peak to the fundamental: the more capacitance, the later and lower the crest (the lead falls from -18 to -29 degrees from 0.30 to 0.50 pF at 10.5 nH) and the lower the peak for a given output. With 8 nH chokes the drain level is low, so the peak bound is reached with little capacitance and the ratio is high, and only 0.11 to 0.12 dB is left. Smaller chokes raise the level, and the peak bound then calls for more capacitance, which lowers the ratio: 6.5 nH leaves 0.33 to 0.35 dB at 47 to 48 % efficiency. At 6 nH the capacitance needed costs more efficiency than the level gains. The tank inductor moves the crossing by about 0.05 pF a nanohenry and the margin by under 0.01 dB a nanohenry, so it is chosen to put the crossing in the middle of the bank (below). A cascode gate of 1.1 V at ``tt`` adds 0.03 dB and costs 0.7 points of efficiency, and leaves 95 mV for the gate's ripple at ``ff_cold`` against 200 mV at 1.0 V. The bias stays at 1.0 V at ``tt``, and 1.1 V is the reserve if the layout costs more than expected.
+
+The amplifier's bank
+~~~~~~~~~~~~~~~~~~~~
+
+With the bank in place of the ideal capacitor, ``study/operating_point.tcl`` runs the chosen pair, 10.5 nH and 6.5 nH, at all 32 codes at ``tt`` and ``ff_cold``, with ``bank_pa`` RC-extracted and the bit inputs at the corner's ``vdd`` or ``vss``. The drain wiring of the amplifier's layout, which does not exist yet, is estimated as a capacitor of 23.8 fF from each drain to ``vss``: a TopMetal2 bus 6 um wide and 141 um long along the seven slices and on to the pin, over substrate with the area and perimeter terms of the kit's Magic extraction (3.233 aF/um2 and 31.175 aF/um), which gives 11.9 fF, and as much again to the nets beside it. The estimate is replaced by the extracted layout once it is drawn. The retune rule picks the nominal code from the 32: the most efficient at ``tt`` among the codes whose ``tt`` output is at least 8 dBm, whose ``ff_cold`` drain peak is at most 1.3 V and whose FFT agreement is within 0.2 dB at both corners.
+
+.. include:: ../study/operating_point_codes.rst
+
+The nominal code is 18, the first code whose ``ff_cold`` peak is within 1.3 V (1.2995 V, against 1.3003 V at code 17). It leaves 13 codes on either side, and each code moves the ``ff_cold`` peak by 1.5 mV and the crossing by 3.4 fF, so the wiring estimate could be wrong by half either way (12 fF, four codes) and the retune would still find its code inside the bank. The bank spans 0.121 dB of output at ``tt``, 0.119 dB at ``ff_cold`` and 0.032 dB at ``ss_hot`` (codes 0, 18 and 31 run there), and 48.0 to 49.2 % of drain efficiency at ``tt``.
+
+The bank tunes the amplifier's output and drain peak, but not the phase of the load voltage's fundamental: the lead moves only from -15.5 to -16.4 degrees over the 32 codes at ``tt``, while an ideal capacitor between the drains moves it by 5.5 degrees for every 0.1 pF. Between the drains in antiphase the node of a shunt unit is a virtual ground, so an on unit and an off unit present the same Cu/2 to the differential fundamental (Capacitor bank, Topology). The bank acts while one drain is held low by its switch, which is where it sets the half sine's peak and the mean drain level. The resonance that the bank brackets is therefore the retune's pick, not a phase: at ``ss_hot`` the peak is far from its bound at every code and every code meets its floor, and at ``tt`` and ``ff_cold`` the pick lies in the middle of the range. Because the output moves by only 0.12 dB over the whole bank, an opened bank bit that the nominal code uses cannot move the ``retune_shift`` row (within 1 dB) by itself: whatever code the retune then picks, its output is within 0.12 dB of the schematic's. The fault ``bank_bit_open`` is not built yet (``valdrin:fault:bank_bit_open``), and when it is, it will stand in ``tests/misses`` with this analysis unless it is caught some other way; the design is not changed to catch it (review R7).
+
+Tank budget
+~~~~~~~~~~~
+
+In each half period one drain is held low by its switch, so the other sees the tank inductor beside its own choke, 10.5 nH and 6.5 nH or 4.015 nH, which resonates at 2.45 GHz with 1051.1 fF. That is a loaded Q of 1.618 times 649.6 fF, the 1 / (2 pi f0 RL) of a 100 ohm load. The parts, at ``tt``:
+
+.. list-table:: Tank budget at ``tt`` (``tclsh study/operating_point.tcl``, 2026-12-22)
+   :header-rows: 1
+
+   * - Part
+     - Capacitance (fF)
+     - Source
+   * - Devices, one drain of 560 um
+     - 974.8
+     - charge to 1.2 V over 1.2 V (Drain charge)
+   * - Wiring
+     - 23.8
+     - estimate above, until the layout is extracted
+   * - Fixed capacitor
+     - 0
+     - none drawn: the bank's code 0 is the fixed part
+   * - Bank at mid code (16)
+     - 345.6
+     - ``bench/capbank_pa.sp``, from ``outp`` with ``outn`` at AC ground
+   * - Sum
+     - 1344.2
+     -
+   * - Loaded Q times 649.6 fF
+     - 1051.1
+     - loaded Q 1.618
+
+The devices fit inside the resonant capacitance, with 76 fF to spare, but the sum is 1.28 times it, so the tank is tuned below the carrier. That is the peak bound's doing: the tank table above shows the crest moving later and the peak falling for a given output as capacitance is added, and the retune adds capacitance until the ``ff_cold`` peak is at 1.3 V. The load voltage's fundamental lags the middle of the off time by 16.1 degrees at the nominal code at ``tt``, which a parallel tank of loaded Q 1.618 shows at 1.18 times its resonant capacitance. The difference from 1.28 is mostly the charge-based device figure, which counts the midpoint's charge in full although the cascode delivers it only over the lower part of the swing. The budget is met in the sense that the devices alone fit, and it is not met in the plan's sense of a total at most equal to the loaded Q times 649.6 fF: this tank holds 28 % more, on purpose.
+
+Choke resistance and feed
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The chokes' DC resistance (10.0 ohm each at 6.5 nH and Q 10) holds the mean drain level at 0.483 V at ``tt`` against 0.6 V of ``vpa``, and with it the drain peak (review R5). The study runs the nominal code once with the chokes' DC resistance taken to zero while their loss at f0 is kept: an inductor of the choke's own value carries the DC current past the series resistor, so that the series resistance at f0 is 100/101 of the model's and the DC current moves over in 0.65 ns. It also weighs an on-chip feed of ``rppd``, 60 um wide and 0.5 um long (3.4 ohm at ``tt``, from its drop at the feed current), in series with each choke.
+
+.. list-table:: At the nominal code (``tclsh study/operating_point.tcl``, 2026-12-22)
+   :header-rows: 1
+
+   * - Case
+     - Output at ``tt`` (dBm)
+     - Efficiency at ``tt`` (%)
+     - Drain peak at ``tt`` (V)
+     - Drain peak at ``ff_cold`` (V)
+     - Mean drain at ``tt`` (V)
+   * - Specification's choke model
+     - 8.342
+     - 48.48
+     - 1.175
+     - 1.299
+     - 0.483
+   * - Chokes without DC resistance
+     - 10.202
+     - 62.70
+     - 1.532
+     - 1.746
+     - 0.600
+   * - ``rppd`` feed
+     - 7.709
+     - 43.77
+     - 1.090
+     - 1.203
+     - 0.450
+   * - ``rppd`` feed, chokes without DC resistance
+     - 9.529
+     - 56.56
+     - 1.367
+     - 1.541
+     - 0.556
+
+Without the chokes' DC resistance the drain peak is 1.532 V at ``tt`` and 1.746 V at ``ff_cold``, so the amplifier's stress rows hold only with chokes of at least the model's DC resistance, 10.0 ohm each at 6.5 nH, and the datasheet states that condition. The on-chip feed halves the rise in that case (1.541 V at ``ff_cold``), but with the specification's chokes it drops the mean drain by 33 mV and costs 0.63 dB of output at ``tt``, which takes ``pout_typ`` below its floor. The whole DC resistance, on chip and in the chokes, sets the drain level, so a feed resistor could only replace choke resistance at a smaller choke, and each ohm of it is then fixed on chip where the choke's would have been the user's. No feed resistor is drawn, and ``vpa`` stays off the macro.
+
+Decision
+~~~~~~~~
+
+The operating point is the 560 um stacks and ``drv_pa`` of the switch sizing, a tank inductor of 10.5 nH, chokes of 6.5 nH, the cascode gate at ``vdd`` times 0.8333 (1.0 V at ``tt``), no on-chip feed and no fixed capacitor, and ``bank_pa`` at the nominal code 18. Its figures with the wiring estimate:
+
+.. list-table:: The chosen point at code 18 (``tclsh study/operating_point.tcl``, 2026-12-22)
+   :header-rows: 1
+
+   * - Figure
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+     - Row
+   * - Output (dBm)
+     - 8.342
+     - 6.893
+     - 9.194
+     - ``pout_typ`` at least 8 at ``tt``; ``pout`` at least 6
+   * - Drain efficiency (%)
+     - 48.48
+     - 45.46
+     - 50.02
+     - ``drain_eff`` at least 35
+   * - PAE (%)
+     - 28.73
+     - 26.52
+     - 29.75
+     - ``pae`` at least 25, stretch
+   * - FFT less average (dB)
+     - -0.050
+     - -0.071
+     - -0.038
+     - ``pout_agreement`` within 0.2
+   * - Drain peak (V)
+     - 1.175
+     - 1.024
+     - 1.299
+     - ``vpeak`` at most 1.3
+   * - Duty error at the switch gates (%)
+     - +1.06
+     - -0.80
+     - +0.79
+     - ``duty_err`` within 2 at three sigma of 40 samples
+   * - HD3 (dBc)
+     - -20.4
+     - -18.3
+     - -22.9
+     - ``hd3`` at most -30, stretch
+
+The substrate cascode closes the window. At the code where the ``ff_cold`` peak reaches its bound, the ``tt`` output is 0.342 dB above its floor, against about 0.3 dB that the plan asks to keep for extraction (architecture, Operating point and the stress window), and the ``ss_hot`` output 0.89 dB above its own. Of what extraction has not yet seen, the gate poly costs about 0.05 dB (Finger width, gate poly run) and the drain wiring's capacitance is taken back by the retune, so about 0.29 dB is left for the resistance of the amplifier's wiring. The isolated cascode is not needed, and the amplifier's layout starts from this point. The drain peak's margin at ``ff_cold`` is one code's step, because the retune rule spends it on efficiency. The duty error at ``tt`` is +1.06 %, past the 1 % that the switch sizing left for three sigma of the 40 samples, against +0.95 % at the switch sizing's point. It rises with the tank's capacitance, from +1.01 % at code 0 to +1.09 % at code 31, and the ``duty`` bench will show whether the spread of the 40 samples still fits. The HD3 stretch row is not met at any code, as in the switch sizing.
+
+The study's measurements have tests in ``tests/operating_point.test``: the crossing of the peak bound by straight lines (halfway between two points it reads halfway in output and efficiency too, in either order of the points, a first point at the bound and one 0.1 mV over it, no crossing on either side, and two points at one capacitance, one point, a garbled peak and a missing output refused), the span over the codes (greatest and least in either order, the lower code on a tie, a missing corner, a code past 31 and a garbled output refused), the picker's points over the codes (the agreement farthest from zero over the corners, in either order), the wiring estimate against its hand value of 23.80 fF, the budget against the hand values of 4.1528 nH, 1016.18 fF and a loaded Q of 1.5643 for 11.5 nH beside 6.5 nH, and the readers of the bank bench's 32 codes and of the drain charge table with missing, doubled and garbled input. The deck is run on stand-ins: the middle of the p branch's off time reads its hand value of 12.75 periods and 20 ps, the feed current times ``vpa`` is the power from ``vpa``, and the mean drain is ``vpa`` less the chokes' DC drop. The choke without DC resistance passes 1 A from 1 V through 1 ohm at DC and keeps 100/101 of its series resistance at f0. ``tests/fft.test`` holds the lead: a crest at the given time reads 0, an eighth of a period early +45 degrees and late -45 degrees, a third harmonic does not move it, and a crest time that is not a finite number is refused.
+
+The whole study took 563.2 CPU-minutes and 82 min of wall time (``tclsh study/operating_point.tcl`` under ``/usr/bin/time``, 2026-12-22, every run made, with a ``.ci/run`` and a few probes on the machine at the same time). The runs with the bank took 5 to 7 CPU-minutes each, against about 1 for the ideal capacitor: the RC-extracted bank holds most of the netlist, which matters for the amplifier's own ``tran`` bench (review R6).
+
 Test runner
 -----------
 
@@ -1756,6 +1980,18 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - ``tclsh study/switch_sizing.tcl``, every run made again, outside CI
      - 210.8
      - 30 min 3 s
+   * - ``tclsh study/drain_charge.tcl``, outside CI
+     - 0.9
+     - 38 s
+   * - ``tclsh study/bank_pa.tcl``, five candidates at three corners, outside CI
+     - 32.7
+     - 11 min 16 s
+   * - ``tclsh study/operating_point.tcl``, every run made, outside CI, with a ``.ci/run`` and probes on the machine
+     - 563.2
+     - 82 min 7 s
+   * - ``signoff sim signoff/rflib.toml capbank_pa``, three corners
+     - 6.8
+     - 3 min 29 s
    * - ``signoff run signoff/rflib.toml``, the driver's 40 samples and the fault ``ring_gap`` included
      - 24.1
      - 3 min 50 s

@@ -32,32 +32,32 @@ Findings of the design review
      - Device capacitance of about 1 pF per drain leaves only 0.2 pF of tank budget at a loaded Q of 2, and a disabled bank bit keeps at least half its capacitance.
      - serious
      - Budget written as device, wiring, fixed part and bank at mid code against QL times 0.65 pF; bank sized on its off-state ratio.
-     - Drain large-signal charge against width; ``capbank`` bench comparing the off bit with ``Cu/2``; retune showing the extracted resonance inside the bank's range. The bank's part: ``study/bank_topology.tcl`` compares the two topologies' off states and stress, and bench ``capbank`` in ``signoff/rflib.toml`` measures ``bank_ref`` from ``outp`` with ``outn`` at AC ground at all 32 codes and prints the MSB's off-over-on ratio.
-     - open for the budget and the retune: the sizing study and the retune are not built. The bank's part is done. A shunt unit off keeps 0.58 of its capacitance on the schematic, above ``Cu/2`` as the finding says, and does not switch at all between the drains in antiphase, while a series unit with ``rppd`` pull-downs forward-biases its switch junctions by 0.27 V and puts 1.48 V across its on switch at ``ff_cold`` (``study/bank_topology.txt``). The shunt topology was chosen and sized on its ratio. Extracted ``bank_ref`` spans 630 to 938 fF at ``tt`` (LSB 9.9 fF), with an MSB off-over-on ratio of 0.65 to 0.67 and ``capbank_dnl``, ``capbank_vpeak`` and ``capbank_q`` met at every corner (``.ci/run`` on a clean clone, 2026-12-22). Its 630 fF at code 0 is fixed capacitance that the tank budget must hold. The stack's small-signal drain capacitance is measured with the off cascode's gate at its 1.0 V bias: bench ``stack`` reads 101 fF a slice at ``tt`` (98.9 and 103.6 fF at ``ss_hot`` and ``ff_cold``), about 0.70 pF a side for 700 um, against 263 fF a slice with the gate at ``vdd`` (``signoff run signoff/rflib.toml``, 2026-12-22). The large-signal figure over the swing belongs to the operating-point study.
+     - Drain large-signal charge against width; ``capbank`` bench comparing the off bit with ``Cu/2``; retune showing the extracted resonance inside the bank's range. Run: ``study/drain_charge.tcl`` (charge of the off stack over its swing, RC-extracted, three corners, with a hand value from the kit's terms), ``study/bank_pa.tcl`` (five candidate banks), benches ``capbank`` and ``capbank_pa`` in ``signoff/rflib.toml``, and ``study/operating_point.tcl`` (budget and the 32-code sweep of the amplifier with ``bank_pa`` extracted).
+     - closed for the budget and the bank, open for the retune on the amplifier's extracted layout (``valdrin:script:retune``). The off drain of 560 um takes 974.8 fF at ``tt`` over a 1.2 V swing (1.74 fF/um, 0.918 of the hand value), against about 1.0 fF/um small-signal. ``bank_pa`` (2.6 um units) spans 290 to 396 fF at ``tt`` with an off-over-on ratio of 0.72 and meets every bank row at every corner. At 10.5 nH and 6.5 nH the devices fit inside the 1051 fF that resonates (loaded Q 1.618), and devices, 23.8 fF of estimated wiring and the bank at mid code add to 1.28 times it, because the peak bound tunes the tank below the carrier. The retune's pick on the schematic-and-extracted-cells netlist is code 18 of 32 with 13 codes on either side (``tclsh study/operating_point.tcl``, 2026-12-22). The shunt bank does not move the phase of the differential fundamental (-15.5 to -16.4 degrees over the codes), as its off state predicts, so the bank brackets the retune's pick rather than a phase resonance (doc/design.rst, Operating point).
    * - R4
      - The most efficient code had the highest drain peak (1.325 V at ``tt``, 1.396 V at ``ff_cold``).
      - serious
      - The picker keeps the most efficient code among those meeting the power floor, the corner's peak bound and the FFT agreement.
      - Picker test in which the most efficient code breaks the peak bound, values in both orders; the sizing study prints ``tt`` power beside ``ff_cold`` peak.
-     - open: the retune and the decision on the cascode's well (operating-point study) are not built. The picker is built (``bench/picker.tcl``, shared by the retune and the sizing study). The switch sizing study (``tclsh study/switch_sizing.tcl``, 2026-12-22, doc/design.rst, Switch sizing) picks each width's added capacitance with it and prints the ``tt`` output beside the ``ff_cold`` drain peak at every point; at 560 um the most efficient point of the grid, 0.02 pF, reads 1.327 V at ``ff_cold`` and the pick is 0.10 pF at 1.290 V. At the chosen point, with the extracted driver, ``tt`` reads 8.122 dBm and ``ff_cold`` 1.294 V. ``tests/switch_sizing.test`` also holds a case in which the most efficient point fails the agreement at ``ss_hot`` only and is passed over. ``tests/picker.test`` holds the case in which the most efficient code breaks the peak bound, with the codes in both orders, a case just past each limit, and fields such as ``067`` and ``0x10``, which must be read as decimal or refused. It also applies the planted ``retune_worst`` patch and catches it.
+     - open: the retune on the amplifier's extracted layout is not built (``valdrin:script:retune``). The decision on the cascode's well is made: the operating-point study (``tclsh study/operating_point.tcl``, 2026-12-22, doc/design.rst, Operating point) picks code 18 of ``bank_pa`` with the retune rule, where the ``tt`` output is 8.342 dBm, 0.342 dB over its floor, with the ``ff_cold`` peak at 1.299 V, so the substrate cascode is kept. The picker is built (``bench/picker.tcl``, shared by the retune and the sizing study). The switch sizing study (``tclsh study/switch_sizing.tcl``, 2026-12-22, doc/design.rst, Switch sizing) picks each width's added capacitance with it and prints the ``tt`` output beside the ``ff_cold`` drain peak at every point; at 560 um the most efficient point of the grid, 0.02 pF, reads 1.327 V at ``ff_cold`` and the pick is 0.10 pF at 1.290 V. At the chosen point, with the extracted driver, ``tt`` reads 8.122 dBm and ``ff_cold`` 1.294 V. ``tests/switch_sizing.test`` also holds a case in which the most efficient point fails the agreement at ``ss_hot`` only and is passed over. ``tests/picker.test`` holds the case in which the most efficient code breaks the peak bound, with the codes in both orders, a case just past each limit, and fields such as ``067`` and ``0x10``, which must be read as decimal or refused. It also applies the planted ``retune_worst`` patch and catches it.
    * - R5
      - With the choke's DC resistance at zero the typical drain peak rose from 1.21 V to 1.67 V.
      - serious
      - Rows use the specification's inductor model; the datasheet states the choke condition; the study weighs on-chip feed resistance.
-     - ``tran`` and ``stress`` once with the choke DC resistance at zero, printed in the study and datasheet.
-     - open: ``tran``, ``stress`` and the study are not built. With ideal switches and lossless chokes, so with no DC drop at all, the drain peak is 1.74 V at a loaded Q of 0.5 and 1.87 to 1.88 V from a loaded Q of 4 up, close to ``pi * vpa`` (``study/ideal_switch.txt``, 2026-12-22).
+     - ``tran`` and ``stress`` once with the choke DC resistance at zero, printed in the study and datasheet. Run: ``study/operating_point.tcl`` runs the chosen point at its nominal code with the chokes' DC resistance taken to zero (their loss at f0 kept within 1 %), and with an ``rppd`` feed of 3.4 ohm a side, at the three corners.
+     - open for ``tran``, ``stress`` and the datasheet, which are not built. The study's part is done (``tclsh study/operating_point.tcl``, 2026-12-22): without the chokes' DC resistance the drain peak rises from 1.175 to 1.532 V at ``tt`` and from 1.299 to 1.746 V at ``ff_cold``. The ``rppd`` feed halves that rise (1.541 V at ``ff_cold``) but costs 0.63 dB at ``tt`` with the specification's chokes and takes ``pout_typ`` below its floor, so no feed is drawn, and the datasheet must state chokes of at least 10.0 ohm DC each at 6.5 nH.
    * - R6
      - The first plan needed at least 277 CPU-minutes of sign-off, over CI's limits.
      - serious
      - Budgets in CPU-minutes with fault re-runs; short transients; resonance ranking before retune transients; separate steady-state and mode-change stress rows.
      - Timed ``signoff run`` of each configuration with every fault in ``doc/design.rst``; one ``.ci/run`` pinned to two cores within 120 minutes.
-     - open: the times of what is built are in ``doc/design.rst``. One ``.ci/run`` on a clean clone with ``stack_ref`` took 4 min 56 s and 24.0 CPU-minutes on eight cores, and 12 min 7 s and 22.8 CPU-minutes pinned to two cores (2026-12-22), nearly all of it the driver bench's 40 samples and the bank bench's transients. The ``stack`` bench adds about 5 CPU-seconds. The finger-width study puts the stacks of one extracted ``tran`` run at 36 CPU-seconds with 10 um fingers, against 277 with 2 um fingers (``study/finger_width.txt``). With both extracted ``drv_ref`` in place of the ideal drive, a 20-period transient of the 700 um point took 180 to 210 CPU-seconds (``study/gate_poly.txt``). With the amplifier's own ``drv_pa`` extracted (30 transistors against 230) and 560 um stacks, the same transient took 49 to 52 CPU-seconds, three at once (``study/switch_sizing.txt``). The amplifier's benches and faults are not built yet.
+     - open: the times of what is built are in ``doc/design.rst``. One ``.ci/run`` on a clean clone with ``stack_ref`` took 4 min 56 s and 24.0 CPU-minutes on eight cores, and 12 min 7 s and 22.8 CPU-minutes pinned to two cores (2026-12-22), nearly all of it the driver bench's 40 samples and the bank bench's transients. The ``stack`` bench adds about 5 CPU-seconds. The finger-width study puts the stacks of one extracted ``tran`` run at 36 CPU-seconds with 10 um fingers, against 277 with 2 um fingers (``study/finger_width.txt``). With both extracted ``drv_ref`` in place of the ideal drive, a 20-period transient of the 700 um point took 180 to 210 CPU-seconds (``study/gate_poly.txt``). With the amplifier's own ``drv_pa`` extracted (30 transistors against 230) and 560 um stacks, the same transient took 49 to 52 CPU-seconds, three at once (``study/switch_sizing.txt``). With ``bank_pa`` RC-extracted in place of the ideal tank capacitor it took 5 to 7 CPU-minutes (``study/operating_point.txt``), so the bank's extracted netlist sets the cost of the amplifier's ``tran`` bench. The ``capbank_pa`` bench adds 6.8 CPU-minutes to the ``rflib`` sign-off. The amplifier's benches and faults are not built yet.
    * - R7
      - At a loaded Q near 2 the output power moved only 0.2 to 0.5 dB across the bank, so the retune faults might stay inside the 1 dB row.
      - serious
      - 32-code sweep at ``tt`` and ``ff_cold`` before layout; worst-code fault caught by the picker's test; opened bit chosen among those the nominal code uses.
-     - The 32-code table, and both faults run under sign-off and recorded as caught or listed in ``tests/misses``.
-     - open: the retune and the faults are not built. The bank is built (``bank_ref``); its capacitance at all 32 codes and three corners is in ``doc/design.rst`` (Capacitor bank), but the amplifier's own 32-code sweep needs the sizing study.
+     - The 32-code table, and both faults run under sign-off and recorded as caught or listed in ``tests/misses``. Run: ``study/operating_point.tcl``, all 32 codes at ``tt`` and ``ff_cold`` with ``bank_pa`` extracted (``study/operating_point_codes.rst``).
+     - open: the faults and the retune are not built (``valdrin:fault:bank_bit_open``, ``valdrin:script:retune``). The worst-code fault is caught by the picker's own test (``retune_worst``). The 32-code sweep spans 0.121 dB of output at ``tt`` and 0.119 dB at ``ff_cold`` (``tclsh study/operating_point.tcl``, 2026-12-22), far inside the 1 dB of ``retune_shift``, so an opened bit that the nominal code uses cannot be caught by that row. When the fault is built it goes to ``tests/misses`` with this analysis unless another row catches it, and the design is not changed to catch it.
    * - R8
      - The switch with its cascode gave 1.31 and 1.67 ohm mm against the 1.0 ohm mm row.
      - moderate
