@@ -1037,11 +1037,11 @@ The bench took 8.2 CPU-minutes for the three corners under ``signoff sim signoff
 Amplifier bank
 ~~~~~~~~~~~~~~
 
-``bank_pa`` (``cells/bank_pa.tcl``, ``spice/bank_pa.spice``) is the amplifier's own bank: the grid, spare unit and dummy ring of ``bank_ref`` with 2.6 um capacitors and a unit switch of three 2.0 um fingers. Its area is 3423 um2. The unit is as small as the bank's rows allow, because the amplifier's tank can hold little fixed capacitance (Operating point). ``study/bank_pa.tcl`` builds five candidates (``study/bank_pa/*.tcl`` with their netlists), signs off their DRC, LVS and extraction in the configuration ``study/bank_pa.toml``, runs the bank bench on each at the three corners and writes ``study/bank_pa.txt``. The unit switch follows the unit capacitance at about 0.6 um per fF, as in ``bank_ref``. The generator refuses fingers under 1.75 um in a 5-bit bank, because the ``vss`` strap above the five bit tracks no longer fits. With an odd finger count the row ends on a drain column, so the dummy at that end sits on the unit's node, and the netlists of those candidates hold it there.
+``bank_pa`` (``cells/bank_pa.tcl``, ``spice/bank_pa.spice``) is the amplifier's own bank: the grid, spare unit and dummy ring of ``bank_ref`` with 2.6 um capacitors and a unit switch of three 2.0 um fingers. Its area is 3423 um2. The unit is small because the amplifier's tank can hold little fixed capacitance (Operating point). ``study/bank_pa.tcl`` builds five candidates (``study/bank_pa/*.tcl`` with their netlists), signs off their DRC, LVS and extraction in the configuration ``study/bank_pa.toml``, runs the bank bench on each at the three corners and writes ``study/bank_pa.txt``. The unit switch follows the unit capacitance at about 0.6 um per fF, as in ``bank_ref``. The generator refuses fingers under 1.75 um in a 5-bit bank, because the ``vss`` strap above the five bit tracks no longer fits. With an odd finger count the row ends on a drain column, so the dummy at that end sits on the unit's node, and the netlists of those candidates hold it there.
 
 ``bench/capbank_deck.tcl`` writes the bench for any 5-bit shunt bank from ``bench/capbank.sp``: it changes only the bank's instance and the threshold device, which it sizes to the cell's own unit switch. ``bench/capbank_pa.sp`` is its output for ``bank_pa`` and says so on its second line, and ``tests/capbank_deck.test`` checks that the committed deck is what the script writes.
 
-.. list-table:: Candidates, RC-extracted (``tclsh study/bank_pa.tcl``, 2026-12-22, 32.7 CPU-minutes)
+.. list-table:: Candidates, RC-extracted (``tclsh study/bank_pa.tcl``, 2026-12-22, 32.7 CPU-minutes with the builds and DRC, 32.2 of them in the bench runs)
    :header-rows: 1
 
    * - Candidate
@@ -1093,7 +1093,7 @@ Amplifier bank
      - +0.193
      - met
 
-Every candidate is clean in the kit's DRC and matches in LVS, the 2.4 um capacitors included. Code 0 is 2.1 to 2.9 times the range, against about 1.0 if an off unit kept exactly half of its capacitance, because the wiring and the node's own capacitance to ``vss`` keep an off unit at 0.66 to 0.75 of its on value. A smaller unit therefore lowers code 0 and the range together, and the smallest capacitor that the kit's rules allow does not make the range too coarse: the LSB is 2.9 to 3.4 fF at ``tt``, 0.2 % of the tank's capacitance. Halving the switch at 2.6 um saves 26 fF at code 0 but costs the Q row at ``ss_hot`` and the stress row at ``ff_cold``. The pick rule, fixed before the runs, takes the least code-0 capacitance among the candidates that meet every row at every corner with every DNL step within 0.25 LSB, half the row. That is ``bank_cap26``: ``bank_cap24`` meets every row too and would save 34 fF at code 0, but its largest step is 0.253 LSB and its range 16 % smaller.
+Every candidate is clean in the kit's DRC and matches in LVS, the 2.4 um capacitors included. Code 0 is 2.1 to 2.9 times the range, against about 1.0 if an off unit kept exactly half of its capacitance, because the wiring and the node's own capacitance to ``vss`` keep an off unit at 0.66 to 0.75 of its on value. A smaller unit therefore lowers code 0 and the range together, and the small units do not make the range too coarse: the LSB is 2.9 fF at 2.4 um and 3.4 fF at 2.6 um at ``tt``, under 0.3 % of the tank's capacitance. Capacitors under 2.4 um, down to the generator's 2.0 um, were not tried. Halving the switch at 2.6 um saves 26 fF at code 0 but costs the Q row at ``ss_hot`` and the stress row at ``ff_cold``. The pick rule, fixed before the runs, takes the least code-0 capacitance among the candidates that meet every row at every corner with every DNL step within 0.25 LSB, half the row. That is ``bank_cap26``: ``bank_cap24`` meets every row too and would save 34 fF at code 0, but its largest step is 0.253 LSB and its range 16 % smaller.
 
 ``bank_pa`` is signed off in ``signoff/rflib.toml`` beside ``bank_ref`` with the bench ``capbank_pa`` and the project's rows ``capbank_pa_dnl``, ``capbank_pa_vpeak``, ``capbank_pa_q``, ``capbank_pa_forward`` and ``capbank_pa_off_margin``, which hold the same limits as the reference bank's. Its figures (``signoff sim signoff/rflib.toml capbank_pa``, 2026-12-22, 6.8 CPU-minutes):
 
@@ -1705,7 +1705,7 @@ The tank must hold the charge that the off drain takes over its swing, which is 
      - 1.738
      - 0.602
 
-The figure is 1.74 fF a micrometre of device width at ``tt``, within 0.4 % from 420 to 980 um, against about 1.0 fF for the small-signal figure of ``bench/stack.sp`` at 0.6 V. It follows the cascode bias, which sets the midpoint's final voltage: 1.64 fF/um at ``ss_hot`` and 1.84 fF/um at ``ff_cold``. Over a 1.3 V swing the charge per volt is 4 % lower, because near the peak only the drain's own junction, overlap and fringe take charge.
+The figure is 1.74 fF a micrometre of device width at ``tt``, within 0.4 % from 420 to 980 um, against about 1.0 fF for the small-signal figure of ``bench/stack.sp`` at 0.6 V. It follows the cascode bias, which sets the midpoint's final voltage: 1.64 fF/um at ``ss_hot`` and 1.84 fF/um at ``ff_cold``. Over a 1.3 V swing the charge per volt is 4 % lower, and the midpoint rises only 11 mV more, from 0.599 to 0.610 V at ``tt``.
 
 The script checks the 560 um slice at ``tt`` against a hand value from the kit's PSP terms of ``sg13_lv_nmos``. The drain's junction terms (bottom, STI edge and gate edge, each with its grading coefficient and built-in voltage at 27 C) are integrated to 1.2 V over the extracted areas and perimeters, and the overlap and outer fringe to the held gates and the extracted wiring to held nets are added. The midpoint's junctions, overlaps, fringe and wiring and the cascode's gate-channel capacitance are charged to the midpoint's measured final voltage, so the hand value is not independent of the run in that one input. A capacitor between drain and midpoint stores no charge taken from the drain's source and is left out. The hand value is 182.1 fC, of which the midpoint takes 110 fC, against 167.1 fC measured: a ratio of 0.918, inside the bound of 0.8 to 1.25 that the script holds. The bound was fixed in the script before the full run, after a probe at ``tt`` had been seen. The hand value takes the whole overlap capacitance where the model reduces it with the gate below the drain, and it leaves out the channel's body factor. ``tests/drain_charge.test`` runs the deck's measurement on stand-ins of an ideal 1 pF capacitor, one behind a resistor and a junction whose charge follows by hand, each within 1 %, and holds the hand check to cases just past its bound and to missing and garbled logs and model files.
 
@@ -1714,7 +1714,7 @@ Tank inductor, chokes and cascode bias
 
 ``study/operating_point_tran.sp`` is the transient of the switch sizing with the seven 560 um stacks a branch and ``drv_pa`` extracted, and with the tank inductor, the chokes, the added capacitance, a feed resistor and the cascode bias as parameters. The cascode bias is a fraction of the corner's ``vdd``, as the bias cell's divider will give it: 0.8333 puts the gate at 1.0 V at ``tt``, 0.95 V at ``ss_hot`` and 1.05 V at ``ff_cold``. The deck also prints the mean drain level, the feed current, and the middle of the p branch's off time, against which ``bench/fft.py`` reads the lead of the load voltage's fundamental (``--crest``): a tank tuned to the carrier crests there, and a tank that holds more capacitance lags.
 
-The binding pair of rows is the output at ``tt`` against the drain peak at ``ff_cold``, so each pair of inductors is run with an ideal capacitor between the drains over a grid at ``tt`` and ``ff_cold``, and the study finds where the ``ff_cold`` peak falls to 1.3 V as the capacitance grows, by straight lines between the grid's points. The retune rule picks that point, because efficiency rises as the capacitance falls, and the output at ``tt`` there, less 8 dBm, is the margin left for what extraction has not yet seen.
+The binding pair of rows is the output at ``tt`` against the drain peak at ``ff_cold``, so each pair of inductors is run with an ideal capacitor between the drains over a grid at ``tt`` and ``ff_cold``, and the study finds where the ``ff_cold`` peak falls to 1.3 V as the capacitance grows, by straight lines between the grid's points. The retune rule picks that point, because efficiency rises as the capacitance falls (with 8 nH chokes it peaks within 0.05 pF of the crossing), and the output at ``tt`` there, less 8 dBm, is the margin left for what extraction has not yet seen. ``study/operating_point.txt`` lists every point with its lead, duty error and CPU time (51 to 114 CPU-seconds a run).
 
 .. list-table:: Where the drain peak at ``ff_cold`` reaches 1.3 V (``tclsh study/operating_point.tcl``, 2026-12-22)
    :header-rows: 1
@@ -1792,7 +1792,7 @@ The binding pair of rows is the output at ``tt`` against the drain peak at ``ff_
      - 0.361
      - 46.4
 
-The chokes set the margin. Their DC resistance (12.3 ohm at 8 nH, 10.0 ohm at 6.5 nH) sets the mean drain level, and with it the output and the peak together, while the tank's capacitance sets the ratio of the peak to the fundamental: the more capacitance, the later and lower the crest (the lead falls from -18 to -29 degrees from 0.30 to 0.50 pF at 10.5 nH) and the lower the peak for a given output. With 8 nH chokes the drain level is low, so the peak bound is reached with little capacitance and the ratio is high, and only 0.11 to 0.12 dB is left. Smaller chokes raise the level, and the peak bound then calls for more capacitance, which lowers the ratio: 6.5 nH leaves 0.33 to 0.35 dB at 47 to 48 % efficiency. At 6 nH the capacitance needed costs more efficiency than the level gains. The tank inductor moves the crossing by about 0.05 pF a nanohenry and the margin by under 0.01 dB a nanohenry, so it is chosen to put the crossing in the middle of the bank (below). A cascode gate of 1.1 V at ``tt`` adds 0.03 dB and costs 0.7 points of efficiency, and leaves 95 mV for the gate's ripple at ``ff_cold`` against 200 mV at 1.0 V. The bias stays at 1.0 V at ``tt``, and 1.1 V is the reserve if the layout costs more than expected.
+The chokes set the margin. Their DC resistance (12.3 ohm at 8 nH, 10.0 ohm at 6.5 nH) sets the mean drain level, and with it the output and the peak together, while the tank's capacitance sets the ratio of the peak to the fundamental: the more capacitance, the later and lower the crest (the lead falls from -18 to -29 degrees from 0.30 to 0.50 pF at 10.5 nH) and the lower the peak for a given output. With 8 nH chokes the drain level is low, so the peak bound is reached with little capacitance and the ratio is high, and only 0.11 to 0.12 dB is left. Smaller chokes raise the level, and the peak bound then calls for more capacitance, which lowers the ratio: 6.5 nH leaves 0.33 to 0.35 dB at 47 to 48 % efficiency. At 6 nH the capacitance needed costs more efficiency than the level gains. The tank inductor moves the crossing by 0.034 to 0.042 pF a nanohenry and the margin by about 0.01 dB a nanohenry, so it is chosen to put the crossing in the middle of the bank (below). A cascode gate of 1.1 V at ``tt`` adds 0.03 dB and costs 0.7 points of efficiency, and leaves 95 mV for the gate's ripple at ``ff_cold`` against 200 mV at 1.0 V. The bias stays at 1.0 V at ``tt``, and 1.1 V is the reserve if the layout costs more than expected.
 
 The amplifier's bank
 ~~~~~~~~~~~~~~~~~~~~
@@ -1801,9 +1801,9 @@ With the bank in place of the ideal capacitor, ``study/operating_point.tcl`` run
 
 .. include:: ../study/operating_point_codes.rst
 
-The nominal code is 18, the first code whose ``ff_cold`` peak is within 1.3 V (1.2995 V, against 1.3003 V at code 17). It leaves 13 codes on either side, and each code moves the ``ff_cold`` peak by 1.5 mV and the crossing by 3.4 fF, so the wiring estimate could be wrong by half either way (12 fF, four codes) and the retune would still find its code inside the bank. The bank spans 0.121 dB of output at ``tt``, 0.119 dB at ``ff_cold`` and 0.032 dB at ``ss_hot`` (codes 0, 18 and 31 run there), and 48.0 to 49.2 % of drain efficiency at ``tt``.
+The nominal code is 18, the first code whose ``ff_cold`` peak is within 1.3 V (1.2989 V, against 1.3003 V at code 17). It leaves 18 codes below and 13 above, and each code moves the ``ff_cold`` peak by 1.5 mV and the bank by 3.0 fF at ``ff_cold``, so the wiring estimate could be wrong by half either way (12 fF, four codes) and the retune would still find its code inside the bank. The script fails when the nominal code is within four codes of either end. The bank spans 0.121 dB of output at ``tt``, 0.119 dB at ``ff_cold`` and 0.032 dB at ``ss_hot`` (codes 0, 18 and 31 run there), and 48.0 to 49.2 % of drain efficiency at ``tt``.
 
-The bank tunes the amplifier's output and drain peak, but not the phase of the load voltage's fundamental: the lead moves only from -15.5 to -16.4 degrees over the 32 codes at ``tt``, while an ideal capacitor between the drains moves it by 5.5 degrees for every 0.1 pF. Between the drains in antiphase the node of a shunt unit is a virtual ground, so an on unit and an off unit present the same Cu/2 to the differential fundamental (Capacitor bank, Topology). The bank acts while one drain is held low by its switch, which is where it sets the half sine's peak and the mean drain level. The resonance that the bank brackets is therefore the retune's pick, not a phase: at ``ss_hot`` the peak is far from its bound at every code and every code meets its floor, and at ``tt`` and ``ff_cold`` the pick lies in the middle of the range. Because the output moves by only 0.12 dB over the whole bank, an opened bank bit that the nominal code uses cannot move the ``retune_shift`` row (within 1 dB) by itself: whatever code the retune then picks, its output is within 0.12 dB of the schematic's. The fault ``bank_bit_open`` is not built yet (``valdrin:fault:bank_bit_open``), and when it is, it will stand in ``tests/misses`` with this analysis unless it is caught some other way; the design is not changed to catch it (review R7).
+The bank tunes the amplifier's output and drain peak, but not the phase of the load voltage's fundamental: the lead moves only from -15.5 to -16.4 degrees over the 32 codes at ``tt``, while an ideal capacitor between the drains moves it by 5.5 degrees for every 0.1 pF. Between the drains in antiphase the node of a shunt unit is a virtual ground, so an on unit and an off unit present the same Cu/2 to the differential fundamental (Capacitor bank, Topology). The bank acts while one drain is held low by its switch, which is where it sets the half sine's peak and the mean drain level. The resonance that the bank brackets is therefore the retune's pick, not a phase: at ``ss_hot`` the peak is far from its bound and codes 0, 18 and 31 meet the floor, and at ``tt`` and ``ff_cold`` the pick lies in the middle of the range. Because the output moves by only 0.12 dB over the whole bank, an opened bank bit that the nominal code uses is not expected to move the ``retune_shift`` row (within 1 dB): if the faulty bank behaves like a bank with one bit missing, the retune's pick is within 0.12 dB of the schematic's. That is an expectation, not a run, because an opened bit can also leave a floating gate or a capacitance below code 0, which the sweep does not hold. The fault ``bank_bit_open`` is not built yet (``valdrin:fault:bank_bit_open``), and when it is, it goes to ``tests/misses`` with its analysis unless a row catches it. The design is not changed to catch it (review R7).
 
 Tank budget
 ~~~~~~~~~~~
@@ -1835,12 +1835,12 @@ In each half period one drain is held low by its switch, so the other sees the t
      - 1051.1
      - loaded Q 1.618
 
-The devices fit inside the resonant capacitance, with 76 fF to spare, but the sum is 1.28 times it, so the tank is tuned below the carrier. That is the peak bound's doing: the tank table above shows the crest moving later and the peak falling for a given output as capacitance is added, and the retune adds capacitance until the ``ff_cold`` peak is at 1.3 V. The load voltage's fundamental lags the middle of the off time by 16.1 degrees at the nominal code at ``tt``, which a parallel tank of loaded Q 1.618 shows at 1.18 times its resonant capacitance. The difference from 1.28 is mostly the charge-based device figure, which counts the midpoint's charge in full although the cascode delivers it only over the lower part of the swing. The budget is met in the sense that the devices alone fit, and it is not met in the plan's sense of a total at most equal to the loaded Q times 649.6 fF: this tank holds 28 % more, on purpose.
+The devices fit inside the resonant capacitance, with 76 fF to spare, but the sum is 1.28 times it, so the tank is tuned below the carrier. That is the peak bound's doing: the tank sweep (``study/operating_point.txt``) shows the crest moving later and the peak falling for a given output as capacitance is added, and the retune adds capacitance until the ``ff_cold`` peak is at 1.3 V. The load voltage's fundamental lags the middle of the off time by 16.1 degrees at the nominal code at ``tt``, which a parallel tank of loaded Q 1.618 shows at 1.18 times its resonant capacitance. Two parts of the sum can account for the difference from 1.28, and no run has separated them: the charge-based device figure counts the midpoint's charge in full although the cascode delivers it only over the lower part of the swing, and the bank's figure is taken with one drain at AC ground, while the differential fundamental sees its units at Cu/2 whatever the code. The budget is met in the sense that the devices alone fit, and it is not met in the plan's sense of a total at most equal to the loaded Q times 649.6 fF: this tank holds 28 % more, on purpose. ``signoff/pending`` keeps ``valdrin:study:operating_point`` with these figures.
 
 Choke resistance and feed
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The chokes' DC resistance (10.0 ohm each at 6.5 nH and Q 10) holds the mean drain level at 0.483 V at ``tt`` against 0.6 V of ``vpa``, and with it the drain peak (review R5). The study runs the nominal code once with the chokes' DC resistance taken to zero while their loss at f0 is kept: an inductor of the choke's own value carries the DC current past the series resistor, so that the series resistance at f0 is 100/101 of the model's and the DC current moves over in 0.65 ns. It also weighs an on-chip feed of ``rppd``, 60 um wide and 0.5 um long (3.4 ohm at ``tt``, from its drop at the feed current), in series with each choke.
+The chokes' DC resistance (10.0 ohm each at 6.5 nH and Q 10) holds the mean drain level at 0.483 V at ``tt`` against 0.6 V of ``vpa``, and with it the drain peak (review R5). The study runs the nominal code once with the chokes' DC resistance taken to zero while their loss at f0 is kept: an inductor of the choke's own value carries the DC current past the series resistor, so that the series resistance at f0 is 100/101 of the model's and the DC current moves over in 0.65 ns. It also weighs an on-chip feed of ``rppd``, 60 um wide and 0.5 um long (3.3 ohm at ``tt``, from the drain's mean level and the feed current, which read the chokes' own 10.01 ohm against the model's 10.006), in series with each choke.
 
 .. list-table:: At the nominal code (``tclsh study/operating_point.tcl``, 2026-12-22)
    :header-rows: 1
@@ -1876,7 +1876,7 @@ The chokes' DC resistance (10.0 ohm each at 6.5 nH and Q 10) holds the mean drai
      - 1.541
      - 0.556
 
-Without the chokes' DC resistance the drain peak is 1.532 V at ``tt`` and 1.746 V at ``ff_cold``, so the amplifier's stress rows hold only with chokes of at least the model's DC resistance, 10.0 ohm each at 6.5 nH, and the datasheet states that condition. The on-chip feed halves the rise in that case (1.541 V at ``ff_cold``), but with the specification's chokes it drops the mean drain by 33 mV and costs 0.63 dB of output at ``tt``, which takes ``pout_typ`` below its floor. The whole DC resistance, on chip and in the chokes, sets the drain level, so a feed resistor could only replace choke resistance at a smaller choke, and each ohm of it is then fixed on chip where the choke's would have been the user's. No feed resistor is drawn, and ``vpa`` stays off the macro.
+Without the chokes' DC resistance the drain peak is 1.532 V at ``tt`` and 1.746 V at ``ff_cold``, so the amplifier's stress rows hold only with chokes of about the model's DC resistance, 10.0 ohm each at 6.5 nH. Much more resistance fails ``pout_typ`` instead: the feed's 3.3 ohm costs 0.63 dB, about 0.19 dB an ohm, against 0.342 dB of margin. Only 0 and 10.0 ohm were run, so the datasheet (not built yet, ``valdrin:view:datasheet``) must state chokes of 6.5 nH with 10.0 ohm DC each, and the stress figures hold for that choke. The on-chip feed halves the rise in that case (1.541 V at ``ff_cold``), but with the specification's chokes it drops the mean drain by 33 mV and costs 0.63 dB of output at ``tt``, which takes ``pout_typ`` below its floor. The whole DC resistance, on chip and in the chokes, sets the drain level, so a feed resistor could only replace choke resistance at a smaller choke, and each ohm of it is then fixed on chip where the choke's would have been the user's. No feed resistor is drawn, and ``vpa`` stays off the macro.
 
 Decision
 ~~~~~~~~
@@ -1931,7 +1931,7 @@ The substrate cascode closes the window. At the code where the ``ff_cold`` peak 
 
 The study's measurements have tests in ``tests/operating_point.test``: the crossing of the peak bound by straight lines (halfway between two points it reads halfway in output and efficiency too, in either order of the points, a first point at the bound and one 0.1 mV over it, no crossing on either side, and two points at one capacitance, one point, a garbled peak and a missing output refused), the span over the codes (greatest and least in either order, the lower code on a tie, a missing corner, a code past 31 and a garbled output refused), the picker's points over the codes (the agreement farthest from zero over the corners, in either order), the wiring estimate against its hand value of 23.80 fF, the budget against the hand values of 4.1528 nH, 1016.18 fF and a loaded Q of 1.5643 for 11.5 nH beside 6.5 nH, and the readers of the bank bench's 32 codes and of the drain charge table with missing, doubled and garbled input. The deck is run on stand-ins: the middle of the p branch's off time reads its hand value of 12.75 periods and 20 ps, the feed current times ``vpa`` is the power from ``vpa``, and the mean drain is ``vpa`` less the chokes' DC drop. The choke without DC resistance passes 1 A from 1 V through 1 ohm at DC and keeps 100/101 of its series resistance at f0. ``tests/fft.test`` holds the lead: a crest at the given time reads 0, an eighth of a period early +45 degrees and late -45 degrees, a third harmonic does not move it, and a crest time that is not a finite number is refused.
 
-The whole study took 563.2 CPU-minutes and 82 min of wall time (``tclsh study/operating_point.tcl`` under ``/usr/bin/time``, 2026-12-22, every run made, with a ``.ci/run`` and a few probes on the machine at the same time). The runs with the bank took 5 to 7 CPU-minutes each, against about 1 for the ideal capacitor: the RC-extracted bank holds most of the netlist, which matters for the amplifier's own ``tran`` bench (review R6).
+The whole study took 563.2 CPU-minutes and 82 min of wall time (``tclsh study/operating_point.tcl`` under ``/usr/bin/time``, 2026-12-22, every run made, with a ``.ci/run`` and a few probes on the machine at the same time). The runs with the bank took 5 to 7 CPU-minutes each (``study/operating_point.txt``), against 51 to 114 CPU-seconds with the ideal capacitor: the RC-extracted bank holds most of the netlist. A ``tran`` run of the amplifier with the bank extracted is therefore over the 3 CPU-minutes that the budget allows it (architecture, Budgets), and the amplifier's bench must cut its length or its netlist (review R6).
 
 Test runner
 -----------

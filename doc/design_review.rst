@@ -33,7 +33,7 @@ Findings of the design review
      - serious
      - Budget written as device, wiring, fixed part and bank at mid code against QL times 0.65 pF; bank sized on its off-state ratio.
      - Drain large-signal charge against width; ``capbank`` bench comparing the off bit with ``Cu/2``; retune showing the extracted resonance inside the bank's range. Run: ``study/drain_charge.tcl`` (charge of the off stack over its swing, RC-extracted, three corners, with a hand value from the kit's terms), ``study/bank_pa.tcl`` (five candidate banks), benches ``capbank`` and ``capbank_pa`` in ``signoff/rflib.toml``, and ``study/operating_point.tcl`` (budget and the 32-code sweep of the amplifier with ``bank_pa`` extracted).
-     - closed for the budget and the bank, open for the retune on the amplifier's extracted layout (``valdrin:script:retune``). The off drain of 560 um takes 974.8 fF at ``tt`` over a 1.2 V swing (1.74 fF/um, 0.918 of the hand value), against about 1.0 fF/um small-signal. ``bank_pa`` (2.6 um units) spans 290 to 396 fF at ``tt`` with an off-over-on ratio of 0.72 and meets every bank row at every corner. At 10.5 nH and 6.5 nH the devices fit inside the 1051 fF that resonates (loaded Q 1.618), and devices, 23.8 fF of estimated wiring and the bank at mid code add to 1.28 times it, because the peak bound tunes the tank below the carrier. The retune's pick on the schematic-and-extracted-cells netlist is code 18 of 32 with 13 codes on either side (``tclsh study/operating_point.tcl``, 2026-12-22). The shunt bank does not move the phase of the differential fundamental (-15.5 to -16.4 degrees over the codes), as its off state predicts, so the bank brackets the retune's pick rather than a phase resonance (doc/design.rst, Operating point).
+     - open. The bank's part and the charge bench are done; the budget is written but over the plan's bound, and the retune on the amplifier's extracted layout is not built (``valdrin:script:retune``). The off drain of 560 um takes 974.8 fF at ``tt`` over a 1.2 V swing (1.74 fF/um, 0.918 of the hand value), against about 1.0 fF/um small-signal. ``bank_pa`` (2.6 um units) spans 290 to 396 fF at ``tt`` with an off-over-on ratio of 0.72 and meets every bank row at every corner. At 10.5 nH and 6.5 nH the devices fit inside the 1051 fF that resonates (loaded Q 1.618), and devices, 23.8 fF of estimated wiring and the bank at mid code add to 1.28 times it, because the peak bound tunes the tank below the carrier. The retune's pick on the netlist of extracted cells with estimated wiring is code 18 of 32, with 18 codes below and 13 above (``tclsh study/operating_point.tcl``, 2026-12-22). The shunt bank does not move the phase of the differential fundamental (-15.5 to -16.4 degrees over the codes), as its off state predicts, so the bank brackets the retune's pick rather than a phase resonance (doc/design.rst, Operating point).
    * - R4
      - The most efficient code had the highest drain peak (1.325 V at ``tt``, 1.396 V at ``ff_cold``).
      - serious
@@ -45,19 +45,19 @@ Findings of the design review
      - serious
      - Rows use the specification's inductor model; the datasheet states the choke condition; the study weighs on-chip feed resistance.
      - ``tran`` and ``stress`` once with the choke DC resistance at zero, printed in the study and datasheet. Run: ``study/operating_point.tcl`` runs the chosen point at its nominal code with the chokes' DC resistance taken to zero (their loss at f0 kept within 1 %), and with an ``rppd`` feed of 3.4 ohm a side, at the three corners.
-     - open for ``tran``, ``stress`` and the datasheet, which are not built. The study's part is done (``tclsh study/operating_point.tcl``, 2026-12-22): without the chokes' DC resistance the drain peak rises from 1.175 to 1.532 V at ``tt`` and from 1.299 to 1.746 V at ``ff_cold``. The ``rppd`` feed halves that rise (1.541 V at ``ff_cold``) but costs 0.63 dB at ``tt`` with the specification's chokes and takes ``pout_typ`` below its floor, so no feed is drawn, and the datasheet must state chokes of at least 10.0 ohm DC each at 6.5 nH.
+     - open for ``tran``, ``stress`` and the datasheet, which are not built. The study's part is done (``tclsh study/operating_point.tcl``, 2026-12-22): without the chokes' DC resistance the drain peak rises from 1.175 to 1.532 V at ``tt`` and from 1.299 to 1.746 V at ``ff_cold``. The ``rppd`` feed halves that rise (1.541 V at ``ff_cold``) but costs 0.63 dB at ``tt`` with the specification's chokes and takes ``pout_typ`` below its floor, so no feed is drawn. Only 0 and 10.0 ohm were run, and more resistance costs output (about 0.19 dB an ohm against 0.342 dB of margin), so the datasheet must state chokes of 6.5 nH with 10.0 ohm DC each.
    * - R6
      - The first plan needed at least 277 CPU-minutes of sign-off, over CI's limits.
      - serious
      - Budgets in CPU-minutes with fault re-runs; short transients; resonance ranking before retune transients; separate steady-state and mode-change stress rows.
      - Timed ``signoff run`` of each configuration with every fault in ``doc/design.rst``; one ``.ci/run`` pinned to two cores within 120 minutes.
-     - open: the times of what is built are in ``doc/design.rst``. One ``.ci/run`` on a clean clone with ``stack_ref`` took 4 min 56 s and 24.0 CPU-minutes on eight cores, and 12 min 7 s and 22.8 CPU-minutes pinned to two cores (2026-12-22), nearly all of it the driver bench's 40 samples and the bank bench's transients. The ``stack`` bench adds about 5 CPU-seconds. The finger-width study puts the stacks of one extracted ``tran`` run at 36 CPU-seconds with 10 um fingers, against 277 with 2 um fingers (``study/finger_width.txt``). With both extracted ``drv_ref`` in place of the ideal drive, a 20-period transient of the 700 um point took 180 to 210 CPU-seconds (``study/gate_poly.txt``). With the amplifier's own ``drv_pa`` extracted (30 transistors against 230) and 560 um stacks, the same transient took 49 to 52 CPU-seconds, three at once (``study/switch_sizing.txt``). With ``bank_pa`` RC-extracted in place of the ideal tank capacitor it took 5 to 7 CPU-minutes (``study/operating_point.txt``), so the bank's extracted netlist sets the cost of the amplifier's ``tran`` bench. The ``capbank_pa`` bench adds 6.8 CPU-minutes to the ``rflib`` sign-off. The amplifier's benches and faults are not built yet.
+     - open: the times of what is built are in ``doc/design.rst``. One ``.ci/run`` on a clean clone with ``stack_ref`` took 4 min 56 s and 24.0 CPU-minutes on eight cores, and 12 min 7 s and 22.8 CPU-minutes pinned to two cores (2026-12-22), nearly all of it the driver bench's 40 samples and the bank bench's transients. The ``stack`` bench adds about 5 CPU-seconds. The finger-width study puts the stacks of one extracted ``tran`` run at 36 CPU-seconds with 10 um fingers, against 277 with 2 um fingers (``study/finger_width.txt``). With both extracted ``drv_ref`` in place of the ideal drive, a 20-period transient of the 700 um point took 180 to 210 CPU-seconds (``study/gate_poly.txt``). With the amplifier's own ``drv_pa`` extracted (30 transistors against 230) and 560 um stacks, the same transient took 49 to 52 CPU-seconds, three at once (``study/switch_sizing.txt``). With ``bank_pa`` RC-extracted in place of the ideal tank capacitor it took 5 to 7 CPU-minutes (``study/operating_point.txt``), over the 3 CPU-minutes that the plan's budget allows a ``tran`` run, so the bank's extracted netlist sets the cost of the amplifier's ``tran`` bench, which must cut its length or its netlist. The ``capbank_pa`` bench adds 6.8 CPU-minutes to the ``rflib`` sign-off. The amplifier's benches and faults are not built yet.
    * - R7
      - At a loaded Q near 2 the output power moved only 0.2 to 0.5 dB across the bank, so the retune faults might stay inside the 1 dB row.
      - serious
      - 32-code sweep at ``tt`` and ``ff_cold`` before layout; worst-code fault caught by the picker's test; opened bit chosen among those the nominal code uses.
      - The 32-code table, and both faults run under sign-off and recorded as caught or listed in ``tests/misses``. Run: ``study/operating_point.tcl``, all 32 codes at ``tt`` and ``ff_cold`` with ``bank_pa`` extracted (``study/operating_point_codes.rst``).
-     - open: the faults and the retune are not built (``valdrin:fault:bank_bit_open``, ``valdrin:script:retune``). The worst-code fault is caught by the picker's own test (``retune_worst``). The 32-code sweep spans 0.121 dB of output at ``tt`` and 0.119 dB at ``ff_cold`` (``tclsh study/operating_point.tcl``, 2026-12-22), far inside the 1 dB of ``retune_shift``, so an opened bit that the nominal code uses cannot be caught by that row. When the fault is built it goes to ``tests/misses`` with this analysis unless another row catches it, and the design is not changed to catch it.
+     - open: the faults and the retune are not built (``valdrin:fault:bank_bit_open``, ``valdrin:script:retune``). The worst-code fault is caught by the picker's own test (``retune_worst``). The 32-code sweep spans 0.121 dB of output at ``tt`` and 0.119 dB at ``ff_cold`` (``tclsh study/operating_point.tcl``, 2026-12-22), far inside the 1 dB of ``retune_shift``, so an opened bit that the nominal code uses is not expected to be caught by that row. That is an expectation from the sweep, not a run of the fault, whose layout may also leave a floating gate or a capacitance below code 0. When the fault is built it goes to ``tests/misses`` with its analysis unless a row catches it, and the design is not changed to catch it.
    * - R8
      - The switch with its cascode gave 1.31 and 1.67 ohm mm against the 1.0 ohm mm row.
      - moderate

@@ -1,4 +1,6 @@
-# usage: tclsh study/operating_point.tcl [-reuse] STEP, and as the post of the bench tran: tclsh study/operating_point.tcl post
+# usage: tclsh study/operating_point.tcl [-reuse], and as the post of the bench tran: tclsh study/operating_point.tcl post
+# writes study/operating_point.txt and study/operating_point_codes.rst; with -reuse, a sweep whose deck, corners, grid,
+# cells and configuration are unchanged is read, not run again
 
 source [file join [file dirname [file normalize [info script]]] switch_sizing.tcl]
 
@@ -31,6 +33,7 @@ set chosen {ltank 10.5n lchoke 6.5n casc_ratio 0.8333}
 set wiring {length 141 width 6 area_af 3.233 perimeter_af 31.175}
 set limits {pout_min 8.0 vpeak_max 1.3 err_max 0.2}
 set floors {tt 8.0 ss_hot 6.0 ff_cold 6.0}
+set corner_vpa {tt 0.6 ss_hot 0.57 ff_cold 0.63}
 
 # codes the nominal code must keep from either end: the wiring estimate
 # half wrong either way moves the pick by about 12 fF, under four codes
@@ -76,8 +79,9 @@ proc op_deck {name changes} {
         error "operating_point_tran.sp has no include of the inductor models"
     }
     dict for {key value} $changes {
-        if {[regsub -line "^(\\.param .*\\m$key=)\\S+" $text "\\1$value" text] != 1} {
-            error "operating_point_tran.sp has no parameter $key"
+        set count [regsub -all -line "^(\\.param .*\\m$key=)\\S+" $text "\\1$value" text]
+        if {$count != 1} {
+            error "operating_point_tran.sp has $count lines that set $key, not one"
         }
     }
     if {$bank && [regsub -line {^Ctank outp outn \{ctank\}$} $text [string trim $::bank_lines] text] != 1} {
@@ -103,6 +107,17 @@ proc op_deck {name changes} {
     return $relative
 }
 
+# what the runs' cells and configuration are made from, so that -reuse runs
+# a sweep again once any of it changes
+proc sources {} {
+    set paths [list study/operating_point.toml bench/inductors.lib study/switch_sizing/stack_560.tcl \
+        study/switch_sizing/stack_560.spice cells/drv_pa.tcl spice/drv_pa.spice cells/bank_pa.tcl spice/bank_pa.spice]
+    foreach path [lsort [glob -directory [file join $::root lib] *.tcl]] {
+        lappend paths [string range $path [string length $::root/] end]
+    }
+    return [lmap path $paths {list $path [read_text [file join $::root $path]]}]
+}
+
 # several sweeps over ctank or the bank's code, each one signoff sim,
 # `parallel` at a time
 proc op_sweeps {list parallel jobs {swept ctank}} {
@@ -112,7 +127,7 @@ proc op_sweeps {list parallel jobs {swept ctank}} {
         lassign $item name changes corners grid
         set out build/signoff/operating_point.$name
         set deck [op_deck $name $changes]
-        set stamp [list [read_text [file join $::root $deck]] $corners $grid]
+        set stamp [list [read_text [file join $::root $deck]] $corners $grid [sources]]
         set stamp_file [file join $::root $out stamp]
         lappend reads [list $name $out $corners $grid $stamp $stamp_file]
         if {$::reuse && [file exists $stamp_file] && [read_text $stamp_file] eq $stamp} {
@@ -155,9 +170,10 @@ proc code_span {results corner} {
     set least ""
     set greatest ""
     dict for {code figures} [dict get $results $corner] {
-        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        if {![regexp {^[0-9]+$} $code] || [scan $code %d] > 31} {
             error "'$code' is not a code of the bank"
         }
+        set code [scan $code %d]
         required $figures pout_dbm "code $code at $corner"
         set pout [decimal pout_dbm [dict get $figures pout_dbm]]
         if {$least eq "" || $pout < [lindex $least 1] || ($pout == [lindex $least 1] && $code < [lindex $least 0])} {
@@ -178,8 +194,16 @@ proc code_points {results} {
             error "no codes run at $corner"
         }
     }
+    set codes [lsort -integer [dict keys [dict get $results tt]]]
+    dict for {corner runs} $results {
+        foreach code [dict keys $runs] {
+            if {$code ni $codes} {
+                error "code $code was run at $corner and not at tt"
+            }
+        }
+    }
     set points {}
-    foreach code [lsort -integer [dict keys [dict get $results tt]]] {
+    foreach code $codes {
         set errors {}
         dict for {corner codes} $results {
             if {![dict exists $codes $code]} {
@@ -236,6 +260,33 @@ proc crossing {points bound} {
         }
     }
     return [dict create side above]
+}
+
+# a code that keeps the margin from both ends of the bank
+proc inside_bank {code margin} {
+    foreach value [list $code $margin] {
+        if {![regexp {^[0-9]+$} $value]} {
+            error "'$value' is not a whole number of codes"
+        }
+    }
+    set code [scan $code %d]
+    set margin [scan $margin %d]
+    if {$code < $margin || $code > 31 - $margin} {
+        error "the nominal code $code is within $margin codes of an end of the bank"
+    }
+    return $code
+}
+
+# the dc resistance from vpa to a drain: vpa less the drain's mean level
+# over half the feed current, in ohm
+proc feed_resistance {figures vpa} {
+    required $figures {vmean_v ifeed_ma} "the feed"
+    set mean [decimal vmean_v [dict get $figures vmean_v]]
+    set current [decimal ifeed_ma [dict get $figures ifeed_ma]]
+    if {$current <= 0} {
+        error "a feed current of $current mA draws nothing"
+    }
+    return [expr {([decimal vpa $vpa] - $mean) / ($current / 2000.0)}]
 }
 
 # the drain wiring of the amplifier until its layout is drawn: each drain a
@@ -323,8 +374,7 @@ proc tank_budget {ltank lchoke parts} {
 proc bank_figures {} {
     set out build/signoff/operating_point.bank
     set deck [file join $::root bench capbank_pa.sp]
-    set stamp [list [read_text $deck] [read_text [file join $::root spice bank_pa.spice]] \
-        [read_text [file join $::root cells bank_pa.tcl]]]
+    set stamp [list [read_text $deck] [sources]]
     set stamp_file [file join $::root $out stamp]
     if {!($::reuse && [file exists $stamp_file] && [read_text $stamp_file] eq $stamp)} {
         catch {exec signoff sim signoff/rflib.toml capbank_pa --corner tt,ss_hot,ff_cold --out $out -j 3 2>@1} output
@@ -379,8 +429,8 @@ proc main {} {
     set tank_results [op_sweeps $items 4 2]
     lappend lines "tank inductor, chokes and cascode bias with an ideal tank capacitor (study/operating_point_tran.sp, rc-extracted stacks and drv_pa)" \
         "crossing: the added capacitance at which the drain peak at ff_cold falls to 1.3 V, with output and efficiency at tt there" \
-        [format "  %-11s %-40s %6s %7s %7s %6s %6s %7s %7s %6s" variant changes ctank pout pout eff pae vpeak vpeak err] \
-        [format "  %-11s %-40s %6s %7s %7s %6s %6s %7s %7s %6s" "" "" pF tt ff_cold tt tt tt ff_cold worst]
+        [format "  %-11s %-40s %6s %7s %7s %6s %6s %7s %7s %6s %6s %6s %6s" variant changes ctank pout pout eff pae vpeak vpeak err lead duty cpu] \
+        [format "  %-11s %-40s %6s %7s %7s %6s %6s %7s %7s %6s %6s %6s %6s" "" "" pF tt ff_cold tt tt tt ff_cold worst "tt deg" "tt %" "tt s"]
     set crossings [dict create]
     foreach {name changes grid} $::tanks {
         set points {}
@@ -388,9 +438,10 @@ proc main {} {
             set tt [dict get $tank_results $name tt $capacitance]
             set ff [dict get $tank_results $name ff_cold $capacitance]
             set err [worst_err [list [dict get $tt pout_fft_err_db] [dict get $ff pout_fft_err_db]]]
-            lappend lines [format "  %-11s %-40s %6s %7.3f %7.3f %6.2f %6.2f %7.3f %7.3f %+6.3f" $name $changes \
+            lappend lines [format "  %-11s %-40s %6s %7.3f %7.3f %6.2f %6.2f %7.3f %7.3f %+6.3f %+6.1f %+6.2f %6.0f" $name $changes \
                 [string trimright $capacitance p] [dict get $tt pout_dbm] [dict get $ff pout_dbm] \
-                [dict get $tt drain_eff_pct] [dict get $tt pae_pct] [dict get $tt vpeak_v] [dict get $ff vpeak_v] $err]
+                [dict get $tt drain_eff_pct] [dict get $tt pae_pct] [dict get $tt vpeak_v] [dict get $ff vpeak_v] $err \
+                [dict get $tt lead_deg] [dict get $tt duty_err_pct] [dict get $tt tran_cpu_s]]
             lappend points [dict create c [expr {[spice_value $capacitance] * 1e12}] vpeak [dict get $ff vpeak_v] \
                 pout [dict get $tt pout_dbm] eff [dict get $tt drain_eff_pct]]
         }
@@ -465,8 +516,8 @@ proc main {} {
         lappend failures "no code meets the retune rule"
     } else {
         lappend lines "" "nominal code by the retune rule (most efficient at tt with output at least 8 dBm at tt, drain peak at ff_cold at most 1.3 V, agreement within 0.2 dB at tt and ff_cold): $nominal"
-        if {$nominal < $::end_margin || $nominal > 31 - $::end_margin} {
-            lappend failures "the nominal code $nominal is within $::end_margin codes of an end of the bank"
+        if {[catch {inside_bank $nominal $::end_margin} message]} {
+            lappend failures $message
         }
         foreach corner {tt ss_hot ff_cold} {
             set figures [dict get $coded $corner $nominal]
@@ -478,16 +529,23 @@ proc main {} {
         }
     }
     lappend lines "" "at code $code_check: the chokes' dc resistance taken to zero (their loss at f0 kept) and an rppd feed of $::feed_width um by 0.5 um in series with each choke" \
-        [format "  %-12s %-8s %7s %6s %6s %6s %7s" case corner pout eff pae vpeak mean]
+        [format "  %-12s %-8s %7s %6s %6s %6s %7s %7s" case corner pout eff pae vpeak mean feed] \
+        [format "  %-12s %-8s %7s %6s %6s %6s %7s %7s" "" "" dBm % % V V mA]
     foreach corner {tt ss_hot ff_cold} {
-        lappend lines [format "  %-12s %-8s %7.3f %6.2f %6.2f %6.3f %7.3f" model $corner {*}[lmap key {pout_dbm drain_eff_pct pae_pct vpeak_v vmean_v} \
+        lappend lines [format "  %-12s %-8s %7.3f %6.2f %6.2f %6.3f %7.3f %7.3f" model $corner {*}[lmap key {pout_dbm drain_eff_pct pae_pct vpeak_v vmean_v ifeed_ma} \
             {dict get $coded $corner $code_check $key}]]
     }
     foreach name {nodc feed feed_nodc} {
         foreach corner {tt ss_hot ff_cold} {
-            lappend lines [format "  %-12s %-8s %7.3f %6.2f %6.2f %6.3f %7.3f" $name $corner {*}[lmap key {pout_dbm drain_eff_pct pae_pct vpeak_v vmean_v} \
+            lappend lines [format "  %-12s %-8s %7.3f %6.2f %6.2f %6.3f %7.3f %7.3f" $name $corner {*}[lmap key {pout_dbm drain_eff_pct pae_pct vpeak_v vmean_v ifeed_ma} \
                 {dict get $weighed chosen_$name $corner $code_check $key}]]
         }
+    }
+    lappend lines "  the feed and the choke's dc resistance from each drain's mean level and half the feed current:"
+    foreach corner {tt ss_hot ff_cold} {
+        set model [feed_resistance [dict get $coded $corner $code_check] [dict get $::corner_vpa $corner]]
+        set fed [feed_resistance [dict get $weighed chosen_feed $corner $code_check] [dict get $::corner_vpa $corner]]
+        lappend lines [format "  %-8s choke %.2f ohm, choke and feed %.2f ohm, feed %.2f ohm" $corner $model $fed [expr {$fed - $model}]]
     }
 
     # the budget at tt
@@ -512,24 +570,6 @@ proc main {} {
     }
 }
 
-proc show {all names} {
-    foreach name [dict keys $all] {
-        puts "$name"
-        puts [format "  %6s %7s %7s %7s %6s %6s %7s %7s %7s %6s %6s %6s %6s" ctank pout_tt pout_ss pout_ff eff_tt pae_tt err_wst vpk_tt vpk_ff duty_t duty_s duty_f mean_t]
-        set one [dict get $all $name]
-        foreach capacitance [dict keys [dict get $one tt]] {
-            set tt [dict get $one tt $capacitance]
-            set ss [dict get $one ss_hot $capacitance]
-            set ff [dict get $one ff_cold $capacitance]
-            set err [worst_err [list [dict get $tt pout_fft_err_db] [dict get $ss pout_fft_err_db] [dict get $ff pout_fft_err_db]]]
-            puts [format "  %6s %7.3f %7.3f %7.3f %6.2f %6.2f %7.3f %7.3f %7.3f %+6.2f %+6.2f %+6.2f %6.3f" $capacitance \
-                [dict get $tt pout_dbm] [dict get $ss pout_dbm] [dict get $ff pout_dbm] [dict get $tt drain_eff_pct] \
-                [dict get $tt pae_pct] $err [dict get $tt vpeak_v] [dict get $ff vpeak_v] [dict get $tt duty_err_pct] \
-                [dict get $ss duty_err_pct] [dict get $ff duty_err_pct] [dict get $tt vmean_v]]
-        }
-    }
-}
-
 set reuse 0
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     cd $root
@@ -541,30 +581,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         switch -- $step {
             post { post }
-            probe {
-                lassign [lrange $argv 1 end] name changes grid parallel jobs
-                show [op_sweeps [list [list $name $changes {tt ss_hot ff_cold} $grid]] 1 $jobs] {}
-            }
-            codes {
-                lassign [lrange $argv 1 end] name changes codes corners parallel jobs
-                set all [op_sweeps [list [list $name [dict merge $changes {bank 1}] $corners $codes]] $parallel $jobs code]
-                dict for {corner runs} [dict get $all $name] {
-                    dict for {code figures} $runs {
-                        puts [format "%-8s %2d pout %.3f eff %.2f pae %.2f vpeak %.3f err %+.3f lead %+.1f duty %+.2f hd3 %.1f" $corner $code \
-                            [dict get $figures pout_dbm] [dict get $figures drain_eff_pct] [dict get $figures pae_pct] \
-                            [dict get $figures vpeak_v] [dict get $figures pout_fft_err_db] [dict get $figures lead_deg] \
-                            [dict get $figures duty_err_pct] [dict get $figures hd3_dbc]]
-                    }
-                }
-            }
-            sweep {
-                lassign [lrange $argv 1 end] list parallel jobs
-                set items {}
-                foreach {name changes grid} $list {
-                    lappend items [list $name $changes {tt ss_hot ff_cold} $grid]
-                }
-                show [op_sweeps $items $parallel $jobs] {}
-            }
             "" { main }
             default { error "unknown step '$step'" }
         }

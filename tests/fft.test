@@ -160,6 +160,17 @@ test fft-lead-none "no lead is printed without a crest time" -body {
     regexp {lead_deg} [fft [case fft/sine_1v.txt] --start 0 --periods 10]
 } -result 0
 
+test fft-lead-window "a window that starts later reads the same lead" -body {
+    set log [fft [case fft/sine_1v.txt] --start [expr {2 * $period}] --periods 6 --crest [expr {5.375 * $period}]]
+    format %.2f [figure $log lead_deg]
+} -result 45.00
+
+test fft-lead-wrap "leads past half a period wrap round to the other side" -body {
+    set early [fft [case fft/sine_1v.txt] --start 0 --periods 10 --crest [expr {0.625 * $period}]]
+    set late [fft [case fft/sine_1v.txt] --start 0 --periods 10 --crest [expr {0.875 * $period}]]
+    list [format %.2f [figure $early lead_deg]] [format %.2f [figure $late lead_deg]]
+} -result {135.00 -135.00}
+
 test fft-lead-nan "a crest time that is not finite is refused" -body {
     lindex [refusal [case fft/sine_1v.txt] --start 0 --periods 10 --crest nan] 0
 } -result 2

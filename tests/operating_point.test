@@ -103,6 +103,94 @@ test points-missing-code "a code run at tt and not at ff_cold is refused" -body 
         ff_cold [dict create 0 [run 50 9.1 1.29 -0.05]]]
 } -returnCodes error -result {code 1 was not run at ff_cold}
 
+test span-tie-least "of two equal least outputs the lower code is named, in either order" -body {
+    list [dict get [code_span [coded {7 8.1 2 8.1 4 8.3}] tt] least] [dict get [code_span [coded {2 8.1 7 8.1 4 8.3}] tt] least]
+} -result {{2 8.1} {2 8.1}}
+
+test span-code-octal "a code with a leading zero is read as decimal, and a hex code is refused" -body {
+    list [dict get [code_span [coded {017 8.1 2 8.3}] tt] least] [catch {code_span [coded {0x1f 8.1}] tt} message] $message
+} -result {{17 8.1} 1 {'0x1f' is not a code of the bank}}
+
+test points-extra-code "a code run at ff_cold and not at tt is refused" -body {
+    code_points [dict create tt [dict create 0 [run 48 8.3 1.2 -0.05]] \
+        ff_cold [dict create 0 [run 50 9.1 1.29 -0.05] 1 [run 49 9.0 1.28 -0.05]]]
+} -returnCodes error -result {code 1 was run at ff_cold and not at tt}
+
+# the nominal code's distance from the ends
+test inside-limits "codes 4 and 27 keep four codes from the ends" -body {
+    list [inside_bank 4 4] [inside_bank 27 4]
+} -result {4 27}
+
+test inside-low "code 3 is within four codes of the bottom" -body {
+    inside_bank 3 4
+} -returnCodes error -result {the nominal code 3 is within 4 codes of an end of the bank}
+
+test inside-high "code 28 is within four codes of the top" -body {
+    inside_bank 28 4
+} -returnCodes error -result {the nominal code 28 is within 4 codes of an end of the bank}
+
+test inside-garbled "a code that is not a whole number is refused" -body {
+    inside_bank 17.5 4
+} -returnCodes error -result {'17.5' is not a whole number of codes}
+
+# the feed's resistance: 0.6 V less 0.483 V over 11.7 mA is 10.0 ohm
+test feed-hand "the dc resistance is vpa less the mean drain over half the feed current" -body {
+    near [feed_resistance {vmean_v 0.483 ifeed_ma 23.4} 0.6] 10.0 1e-9
+} -result 1
+
+test feed-none "a feed current of zero is refused" -body {
+    feed_resistance {vmean_v 0.483 ifeed_ma 0} 0.6
+} -returnCodes error -result {a feed current of 0.0 mA draws nothing}
+
+test feed-missing "a run without its mean drain is refused" -body {
+    feed_resistance {ifeed_ma 23.4} 0.6
+} -returnCodes error -result {the feed printed no vmean_v}
+
+# the bank's bit inputs from the code: code 18 is b1 and b4
+test bits-code "the bank's bit sources decode code 18 as b1 and b4 at vdd" -body {
+    set path [file join [scratch operating-point-bits] bits.sp]
+    set lines [lrange [split [string trim $::bank_lines] \n] 2 end]
+    write_text $path [join [list "* bits" ".param vdd=1.2 code=18" {*}$lines ".control" "op" \
+        "echo \"bits = \$&v(b0) \$&v(b1) \$&v(b2) \$&v(b3) \$&v(b4)\"" ".endc" ".end"] \n]
+    regexp -line {^bits = (.*)$} [bench_deck $path bits {}] -> bits
+    string trim $bits
+} -result {0 1.2 0 0 1.2}
+
+test deck-bank "the bank takes the ideal capacitor's place, with five bit sources" -body {
+    set text [read_text [file join $root [op_deck banked {bank 1}]]]
+    list [regexp -line {^Ctank } $text] [regexp -line {^Xbank outp outn b0 b1 b2 b3 b4 0 bank_pa$} $text] \
+        [regexp -all -line {^Vb[0-4] b[0-4] 0 } $text]
+} -result {0 1 5}
+
+test deck-feed-rppd "the feed resistors become rppd of the given width" -body {
+    set text [read_text [file join $root [op_deck fed {feed 60}]]]
+    list [regexp -line {^Rfeed} $text] [regexp -all -line {^Xfeed[pn] vpa f[pn] 0 rppd w=60u l=0.5u$} $text]
+} -result {0 2}
+
+test deck-twice "a parameter given twice in the deck is refused" -body {
+    set saved $::template
+    set ::template [file join [scratch operating-point-twice] template.sp]
+    write_text $::template [string map {".param lchoke=8n" ".param ltank=9n\n.param lchoke=8n"} [read_text $saved]]
+    set status [catch {op_deck twice {ltank 10n}} message]
+    set ::template $saved
+    list $status $message
+} -result {1 {operating_point_tran.sp has 2 lines that set ltank, not one}}
+
+# the post passes the deck's crest time on to fft.py: a sine that crests at
+# a quarter period reads no lead against it
+test post-crest "a deck that names crest_ref gets the fundamental's lead" -body {
+    set folder [scratch operating-point-post]
+    set period [expr {1 / 2.45e9}]
+    set lines {}
+    for {set k 0} {$k <= 256} {incr k} {
+        set time [expr {$k * $period / 64}]
+        lappend lines [format "%.12e %.12e" $time [expr {sin(2 * acos(-1) * $time / $period)}]]
+    }
+    write_text [file join $folder load.txt] [join $lines \n]\n
+    post_spectrum $folder [dict create pvpa_mw 10 window_start 0 window_periods 4 crest_ref [expr {0.25 * $period}]]
+} -match regexp -output {(?n)^lead_deg = -?0\.0000$}
+
+
 # wiring estimate, 141 um by 6 um: 846 um2 at 3.233 aF and 294 um at
 # 31.175 aF give 11.90 fF, doubled for the nets beside it
 test wiring-hand "the estimate is twice the bus's area and perimeter terms" -body {
@@ -164,6 +252,10 @@ test bank-short "31 capacitances are refused" -body {
 test bank-garbled "a capacitance that is not a number is refused" -body {
     bank_codes test [string map {"code_c_ff = 293.4" "code_c_ff = 293.4fF"} [bank_log 32]]
 } -returnCodes error -result {test code_c_ff '293.4fF' is not a number}
+
+test bank-long "33 capacitances are refused" -body {
+    bank_codes test [bank_log 33]
+} -returnCodes error -result {test printed 33 values of code_c_ff, not 32}
 
 # the drain charge study's table
 test charge-read "the 560 um device at tt is read from the committed table" -body {
@@ -242,6 +334,6 @@ test deck-nodc-count "a deck without two chokes is refused" -body {
 
 test deck-parameter "a parameter the deck lacks is refused" -body {
     op_deck bad {lfeed 3n}
-} -returnCodes error -result {operating_point_tran.sp has no parameter lfeed}
+} -returnCodes error -result {operating_point_tran.sp has 0 lines that set lfeed, not one}
 
 cleanupTests
