@@ -1992,9 +1992,15 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - ``signoff sim signoff/rflib.toml capbank_pa``, three corners
      - 6.8
      - 3 min 29 s
-   * - ``signoff run signoff/rflib.toml``, the driver's 40 samples and the fault ``ring_gap`` included
+   * - ``signoff run signoff/rflib.toml``, the driver's 40 samples and the fault ``ring_gap`` included, before ``bank_pa``
      - 24.1
      - 3 min 50 s
+   * - ``make signoff`` on a clean clone, both sign-offs and the record tests, with ``bank_pa`` and its bench, nothing else on the machine
+     - 27.7
+     - 4 min 34 s
+   * - ``make test`` on the same clone, without the record tests
+     - 2.5
+     - 1 min 24 s
    * - ``signoff sim signoff/rflib.toml stack``, three corners
      - 0.08
      - 3 s

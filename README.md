@@ -33,11 +33,11 @@ A configuration is signed off only when the last line of `signoff run` is `SIGNO
 
 | Command, on a fresh clone | 8 cores | 2 cores |
 |---|---|---|
-| `make` | 7 s | 6 s |
-| `make test` | 1 min 10 s | 1 min 13 s |
-| `make signoff` | 5 min 9 s (30.8 CPU-minutes) | 12 min 22 s (24.4 CPU-minutes) |
+| `make` | 5 s | 6 s |
+| `make test` | 1 min 24 s | 1 min 13 s |
+| `make signoff` | 4 min 34 s (27.7 CPU-minutes) | 12 min 22 s (24.4 CPU-minutes) |
 
-The times are from one fresh clone each with an empty `HOME`, the three commands in this order, on 2026-12-22. The `make test` times were taken again once the stack tests were in, in a clone that had run `.ci/run`. The two-core run was pinned with `taskset -c 0,1`, and the eight-core run shared the machine with a few single-threaded study runs. `make test` runs its suites one at a time, so it takes about as long on either.
+The times are from one fresh clone each with an empty `HOME`, the three commands in this order, on 2026-12-22. The eight-core column was taken with the amplifier's bank `bank_pa` and its bench in the `rflib` sign-off, with nothing else on the machine. The two-core column is older: it was taken before `bank_pa`, pinned with `taskset -c 0,1`, and its `make test` in a clone that had run `.ci/run`. `make test` runs its suites one at a time, so it takes about as long on either.
 
 `.ci/run` is the CI entry point: it installs what is missing, runs the three commands in this order and prints `signoff/pending`.
 
