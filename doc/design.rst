@@ -1095,7 +1095,7 @@ Amplifier bank
 
 Every candidate is clean in the kit's DRC and matches in LVS, the 2.4 um capacitors included. Code 0 is 2.1 to 2.9 times the range, against about 1.0 if an off unit kept exactly half of its capacitance, because the wiring and the node's own capacitance to ``vss`` keep an off unit at 0.66 to 0.75 of its on value. A smaller unit therefore lowers code 0 and the range together, and the small units do not make the range too coarse: the LSB is 2.9 fF at 2.4 um and 3.4 fF at 2.6 um at ``tt``, under 0.3 % of the tank's capacitance. Capacitors under 2.4 um, down to the generator's 2.0 um, were not tried. Halving the switch at 2.6 um saves 26 fF at code 0 but costs the Q row at ``ss_hot`` and the stress row at ``ff_cold``. The pick rule, fixed before the runs, takes the least code-0 capacitance among the candidates that meet every row at every corner with every DNL step within 0.25 LSB, half the row. That is ``bank_cap26``: ``bank_cap24`` meets every row too and would save 34 fF at code 0, but its largest step is 0.253 LSB and its range 16 % smaller.
 
-``bank_pa`` is signed off in ``signoff/rflib.toml`` beside ``bank_ref`` with the bench ``capbank_pa`` and the project's rows ``capbank_pa_dnl``, ``capbank_pa_vpeak``, ``capbank_pa_q``, ``capbank_pa_forward`` and ``capbank_pa_off_margin``, which hold the same limits as the reference bank's. Its figures (``signoff sim signoff/rflib.toml capbank_pa``, 2026-12-22, 6.8 CPU-minutes):
+``bank_pa`` is signed off in ``signoff/rflib.toml`` beside ``bank_ref`` with the bench ``capbank_pa`` and the project's rows ``capbank_pa_dnl``, ``capbank_pa_vpeak``, ``capbank_pa_q``, ``capbank_pa_forward`` and ``capbank_pa_off_margin``, which hold the same limits as the reference bank's. Its figures (``signoff sim signoff/rflib.toml capbank_pa``, 2026-12-22, 6.8 CPU-minutes, and the same to the last digit in ``make signoff`` on a clean clone):
 
 .. list-table::
    :header-rows: 1
@@ -2019,5 +2019,8 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - ``.ci/run`` on a clean clone, with ``stack_ref``, pinned to two cores with ``taskset -c 0,1``
      - 22.8
      - 12 min 7 s
+   * - ``.ci/run`` on a clean clone, with ``bank_pa`` and its bench, pinned to two cores with ``taskset -c 0,1``
+     - 30.0
+     - 16 min 43 s
 
 The driver bench and the bank bench are nearly all of it: 43 transients of 4 ns on the extracted driver, about 15 s each in one thread, and at each corner the bank's 32 AC points and two transients of 4 ns, about 2.7 CPU-minutes a corner.
