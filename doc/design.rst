@@ -1653,7 +1653,7 @@ The switch is 560 um a device: seven slices of 8 fingers of 10 um by 0.13 um in 
 
 The margins at this point are 0.12 dB on ``pout_typ``, 0.68 dB on ``pout`` at ``ss_hot``, 9.3 points on ``drain_eff``, 0.10 dB on the agreement and 6 mV on the drain peak at ``ff_cold``. The duty error leaves about 1 % on either side for the spread of the 40 samples. The PAE stretch row is met at every corner, by 3.1 points at ``tt``, against 20.5 % with ``drv_ref`` at 700 um (gate poly run above): the two drivers draw 9.0 mW at ``tt`` against 17.7 mW. The HD3 stretch row is not met at any width or point of the sweep (-14.7 to -22.3 dBc at ``tt`` over the 56 points): at a loaded Q of about 0.9 the third harmonic is only the tank's attenuation of a square-wave current below the fundamental, and a higher loaded Q, which the operating-point study weighs, costs tank efficiency (Tank efficiency against loaded Q). The extracted driver cost 0.07 dB of output and 0.6 points of PAE at ``tt`` against its schematic, and moved the duty error at ``ss_hot`` from -0.08 to -0.98 %. The gate poly, which the extracted stacks leave out, costs about another 0.05 dB (gate poly run above), so the amplifier's own bank, wiring and code step must fit in about 0.07 dB at ``tt``: the operating-point study takes the tank inductor and the added capacitance again with the amplifier's bank, and may trade PAE for output there, for example with the 5 um final stage (0.03 dB more output and 0.8 points less PAE on the schematic driver).
 
-Both hand checks at the chosen point are within their bounds, which the study fixes before it runs and tests. The loss while the gates are fully on, 0.687 mW, is 1.015 times the branch's on-resistance (2.850 ohm, seven slices at the cascode bias, from ``study/switch_sizing_dc.sp``) times the drain current's square over the same time, 0.677 mW; the bound is 0.8 to 1.25. The drivers' supply, 8.86 mW on the schematic driver, is 1.274 times ``C vdd^2 f`` of both branches, 6.95 mW from 985 fF a branch: the switch gates of seven slices and the final stage's gates and drains and the first stage's drains on ``n1``, each the mean of the kit's model at its two levels at 2.45 GHz. The bound is 0.9 to 1.4. The rest is the crowbar current of the two stages and the switch drain's coupling into its gate, which the hand value leaves out. ``tests/switch_sizing.test`` holds the study's measurement code to cases just past each bound, the choices of pick, width and centred driver with unequal values in both orders, and missing and garbled input, and runs the transient deck on stand-ins (``tests/cases/switch_sizing/``): a branch of 1 ohm reads its on-part loss as 1 ohm times the current's square within 1 %, two 1 kohm driver loads read 2.88 mW, the LO's 1 kohm loads read their hand value of 1.346 mW, and an LO of 48 % and 52 % reads -2.00 % and +2.00 % of duty error.
+Both hand checks at the chosen point are within their bounds, which the study fixes before it runs and tests. The loss while the gates are fully on, 0.687 mW, is 1.015 times the branch's on-resistance (2.850 ohm, seven slices at the cascode bias, from ``study/switch_sizing_dc.sp``) times the drain current's square over the same time, 0.677 mW; the bound is 0.8 to 1.25. The drivers' supply, 8.86 mW on the schematic driver, is 1.274 times ``C vdd^2 f`` of both branches, 6.95 mW from 985 fF a branch: the switch gates of seven slices and the final stage's gates and drains and the first stage's drains on ``n1``, each the mean of the kit's model at its two levels at 2.45 GHz. The bound is 0.9 to 1.4. The rest is the crowbar current of the two stages and the switch drain's coupling into its gate, which the hand value leaves out. ``tests/switch_sizing.test`` holds the study's measurement code to cases just past each bound, the choices of pick, width and centred driver with unequal values in both orders, and missing and garbled input, and runs the transient deck on stand-ins (``tests/cases/switch_sizing/``): a branch of 1 ohm reads its on-part loss as 1 ohm times the current's square within 1 %, two 1 kohm driver loads read 2.88 mW, the LO's 1 kohm loads read their hand value of 1.346 mW, and an LO of 48 % and 52 % reads -2.00 % and +2.00 % of duty error. The sweep runner, which the operating-point study shares, is run with a stand-in ``signoff`` (``tests/cases/switch_sizing/fake``): each job's figures come back by corner and value in order, a job is read again under ``-reuse`` only while its deck, corners and grid are unchanged, a whole-number value is found in the folder that ``signoff`` names as a float, and a run that does not finish fails the batch.
 
 Operating point
 ---------------

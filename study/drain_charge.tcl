@@ -258,27 +258,6 @@ proc hand_charge {parts models section temp peak v_mid} {
     return [dict create charge $charge inputs $inputs total [tcl::mathop::+ {*}[dict values $charge]]]
 }
 
-# measured over hand, held to a bound
-proc ratio_check {name measured hand bound} {
-    foreach value [list $measured $hand {*}$bound] {
-        if {![string is double -strict $value]} {
-            error "$name: '$value' is not a number"
-        }
-    }
-    if {[llength $bound] != 2} {
-        error "$name: the bound '$bound' is not a low and a high"
-    }
-    if {$hand <= 0} {
-        error "$name: the hand value $hand is not positive"
-    }
-    lassign $bound low high
-    set ratio [expr {double($measured) / $hand}]
-    if {$ratio < $low || $ratio > $high} {
-        error "$name: measured over hand is [format %.3f $ratio], outside $low to $high"
-    }
-    return $ratio
-}
-
 # the key of the greatest value; the first on a tie
 proc greatest {values} {
     if {![dict size $values]} {
@@ -377,7 +356,7 @@ proc main {} {
     set hand [hand_charge $parts $::models $section $temp $peak $v_mid]
     set measured [dict get $results tt q_${::hand_width}_fc]
     set failures {}
-    if {[catch {ratio_check "drain charge at $::hand_width um" $measured [dict get $hand total] $::bound} ratio]} {
+    if {[catch {hand_ratio "drain charge at $::hand_width um" $measured [dict get $hand total] $::bound} ratio]} {
         lappend failures $ratio
         set ratio [expr {$measured / [dict get $hand total]}]
     }

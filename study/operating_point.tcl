@@ -121,42 +121,15 @@ proc sources {} {
 # several sweeps over ctank or the bank's code, each one signoff sim,
 # `parallel` at a time
 proc op_sweeps {list parallel jobs {swept ctank}} {
-    set commands {}
-    set reads {}
+    set batch {}
     foreach item $list {
         lassign $item name changes corners grid
-        set out build/signoff/operating_point.$name
-        set deck [op_deck $name $changes]
-        set stamp [list [read_text [file join $::root $deck]] $corners $grid [sources]]
-        set stamp_file [file join $::root $out stamp]
-        lappend reads [list $name $out $corners $grid $stamp $stamp_file]
-        if {$::reuse && [file exists $stamp_file] && [read_text $stamp_file] eq $stamp} {
-            continue
-        }
-        set command [sim_command rc tran $out [join $corners ,] $jobs -D tran_deck=$deck --at $swept=[join $grid ,]]
-        lappend commands "[join $command] > [file join $::work $name.out] 2>&1"
-    }
-    if {[llength $commands]} {
-        write_text [file join $::work sweeps.sh] [join $commands \n]\n
-        catch {exec sh -c "xargs -P $parallel -I @ sh -c @ < [file join $::work sweeps.sh]" 2>@1}
+        lappend batch [list $name build/signoff/operating_point.$name [op_deck $name $changes] $corners $grid \
+            [list [sources]]]
     }
     set all [dict create]
-    foreach read $reads {
-        lassign $read name out corners grid stamp stamp_file
-        set log [file join $::work $name.out]
-        if {[file exists $log]} {
-            finished $name [read_text $log]
-        }
-        foreach corner $corners {
-            foreach capacitance $grid {
-                # signoff names a whole-number value's folder as a float
-                set label [expr {[string is integer -strict $capacitance] ? "$capacitance.0" : $capacitance}]
-                set figures [run_figures $out/spec/tran/${corner}_${swept}_$label]
-                required $figures $::point_names "$name at $corner, $capacitance"
-                dict set all $name $corner $capacitance $figures
-            }
-        }
-        write_text $stamp_file $stamp
+    foreach item $list results [sweep_batch rc $batch $parallel $jobs $swept] {
+        dict set all [lindex $item 0] $results
     }
     return $all
 }

@@ -100,3 +100,24 @@ proc post_spectrum {folder figures} {
     puts [format "drain_eff_pct = %.4f" [expr {100.0 * $pout_mw / [dict get $figures pvpa_mw]}]]
     return $pout_mw
 }
+
+# a measured figure over its hand value, held to a bound
+proc hand_ratio {name measured hand bound} {
+    if {[llength $bound] != 2} {
+        error "$name: the bound '$bound' is not a low and a high"
+    }
+    foreach value [list $measured $hand {*}$bound] {
+        if {![string is double -strict $value]} {
+            error "$name: '$value' is not a number"
+        }
+    }
+    lassign $bound low high
+    if {$hand <= 0} {
+        error "$name: the hand value $hand is not positive"
+    }
+    set ratio [expr {double($measured) / $hand}]
+    if {$ratio < $low || $ratio > $high} {
+        error "$name: measured over hand is [format %.3f $ratio], outside $low to $high"
+    }
+    return $ratio
+}

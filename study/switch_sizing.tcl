@@ -148,27 +148,6 @@ proc loss_split {figures ron_branch} {
         hand_mw [expr {$ron_branch * [dict get $figures square_ma2] / 1000.0}]]
 }
 
-# a measured figure over its hand value, held to a bound
-proc hand_ratio {name measured hand bound} {
-    if {[llength $bound] != 2} {
-        error "$name: the bound '$bound' is not a low and a high"
-    }
-    foreach value [list $measured $hand {*}$bound] {
-        if {![string is double -strict $value]} {
-            error "$name: '$value' is not a number"
-        }
-    }
-    lassign $bound low high
-    if {$hand <= 0} {
-        error "$name: the hand value $hand is not positive"
-    }
-    set ratio [expr {double($measured) / $hand}]
-    if {$ratio < $low || $ratio > $high} {
-        error "$name: measured over hand is [format %.3f $ratio], outside $low to $high"
-    }
-    return $ratio
-}
-
 # the bench tran's post: the load's spectrum, drain efficiency, PAE and the
 # run's cost
 proc post {} {
@@ -224,10 +203,6 @@ proc run_figures {folder {post 1}} {
     return [dict merge $figures [log_figures "the post in $folder" [read_text $post]]]
 }
 
-proc folder_name {corner capacitance} {
-    return [expr {$capacitance eq "" ? $corner : "${corner}_ctank_$capacitance"}]
-}
-
 set point_names {pout_dbm drain_eff_pct pae_pct pout_fft_err_db hd3_dbc vpeak_v duty_err_pct pvpa_mw
     pdrive_mw plo_mw pstack_mw pon_mw square_ma2 tran_cpu_s}
 
@@ -242,20 +217,32 @@ proc sweep {mode name width ltank driver corners grid} {
 # `parallel` at a time, each with as many runs at once as the cores allow;
 # returns the results of each in order
 proc sweeps {mode list parallel} {
-    set commands {}
-    set reads {}
+    set jobs {}
     foreach item $list {
         lassign $item name width ltank driver corners grid
-        set out build/signoff/switch_sizing.$mode.$name
-        set deck [tran_deck $name $width $ltank $driver]
-        set stamp [list [read_text [file join $::root $deck]] $corners $grid]
+        lappend jobs [list $name build/signoff/switch_sizing.$mode.$name [tran_deck $name $width $ltank $driver] \
+            $corners $grid {}]
+    }
+    return [sweep_batch $mode $jobs $parallel [expr {max(1, 8 / $parallel)}] ctank]
+}
+
+# the bench tran of each job, a deck over its corners and a grid of one
+# parameter in a folder of its own, run `parallel` at a time with `cores`
+# runs at once each; returns each job's figures by corner and value, in
+# order. With reuse, a job whose deck, corners, grid and extra stamp are
+# those of its last run is read again rather than run again
+proc sweep_batch {mode jobs parallel cores swept} {
+    set commands {}
+    set reads {}
+    foreach job $jobs {
+        lassign $job name out deck corners grid extra
+        set stamp [list [read_text [file join $::root $deck]] $corners $grid {*}$extra]
         set stamp_file [file join $::root $out stamp]
         lappend reads [list $name $out $corners $grid $stamp $stamp_file]
         if {$::reuse && [file exists $stamp_file] && [read_text $stamp_file] eq $stamp} {
             continue
         }
-        set command [sim_command $mode tran $out [join $corners ,] [expr {max(1, 8 / $parallel)}] \
-            -D tran_deck=$deck --at ctank=[join $grid ,]]
+        set command [sim_command $mode tran $out [join $corners ,] $cores -D tran_deck=$deck --at $swept=[join $grid ,]]
         lappend commands "[join $command] > [file join $::work $name.out] 2>&1"
     }
     if {[llength $commands]} {
@@ -271,10 +258,12 @@ proc sweeps {mode list parallel} {
         }
         set results [dict create]
         foreach corner $corners {
-            foreach capacitance $grid {
-                set figures [run_figures $out/spec/tran/[folder_name $corner $capacitance]]
-                required $figures $::point_names "$name at $corner, $capacitance"
-                dict set results $corner $capacitance $figures
+            foreach value $grid {
+                # signoff names a whole-number value's folder as a float
+                set label [expr {[string is integer -strict $value] ? "$value.0" : $value}]
+                set figures [run_figures $out/spec/tran/${corner}_${swept}_$label]
+                required $figures $::point_names "$name at $corner, $value"
+                dict set results $corner $value $figures
             }
         }
         write_text $stamp_file $stamp

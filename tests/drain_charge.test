@@ -118,19 +118,19 @@ test hand-missing-value "an expression whose name has no value is refused" -body
 
 # a bound of 0.8 to 1.25 around a hand value of 10
 test ratio-inside "measured over hand just inside either bound passes" -body {
-    list [near [ratio_check charge 8.001 10 {0.8 1.25}] 0.8001 1e-9] [near [ratio_check charge 12.499 10 {0.8 1.25}] 1.2499 1e-9]
+    list [near [hand_ratio charge 8.001 10 {0.8 1.25}] 0.8001 1e-9] [near [hand_ratio charge 12.499 10 {0.8 1.25}] 1.2499 1e-9]
 } -result {1 1}
 
 test ratio-low "measured over hand just under the low bound fails" -body {
-    ratio_check charge 7.999 10 {0.8 1.25}
+    hand_ratio charge 7.999 10 {0.8 1.25}
 } -returnCodes error -result {charge: measured over hand is 0.800, outside 0.8 to 1.25}
 
 test ratio-high "measured over hand just over the high bound fails" -body {
-    ratio_check charge 12.501 10 {0.8 1.25}
+    hand_ratio charge 12.501 10 {0.8 1.25}
 } -returnCodes error -result {charge: measured over hand is 1.250, outside 0.8 to 1.25}
 
 test ratio-factor-two "half and twice the hand value fail the study's bound" -body {
-    list [catch {ratio_check charge 5 10 $bound}] [catch {ratio_check charge 20 10 $bound}]
+    list [catch {hand_ratio charge 5 10 $bound}] [catch {hand_ratio charge 20 10 $bound}]
 } -result {1 1}
 
 test greatest-order "the greatest of unequal values is picked in both orders" -body {

@@ -345,4 +345,62 @@ test deck-duty-high "a 52 % lo on the p branch reads +2.00 %" -body {
     near [figure [standin_deck high "0.52 * period - edge"] duty_err_pct] 2.0 0.02
 } -result 1
 
+# the sweep runner with a stand-in signoff on the path, which gives each
+# figure the value's place plus 100 times the corner's and logs its calls
+proc batch_run {names reuse {values {0.06p 0.10p}}} {
+    set saved [list $::env(PATH) $::work $::reuse [pwd]]
+    set ::env(PATH) [case switch_sizing/fake]:$::env(PATH)
+    set ::work [file join $::root build tests sweep-batch]
+    set ::reuse $reuse
+    cd $::root
+    set jobs {}
+    foreach name $names {
+        lappend jobs [list $name build/tests/sweep-batch/$name build/tests/sweep-batch/deck.sp {tt ff_cold} $values {}]
+    }
+    set status [catch {sweep_batch rc $jobs 2 1 ctank} result]
+    lassign $saved ::env(PATH) ::work ::reuse directory
+    cd $directory
+    if {$status} {
+        error $result
+    }
+    return $result
+}
+
+proc batch_calls {} {
+    set path [file join $::root build tests sweep-batch calls]
+    expr {[file exists $path] ? [llength [split [string trim [read_text $path]] \n]] : 0}
+}
+
+file delete -force [file join $root build tests sweep-batch]
+file mkdir [file join $root build tests sweep-batch]
+write_text [file join $root build tests sweep-batch deck.sp] "* deck\n"
+
+test batch-figures "each job's figures come back in order, by corner and value" -body {
+    lassign [batch_run {first second} 0] first second
+    list [dict get $first tt 0.06p pout_dbm] [dict get $first tt 0.10p pout_dbm] \
+        [dict get $second ff_cold 0.06p vpeak_v] [dict get $second ff_cold 0.10p tran_cpu_s] [batch_calls]
+} -result {0 1 100 101 2}
+
+test batch-reuse "with reuse a job whose deck, corners and grid are unchanged is read, not run" -body {
+    set before [batch_calls]
+    lassign [batch_run {first} 1] first
+    list [dict get $first ff_cold 0.10p pout_dbm] [expr {[batch_calls] - $before}]
+} -result {101 0}
+
+test batch-reuse-grid "with reuse a job whose grid changed is run again" -body {
+    set before [batch_calls]
+    lassign [batch_run {first} 1 {0.06p 0.14p}] first
+    list [dict get $first tt 0.14p pout_dbm] [expr {[batch_calls] - $before}]
+} -result {1 1}
+
+test batch-codes "a whole-number value is read from the folder that signoff names as a float" -body {
+    lassign [batch_run {codes} 0 {0 18}] codes
+    list [dict get $codes tt 18 pout_dbm] [file isdirectory [file join $root build tests sweep-batch codes spec tran tt_ctank_18.0]]
+} -result {1 1}
+
+test batch-broken "a run that does not finish fails the batch" -body {
+    batch_run {broken} 0
+} -returnCodes error -match glob -result {signoff sim of broken did not finish:*}
+
+
 cleanupTests
