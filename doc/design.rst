@@ -490,7 +490,7 @@ Reference driver
 
 ``drv_ref`` (``cells/drv_ref.tcl``, ``spice/drv_ref.spice``) is the switch-gate driver of one branch, with its force holding ``out`` at ``vdd``. It has two stages. The first is a NOR of ten fingers of 2.0 um per NMOS, with a 120 um force PMOS at ``vdd`` and an 80 um ``in`` PMOS at the node (``series_force`` 3, ``series_in`` 2). The second is an inverter of 160 um NMOS and 320 um PMOS in two rows (taper 8, ``ratio`` 2.0). Its area is 1521 um2.
 
-``drv_pa`` (``cells/drv_pa.tcl``, ``spice/drv_pa.spice``) is the amplifier's own branch driver, a smaller two-stage chain of the same form that the switch sizing chose for 560 um switches (Switch sizing). The bench and the rows below are those of ``drv_ref``.
+``drv_pa`` (``cells/drv_pa.tcl``, ``spice/drv_pa.spice``) is the amplifier's own branch driver, a smaller two-stage chain of the same form, which the switch sizing chose for 560 um switches and the driver stress study mended (Amplifier's driver). It has a bench and rows of its own. The bench and the rows below are those of ``drv_ref``.
 
 ``bench/driver.sp`` drives ``in`` with a 2.45 GHz LO of 50 % duty and 40 ps linear edges and loads ``out`` with the gate of one 700 um ``sg13_lv_nmos`` of the kit's model (350 fingers in one instance, drain held at 0.45 V), which is the switch gates of a branch. The load is a model device that is in no layout, which ``signoff`` notes. The LO runs for six periods and stops low, ``force`` rises at 2.9 ns with a 40 ps edge, and the LO starts again at 3.3 ns under the force. The bench prints:
 
@@ -609,6 +609,146 @@ Tests of the driver
 ``tests/driver.test`` refuses each parameter of ``driver`` just past its limit, a stage narrower than one finger, a PMOS finger past the latch-up reach, a missing file, a garbled line, an unknown key and the kit ``nokit``. It builds ``drv_ref``, a four-stage NAND-forced chain in three rows with the force device next to the node (``drv_four``), a one-stage NAND with the force device at the rail (``drv_nand``) and a three-stage chain without a force in two rows (``drv_plain``). Each must be clean in Magic's DRC, pass the ring check with two rings, and read back through Magic's extraction with exactly the finger groups of the plan, each group's summed width, every NMOS bulk on ``vss`` and every PMOS bulk on ``vdd``, the stage count with each stage as wide as the taper asks from the parameters alone, the series pair's force device at the side the parameters put it, and the pins of its gate. Editing the generator once to draw the first stage 5 % wider than the taper, and once to put the force device at the wrong side, made these tests fail, and both edits were undone.
 
 ``tests/driver_bench.test`` runs the bench on a stand-in netlist (``tests/cases/driver/``) whose ``out`` is an ideal pulse train: 48 % and 52 % must read -2.00 and +2.00 within 0.02, the 20 ps edges 16 ps from 10 to 90 %, and the stand-in's force, which acts through 1 kohm and 10 fF, 10 ps of force delay, the lag of that filter behind a ramp. A copy of the bench with the deliberate bug of ``tests/faults/duty_sense.patch``, which adds up the low intervals in place of the high ones, must read the 48 % train as +2.00. An output that never crosses ``vdd/2`` must leave no duty figure, with the failed measurement in ngspice's output, which voids a run of ``signoff``.
+
+Amplifier's driver
+~~~~~~~~~~~~~~~~~~
+
+``drv_pa`` is a NOR of 7.1 um NMOS (two fingers) with a 22.4 um ``in`` PMOS at ``vdd`` (``series_in`` 1.5, three fingers) and a 89.6 um force PMOS next to ``n1`` (``series_force`` 6, twelve fingers), followed by an inverter of 32 um NMOS and 67.2 um PMOS in two rows (taper 4.5, ``ratio`` 2.1). Its parameter file holds ``force_position output``. The extracted netlist has 35 transistors, against 30 for the switch sizing's driver.
+
+``bench/drv_pa.sp`` drives ``in`` with the LO as the amplifier takes it, ideal pulses from ``vss`` to ``vdd`` with 40 ps linear edges, which is also the LO input condition of every amplifier bench and of the datasheet. ``out`` drives the gate of one 560 um ``sg13_lv_nmos`` of the kit's model (56 fingers of 10 um, drain held at 0.45 V), which stands for one branch's seven slices of switch gates. ``force`` is held at ``vss``. The run lasts eight periods, and every figure is taken over periods 2 to 8. The bench runs under the stress monitor (below), which adds the device pairs of the extracted ``drv_pa`` to the deck, so it is a command bench in ``signoff/rflib.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``duty_err_pct``
+     - high time of ``out`` at ``vdd/2`` over four periods, less 50 %, in percent of the period
+   * - ``overshoot_mv``
+     - greatest excursion of ``out`` beyond either rail, and zero if it stays within them
+   * - ``vpeak_v``
+     - largest voltage between two terminals of any device of ``drv_pa``, bulk and n-well included, with the device and the pair named in the bench's log
+   * - ``rise_ps``, ``fall_ps``, ``delay_ps``, ``power_mw``
+     - as in the reference driver's bench
+   * - ``n1_above_mv``, ``n1_below_mv``, ``mid_above_mv``
+     - the inner nodes' excursions beyond the rails, for the record
+
+The project's rows hold ``duty_err_pct`` within 2 % at mean plus and minus three sigma of 40 samples at ``tt`` (``drv_pa_duty``, the form of ``driver_duty``), ``overshoot_mv`` to 20 mV and ``vpeak_v`` to 1.28 V at every corner (``drv_pa_overshoot``, ``drv_pa_vpeak``). With ``vdd`` at 1.26 V at ``ff_cold`` every node that swings rail to rail leaves 40 mV to the 1.3 V limit, and the driver takes half of it, so ``drv_pa_vpeak`` holds 20 mV to spare against the amplifier's ``vpeak`` row. The load is a model device that is in no layout, and the lumped load reads a duty error about 0.8 % above the amplifier's at ``tt``, because the switch drain does not move.
+
+Figures of ``signoff sim signoff/rflib.toml drv_pa`` on the RC-extracted ``drv_pa``, 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+   * - ``duty_err_pct``, nominal
+     - +2.12
+     - +0.40
+     - +1.21
+   * - ``duty_err_pct``, 40 samples
+     - 2.19 mean, 0.38 sigma, 1.07 to 3.35 at three sigma
+     -
+     -
+   * - ``overshoot_mv``
+     - 11.9
+     - 0
+     - 15.3
+   * - ``vpeak_v``
+     - 1.212
+     - 1.148
+     - 1.278
+   * - ``rise_ps``, ``fall_ps``
+     - 112, 94
+     - 162, 151
+     - 87, 74
+   * - ``power_mw``
+     - 3.67
+     - 2.75
+     - 4.44
+
+``drv_pa_overshoot`` and ``drv_pa_vpeak`` are met. The worst pair at ``ff_cold`` is the force PMOS's gate against its n-well, 1.278 V: ``n1`` couples through the force PMOS's gate-drain capacitance into the ``force`` wiring, which sinks below ``vss`` while the local ``vdd`` rises. ``force`` must therefore be driven low through a low resistance, and the sequencer's output that drives it is judged by the amplifier's ``stress`` and ``modes`` with the sequencer in place. ``drv_pa_duty`` is not met and stays in ``signoff/pending``: the lumped load's mean is 2.2 %, and the 40 samples spread with a sigma of 0.38 %, against 0.21 % for the switch sizing's driver on the same bench, because the ``in`` PMOS at the rail is three fingers of 7.5 um.
+
+Driver stress
+^^^^^^^^^^^^^
+
+The switch sizing's driver (taper 4, ``ratio`` 3, ``series_in`` 2, ``series_force`` 3, force PMOS at ``vdd``) put 1.320 V between ``n1`` and ``vss`` at ``ff_cold`` in the amplifier at the nominal code, while the drain kept 1.2 mV to its bound. Its ``n1`` crests in the middle of the LO's rising edge, because the edge couples through the gate-drain capacitance of the devices that ``in`` drives into ``n1`` before the pull-down conducts, and ``n1`` is held meanwhile only by the conductance of the series PMOS pair. The crest is that current, the capacitance times the edge's slope, through the hold, charged up to the crest time with the node's own time constant. ``study/driver_stress.tcl`` compares it once with a hand value from the kit's models at ``ff_cold`` with ``in`` low and ``n1`` at ``vdd`` (small-signal at f0): 55.7 fF from ``in`` into ``n1``, 209.5 fF and 20.1 mS on ``n1``, and the crest 22.5 ps into the edge give 77.1 mV, against 63.0 mV on the extracted driver, a ratio of 0.82. The script holds the ratio within 0.67 and 1.5, so that a factor of 2 either way fails; the bound was written after this comparison had been computed once. The hand value counts the PMOS's capacitance while it is fully on and its conductance as it is before the edge, so it is high on the first and low on the second.
+
+The same bench at the same corner put ``out`` 25.6 mV below ``vss`` and ``mid`` 30 mV above ``vdd``, so every stage shares the fault. Each node's excursion is its coupling capacitance times its input's slope through the resistance that holds it. A wider holding device brings its own gate-drain capacitance with it, so only a smaller coupling device against the load of its node, a stiffer hold from a device that does not couple, or a slower edge lowers it, and each of these moves the duty cycle.
+
+``study/driver_stress.tcl`` builds each attempt as ``drv_pa`` with some parameters changed, runs ``bench/drv_pa.sp`` on it at the three corners, and runs the amplifier around it: the chosen point with the attempt extracted in both branches and an ideal tank capacitor of 0.45 pF in place of ``bank_pa``, where the drain peak at ``ff_cold`` is at its bound as with the bank at the nominal code, at a fifth of the cost. The stress monitor watches every device of both drivers and all fourteen stacks. The bounds are those of the mend: every pair of the driver within 1.28 V at ``ff_cold`` in both runs, the duty error at the switch gates within 1 % at every corner, and PAE at least 25 % at ``tt``. The attempts, with the figures of ``study/driver_stress.txt`` (``tclsh study/driver_stress.tcl``, 2026-12-23):
+
+.. list-table:: Attempts at ``drv_pa``: the driver's worst pair on its bench at ``ff_cold``, and the amplifier's duty error at the switch gates, PAE and output at ``ss_hot``
+   :header-rows: 1
+
+   * - Attempt
+     - Changes
+     - Worst pair (V)
+     - Duty ``tt``, ``ss_hot``, ``ff_cold`` (%)
+     - PAE ``tt`` (%)
+     - Output ``ss_hot`` (dBm)
+   * - ``sizing``
+     - none
+     - 1.323
+     - +1.04, -0.85, +0.79
+     - 28.2
+     - 6.67
+   * - ``node_force``
+     - force PMOS next to ``n1``, ``series_force`` 5, ``ratio`` 2.5
+     - 1.293; ``out`` short of 90 % of ``vdd`` at ``ss_hot``
+     - -3.64, -13.4, -2.14
+     - 27.4
+     - 4.17
+   * - ``small_in``
+     - ``series_in`` 1, ``series_force`` 6, taper 5
+     - 1.289
+     - +5.91, +9.46, +3.67
+     - 28.8
+     - 7.63
+   * - ``taper5``
+     - force PMOS next to ``n1``, ``series_force`` 5, ``ratio`` 2, taper 5
+     - 1.289; ``out`` short of 90 % at ``ss_hot``
+     - -3.79, -13.0, -2.13
+     - 28.5
+     - 4.06
+   * - ``rail_wide``
+     - taper 5, ``ratio`` 4.25, ``series_in`` 1, ``series_force`` 8
+     - 1.291
+     - +1.61, -1.93, +1.08
+     - 28.1
+     - 6.44
+   * - ``node_t4.5``
+     - force PMOS next to ``n1``, taper 4.5, ``ratio`` 2.25, ``series_in`` 1.5, ``series_force`` 5
+     - 1.278
+     - +1.72, -0.35, +1.03
+     - 29.1
+     - 6.51
+   * - ``node_r2.0``
+     - as ``mend`` with ``ratio`` 2.0
+     - 1.277
+     - +1.66, +1.00, +0.98
+     - 29.3
+     - 6.65
+   * - ``node_r2.05``
+     - as ``mend`` with ``ratio`` 2.05
+     - 1.278
+     - +1.47, +0.06, +0.86
+     - 29.2
+     - 6.51
+   * - ``mend``
+     - force PMOS next to ``n1``, taper 4.5, ``ratio`` 2.1, ``series_in`` 1.5, ``series_force`` 6
+     - 1.278
+     - +1.28, -0.87, +0.72
+     - 29.1
+     - 6.38
+
+Before these runs, probe scripts that were not kept screened about 500 variants on the same bench at three corners: the force PMOS at ``vdd`` and next to ``n1``, taper 3 to 6, ``ratio`` 1.75 to 5, ``series_in`` 1 to 3, ``series_force`` 3 to 8, three stages with the force asserted low, gate lengths of 0.15 to 0.2 um, and an ideal resistor of 200 to 800 ohm in series with ``in``. With the force PMOS at ``vdd`` the worst pair stayed at 1.285 V or more, with the ``in`` PMOS at 1 finger a stage and a duty error of 3 to 8 % at ``ss_hot``, and at 1.304 V or more wherever the duty error was within 1 % at every corner. Three stages gave 1.286 V at best, longer gates were slower without lowering the crest, and 400 ohm at ``in`` cut the crest at ``ff_cold`` only from 63 to 45 mV while it moved the duty error by -2 to -4.5 %. Only the force PMOS next to ``n1`` brings the driver to 1.28 V: the ``in`` PMOS then sits at ``vdd`` and couples into ``mid``, and the wide force PMOS between ``mid`` and ``n1``, whose gate does not move, holds ``n1``. The price is the duty cycle. At 4 to 4.5 of taper, every knob moves the duty error at ``ss_hot`` three to four times as far as at ``tt`` (``ratio`` by 0.1 moves them by about -0.4 and -1.5 %), because at ``ss_hot`` the output only just reaches ``vdd`` in a half period, and a driver whose output falls short of 90 % of ``vdd`` at ``ss_hot`` fails its bench. No attempt holds the duty error within 1 % at every corner.
+
+The mend is ``mend``, which ``cells/drv_pa.tcl`` holds, as the script and ``tests/driver_stress.test`` check. It meets the stress bound with 2.2 mV to spare on its bench and in the amplifier, PAE at ``tt`` by 4.1 points, and the duty error at ``ss_hot`` and ``ff_cold``. The duty error at ``tt`` is +1.28 %, 0.28 % over the 1 % that the switch sizing left for the 40 samples of ``duty_err``, against +1.04 % for the switch sizing's driver in the same run. With the 0.38 % sigma of the lumped bench's samples, mean plus three sigma would reach about 2.4 % in the amplifier, past the 2 % of ``duty_err``. That is an estimate from the lumped load, and the ``duty`` bench (``valdrin:bench:duty``) will measure it. The study took 28.3 CPU-minutes and 4 min 4 s on eight cores, 56 to 67 CPU-seconds for each amplifier run.
+
+``tests/driver_stress.test`` holds the hand formula against the value that its terms give, 75 mV times 1 - exp(-2), and a crest long after the edge, refusals of a conductance of zero and a capacitance that is not a number, the hand deck's two copies of each device with the rails shared, a netlist without devices, the ratio's bound just past either end, the attempts' base against the switch sizing's driver, the committed driver against ``mend``, and the bounds of the verdict just past each limit, with a duty error of either sign, a corner without figures and a figure that is not a number.
 
 Capacitor bank
 --------------
@@ -1493,6 +1633,15 @@ A time written twice at a breakpoint keeps its later value. The script exits non
 
 ``tests/fft.test`` runs it on waveforms written by ``tests/cases/fft/make_cases.tcl``. A 1 V sine into 100 ohm reads 6.9897 dBm, the hand value, with the FFT and the average equal. A 1 V fundamental with a third harmonic of 0.1 V on an uneven time grid reads -20.0006 dBc and an FFT-to-average difference of -0.0432 dB, which is ``10 log(1 / 1.01)``. A window that covers only part of a file reads the waveform inside it, 64 and 1024 points a period agree within 0.01 dB, and each bad input above, with a file 1 % of a period short and one at 7.9 points a period beside passing files at the limits, fails. Copies of the script with the deliberate bugs of ``tests/faults/fft_half_amplitude.patch`` (the one-sided spectrum without its factor of 2) and ``tests/faults/fft_hd3_sense.patch`` (the fundamental over the third) read the sine 6.02 dB low and the third at +20.0 dBc, and the figures above refuse both.
 
+Stress monitor
+~~~~~~~~~~~~~~
+
+``bench/stress.tcl`` finds the largest voltage between any two terminals of any device over a window of a transient. It reads the netlist of cells that ``signoff`` hands a bench, follows every instance of those cells in the deck through the hierarchy, and lists each MOS transistor with drain, gate, source and bulk (the n-well of a PMOS), each ``cap_cmim`` with its plates and each ``rppd``, ``rsil`` and ``rhigh`` with its ends and body, on the sub-nets that the RC extraction gives each terminal. Extracted resistors and capacitors are wiring and are passed over, and any other element line fails the run, naming the line. Every pair of distinct nets of a device is measured once: the monitor saves exactly those nets before the deck's ``tran``, and after it takes the greatest of the absolute difference of each pair over the window that the deck names as ``stress_from`` and ``stress_to``. A deck that measures other nodes saves them itself.
+
+As a command bench (``tclsh bench/stress.tcl DECK``) it writes the deck with the header and the netlist into the run folder, runs ngspice there, passes on the deck's own figures, and prints ``vpeak_v`` with the device and the pair that set it and the ten worst pairs. In that list the sub-nets of one extracted net, and one pair in instances of a cell side by side on the same outer nets, take one place. A study deck that instantiates several cells carries the monitor's lines itself, from the netlists of ``signoff extract``, and its post reads the peaks from the run folder (``stress::folder``). The run fails when a file is missing, a line is unparsed, ngspice reports an error or a failed measurement, or a pair has no peak.
+
+``tests/stress.test`` runs the monitor on stand-in models made of resistors, with nets driven by sources of known waveform: sines of 0.8 and 0.5 V in antiphase across a capacitor read 1.3 V within 1 mV and name that device and pair, two devices with peaks of 1.2 and 1.3 V give the greater in both orders of the netlist, pulses outside the window are not counted, nested cells map their ports to the parent's nets and ground reads 0, an RC-extracted netlist with continuation lines is read with its wiring passed over, and the deck's own figures pass through. A missing netlist or header, a diode, an instance of an unknown model, a deck without its window, a measurement on a missing node and a deck without devices each fail, and the reader of the peaks refuses a missing, garbled or doubled line.
+
 Retune picker
 ~~~~~~~~~~~~~
 
@@ -1600,7 +1749,7 @@ No point at 420 um reaches 8 dBm at ``tt``: the best is 7.93 dBm with its centre
 Decision
 ~~~~~~~~
 
-The switch is 560 um a device: seven slices of 8 fingers of 10 um by 0.13 um in each branch, with a tank inductor of 14 nH and 0.06 pF added at the nominal point. The branch driver is ``drv_pa`` (``cells/drv_pa.tcl``, ``spice/drv_pa.spice``): two stages, taper 4, a final inverter of 32 um NMOS (8 fingers of 4 um in two rows) and 96 um PMOS (``ratio`` 3.0), and a first-stage NOR of 8 um NMOS with a 48 um ``in`` PMOS (``series_in`` 2) and a 72 um force PMOS at ``vdd`` (``series_force`` 3). Its area is 751 um2, against 1521 um2 for ``drv_ref``, and its extracted netlist holds 30 transistors against 230. The stage count was not swept: the generator allows 1 to 8, one stage would leave the LO to charge the switch gates, and each stage more adds its own capacitance to the driver's supply. ``make`` builds ``drv_pa`` and runs the ring check on it, and one run of ``signoff``'s DRC and LVS on it alone, in a configuration of that cell only that was not kept, passed. It is signed off with the amplifier.
+The switch is 560 um a device: seven slices of 8 fingers of 10 um by 0.13 um in each branch, with a tank inductor of 14 nH and 0.06 pF added at the nominal point. The branch driver is ``drv_pa`` (``cells/drv_pa.tcl``, ``spice/drv_pa.spice``): two stages, taper 4, a final inverter of 32 um NMOS (8 fingers of 4 um in two rows) and 96 um PMOS (``ratio`` 3.0), and a first-stage NOR of 8 um NMOS with a 48 um ``in`` PMOS (``series_in`` 2) and a 72 um force PMOS at ``vdd`` (``series_force`` 3). Its area is 751 um2, against 1521 um2 for ``drv_ref``, and its extracted netlist holds 30 transistors against 230. The stage count was not swept: the generator allows 1 to 8, one stage would leave the LO to charge the switch gates, and each stage more adds its own capacitance to the driver's supply. The driver stress study later mended ``drv_pa`` for the stress row (Amplifier's driver), and ``cells/drv_pa.tcl`` now holds the mend, which ``signoff/rflib.toml`` signs off with its own bench. The figures of this section and of the operating point's sweeps are those of the switch sizing's driver.
 
 .. list-table:: The chosen point with ``drv_pa`` extracted too (``tclsh study/switch_sizing.tcl``, 2026-12-22)
    :header-rows: 1

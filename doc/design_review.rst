@@ -27,7 +27,7 @@ Findings of the design review
      - serious
      - ``rppd`` divider bias with a ripple budget 50 mV under 1.3 V; driver overshoot under 30 mV; every driver device in the stress monitor.
      - ``stress`` and ``modes`` at ``ff_cold`` reporting cascode gate, filter capacitor and driver pairs; a bench copy biased at ``vdd`` with 1 pF per slice must fail ``vpeak``. The driver's own part: bench ``driver`` in ``signoff/rflib.toml`` prints ``overshoot_mv`` over every node of ``drv_ref`` at every corner, held to 30 mV by the project row ``driver_overshoot``.
-     - open. ``stress`` and ``modes`` are not built. ``drv_ref`` overshoots by 58.6, 70.1 and 44.9 mV at ``tt``, ``ss_hot`` and ``ff_cold`` (``signoff run signoff/rflib.toml``, 2026-12-22), so ``driver_overshoot`` is listed. With the LO running every node stays within 30 mV of its rail (at most 30 mV, on ``n1`` at ``ff_cold``). The excess comes from the force edge on ``mid`` and from the LO under force on ``n1``; the three attempts are in ``doc/design.rst`` (Driver, Overshoot).
+     - open. ``stress`` and ``modes`` are not built. The amplifier's own driver is judged over every device pair: ``drv_pa`` in ``signoff/rflib.toml`` with its bench ``bench/drv_pa.sp`` under the stress monitor, rows ``drv_pa_vpeak`` (1.28 V) and ``drv_pa_overshoot`` (20 mV) met at every corner, 1.278 V and 15.3 mV at ``ff_cold`` (``signoff sim signoff/rflib.toml drv_pa``, 2026-12-23; review R15). ``drv_ref`` overshoots by 58.6, 70.1 and 44.9 mV at ``tt``, ``ss_hot`` and ``ff_cold`` (``signoff run signoff/rflib.toml``, 2026-12-22), so ``driver_overshoot`` is listed. With the LO running every node stays within 30 mV of its rail (at most 30 mV, on ``n1`` at ``ff_cold``). The excess comes from the force edge on ``mid`` and from the LO under force on ``n1``; the three attempts are in ``doc/design.rst`` (Driver, Overshoot).
    * - R3
      - Device capacitance of about 1 pF per drain leaves only 0.2 pF of tank budget at a loaded Q of 2, and a disabled bank bit keeps at least half its capacitance.
      - serious

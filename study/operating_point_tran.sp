@@ -51,10 +51,14 @@ Xn7 dn gn cascode mn 0 0 stack_560
 
 .control
 set num_threads=1
+save v(vpa) i(vpa) v(drive) i(vdrive) v(lop) i(vlop) v(lon) i(vlon)
+save v(gp) v(gn) v(dp) v(dn) i(vsensep) i(vsensen) v(outp) v(outn)
 let period = 1 / 2.45e9
 let window_periods = 8
 let window_start = 12 * period
 let finish = window_start + window_periods * period
+let stress_from = window_start
+let stress_to = finish
 * echo gives six digits, so the run goes on 1 ps past the window
 let stop = finish + 1e-12
 tran 1p $&stop

@@ -226,23 +226,33 @@ proc sweeps {mode list parallel} {
     return [sweep_batch $mode $jobs $parallel [expr {max(1, 8 / $parallel)}] ctank]
 }
 
+# what a deck is made of: the deck itself, or the deck before the stress
+# monitor's lines, which follow from it and the cells and name sub-nets that
+# differ from one extraction to the next
+proc deck_stamp {path} {
+    if {[file exists $path.base]} {
+        return [list [read_text $path.base] stress]
+    }
+    return [read_text $path]
+}
+
 # the bench tran of each job, a deck over its corners and a grid of one
-# parameter in a folder of its own, run `parallel` at a time with `cores`
-# runs at once each; returns each job's figures by corner and value, in
-# order. With reuse, a job whose deck, corners, grid and extra stamp are
+# parameter in a folder of its own, with options of signoff sim of its own,
+# run `parallel` at a time with `cores` runs at once each; returns each
+# job's figures by corner and value, in order. With reuse, a job whose deck, corners, grid and extra stamp are
 # those of its last run is read again rather than run again
 proc sweep_batch {mode jobs parallel cores swept} {
     set commands {}
     set reads {}
     foreach job $jobs {
-        lassign $job name out deck corners grid extra
-        set stamp [list [read_text [file join $::root $deck]] $corners $grid {*}$extra]
+        lassign $job name out deck corners grid extra options
+        set stamp [list [deck_stamp [file join $::root $deck]] $corners $grid {*}$extra]
         set stamp_file [file join $::root $out stamp]
         lappend reads [list $name $out $corners $grid $stamp $stamp_file]
         if {$::reuse && [file exists $stamp_file] && [read_text $stamp_file] eq $stamp} {
             continue
         }
-        set command [sim_command $mode tran $out [join $corners ,] $cores -D tran_deck=$deck --at $swept=[join $grid ,]]
+        set command [sim_command $mode tran $out [join $corners ,] $cores -D tran_deck=$deck {*}$options --at $swept=[join $grid ,]]
         lappend commands "[join $command] > [file join $::work $name.out] 2>&1"
     }
     if {[llength $commands]} {

@@ -149,7 +149,7 @@ test feed-missing "a run without its mean drain is refused" -body {
 # the bank's bit inputs from the code: code 18 is b1 and b4
 test bits-code "the bank's bit sources decode code 18 as b1 and b4 at vdd" -body {
     set path [file join [scratch operating-point-bits] bits.sp]
-    set lines [lrange [split [string trim $::bank_lines] \n] 2 end]
+    set lines [lrange [split [string trim $::bank_lines] \n] 1 end]
     write_text $path [join [list "* bits" ".param vdd=1.2 code=18" {*}$lines ".control" "op" \
         "echo \"bits = \$&v(b0) \$&v(b1) \$&v(b2) \$&v(b3) \$&v(b4)\"" ".endc" ".end"] \n]
     regexp -line {^bits = (.*)$} [bench_deck $path bits {}] -> bits
@@ -161,6 +161,86 @@ test deck-bank "the bank takes the ideal capacitor's place, with five bit source
     list [regexp -line {^Ctank } $text] [regexp -line {^Xbank outp outn b0 b1 b2 b3 b4 0 bank_pa$} $text] \
         [regexp -all -line {^Vb[0-4] b[0-4] 0 } $text]
 } -result {0 1 5}
+
+test deck-nominal "the bank's code is the committed nominal code" -body {
+    set text [read_text [file join $root [op_deck nominal {bank 1}]]]
+    list [regexp -all -line {^\.param code=} $text] \
+        [regexp -line "^\\.param code=[nominal_code [file join $root bench nominal_code.spice]]\$" $text]
+} -result {1 1}
+
+test nominal-read "the nominal code file's one code is read" -body {
+    set path [file join [scratch operating-point-nominal] code.spice]
+    write_nominal $path 21
+    nominal_code $path
+} -result 21
+
+test nominal-twice "a file that sets the code twice is refused" -body {
+    set path [file join [scratch operating-point-nominal-twice] code.spice]
+    write_text $path ".param code=18\n.param code=19\n"
+    nominal_code $path
+} -returnCodes error -match glob -result {*sets the code 2 times, not once}
+
+test nominal-none "a file that sets no code is refused" -body {
+    set path [file join [scratch operating-point-nominal-none] code.spice]
+    write_text $path "* nothing\n"
+    nominal_code $path
+} -returnCodes error -match glob -result {*sets the code 0 times, not once}
+
+test nominal-past "code 32 is refused, and 31 is read" -body {
+    set path [file join [scratch operating-point-nominal-past] code.spice]
+    write_text $path ".param code=32\n"
+    set status [catch {nominal_code $path} message]
+    write_text $path ".param code=31\n"
+    list $status [string match {*'32' is not a code of the bank} $message] [nominal_code $path]
+} -result {1 1 31}
+
+test nominal-garbled "a code that is not a whole number is refused" -body {
+    set path [file join [scratch operating-point-nominal-garbled] code.spice]
+    write_text $path ".param code=1e1\n"
+    nominal_code $path
+} -returnCodes error -match glob -result {*'1e1' is not a code of the bank}
+
+test nominal-missing "a missing nominal code file is refused" -body {
+    nominal_code [file join [scratch operating-point-nominal-missing] code.spice]
+} -returnCodes error -match glob -result {*no such file}
+
+test near-middle "three codes either side of 18" -body {
+    near_codes 18 3
+} -result {15 16 17 18 19 20 21}
+
+test near-ends "the codes stop at either end of the bank" -body {
+    list [near_codes 1 3] [near_codes 30 3]
+} -result {{0 1 2 3 4} {27 28 29 30 31}}
+
+test beyond-low "a pick at the lowest code run asks for the codes below it, down to code 0" -body {
+    list [beyond 15 {15 16 17 18 19 20 21} 3] [beyond 1 {1 2 3} 3] [beyond 0 {0 1 2} 3]
+} -result {{12 13 14} 0 {}}
+
+test beyond-none "no pick asks for the codes above the highest run, up to code 31" -body {
+    list [beyond "" {15 16 17 18 19 20 21} 3] [beyond "" {28 29 30} 3] [beyond "" {29 30 31} 3]
+} -result {{22 23 24} 31 {}}
+
+test beyond-inside "a pick above the lowest code run asks for nothing, at either end" -body {
+    list [beyond 16 {15 16 17 18 19 20 21} 3] [beyond 21 {15 16 17 18 19 20 21} 3]
+} -result {{} {}}
+
+test deck-stamp "a deck with the monitor's lines is stamped by the deck it was made from" -body {
+    set folder [scratch operating-point-stamp]
+    write_text [file join $folder plain.sp] "plain\n"
+    write_text [file join $folder lines.sp] "with lines\n"
+    write_text [file join $folder lines.sp.base] "made from\n"
+    list [deck_stamp [file join $folder plain.sp]] [deck_stamp [file join $folder lines.sp]]
+} -result [list "plain\n" [list "made from\n" stress]]
+
+test deck-driver "the driver key names the cell of both branch drivers" -body {
+    set text [read_text [file join $root [op_deck driven {driver drv_try}]]]
+    list [regexp -all -line {^Xdrv[pn] .* drv_try$} $text] [regexp -all -line {^Xdrv[pn] .* drv_pa$} $text]
+} -result {2 0}
+
+test deck-stress-window "the deck names the stress monitor's window, the measured window itself" -body {
+    set text [read_text $::template]
+    list [regexp -line {^let stress_from = window_start$} $text] [regexp -line {^let stress_to = finish$} $text]
+} -result {1 1}
 
 test deck-feed-rppd "the feed resistors become rppd of the given width" -body {
     set text [read_text [file join $root [op_deck fed {feed 60}]]]

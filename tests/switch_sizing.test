@@ -281,16 +281,18 @@ test driver-netlist "the netlist holds the plan's devices" -body {
         [regexp -all -line {^X[NP]\d+ n1 (in|force) } $text] [regexp -line {^XP\d+ mid force vdd vdd } $text]
 } -result {1 1 3 1}
 
-# the committed driver is the study's decision, and another is refused
+# the committed driver is the study's decision as the driver stress study
+# mended it, and another is refused
 set chosen [driver_parameters 560 {taper 4.0 ratio 3.0 series_in 2.0 w 4.0}]
+set mended [dict merge $chosen {taper 4.5 ratio 2.1 force_position output series_in 1.5 series_force 6.0}]
 
-test driver-cell "cells/drv_pa.tcl holds the chosen driver" -body {
-    check_driver_cell $chosen
+test driver-cell "cells/drv_pa.tcl holds the chosen driver with its mend" -body {
+    check_driver_cell $mended
 } -result {}
 
 test driver-cell-other "a chosen driver that cells/drv_pa.tcl does not hold is refused" -body {
-    check_driver_cell [dict replace $chosen ratio 2.5]
-} -returnCodes error -result {cells/drv_pa.tcl has ratio 3.0, the chosen driver 2.5}
+    check_driver_cell [dict replace $mended ratio 2.5]
+} -returnCodes error -result {cells/drv_pa.tcl has ratio 2.1, the chosen driver 2.5}
 
 test driver-width "a width that is not seven slices of whole fingers is refused" -body {
     driver_parameters 710

@@ -48,7 +48,7 @@ The times are from one fresh clone each with an empty `HOME`, the three commands
 | `lib/` | Magic Tcl generators, one primitive per file, the shared drawing helpers, the build script and the ring check |
 | `cells/` | one parameter file per built cell, naming its generator |
 | `spice/` | hand-written SPICE netlist of each cell |
-| `bench/` | ngspice decks, the lumped inductor model and the FFT post-processing |
+| `bench/` | ngspice decks, the lumped inductor model, the FFT post-processing, the device stress monitor and the bank's nominal code |
 | `study/` | studies outside CI, with the tables that their scripts generate |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | tcltest suites, `cases/`, `fixtures/`, `faults/` and `misses` |
