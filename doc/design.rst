@@ -2082,6 +2082,82 @@ The study's measurements have tests in ``tests/operating_point.test``: the cross
 
 The whole study took 563.2 CPU-minutes and 82 min of wall time (``tclsh study/operating_point.tcl`` under ``/usr/bin/time``, 2026-12-22, every run made, with a ``.ci/run`` and a few probes on the machine at the same time). The runs with the bank took 5 to 7 CPU-minutes each (``study/operating_point.txt``), against 51 to 114 CPU-seconds with the ideal capacitor: the RC-extracted bank holds most of the netlist. A ``tran`` run of the amplifier with the bank extracted is therefore over the 3 CPU-minutes that the budget allows it (architecture, Budgets), and the amplifier's bench must cut its length or its netlist (review R6).
 
+Recheck with the mended driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures above were taken with the switch sizing's driver and judged the drain alone. ``tclsh study/operating_point.tcl recheck`` runs the chosen point again with the mended ``drv_pa`` (Amplifier's driver) at the three corners over the codes within three of the committed nominal code, with the stress monitor on every device of the deck: 2614 pairs of the fourteen stacks, both drivers and ``bank_pa``. The retune rule then takes its peak bound on the worst pair at ``ff_cold`` rather than on the drain. A pick at the lowest code run, or no pick, may lie beyond the codes run, so the codes below or above are run in turn until the pick lies inside them. The study's configuration simulates the netlists from which the deck's lines were written (``-D CELL_netlist``), because Magic numbers the bank's sub-nets differently from one extraction to the next. The nominal code is read from ``bench/nominal_code.spice``, which the study writes, and every deck with the bank takes its code from there unless a sweep sets it.
+
+Codes 15 to 21 around code 18 were run first. The pick was code 15, the lowest, so codes 12 to 14 were run as well. The pick is code 14, and ``bench/nominal_code.spice`` now holds it: code 13 reads 1.3012 V at ``ff_cold``. The mended driver moves the duty error and with it the drain peak, which at code 18 is 1.294 V against 1.299 V before, so the retune's pick falls by four codes. Code 14 keeps four codes to the bottom of the bank, the least that the study allows for the wiring estimate.
+
+.. list-table:: The chosen point with the mended ``drv_pa`` at code 14 (``tclsh study/operating_point.tcl recheck``, 2026-12-23)
+   :header-rows: 1
+
+   * - Figure
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+     - Row
+   * - Output (dBm)
+     - 8.293
+     - 6.607
+     - 9.180
+     - ``pout_typ`` at least 8 at ``tt``; ``pout`` at least 6
+   * - Drain efficiency (%)
+     - 48.19
+     - 44.26
+     - 50.06
+     - ``drain_eff`` at least 35
+   * - PAE (%)
+     - 29.76
+     - 27.87
+     - 30.43
+     - ``pae`` at least 25, stretch
+   * - FFT less average (dB)
+     - -0.041
+     - -0.060
+     - -0.032
+     - ``pout_agreement`` within 0.2
+   * - Drain peak (V)
+     - 1.1725
+     - 1.0100
+     - 1.2998
+     -
+   * - Worst pair of the deck (V)
+     - 1.2152
+     - 1.1484
+     - 1.2997
+     - ``vpeak`` at most 1.3
+   * - Worst pair of the drivers (V)
+     - 1.2119
+     - 1.1477
+     - 1.2777
+     - ``drv_pa_vpeak`` at most 1.28 on its own bench
+   * - Duty error at the switch gates (%)
+     - +1.28
+     - -0.88
+     - +0.71
+     - ``duty_err`` within 2 at three sigma of 40 samples
+
+At ``tt`` and ``ss_hot`` the worst pair is a bank unit switch, its bit line at ``vdd`` against its node pulled below ``vss`` by the drain. At ``ff_cold`` it is the cascode's drain against the substrate, and the bank's unit capacitors come next, 1.4 mV below. The ten worst pairs at ``ff_cold``, with the seven slices of a branch and the sub-nets of an extracted net counted once:
+
+.. list-table:: The ten worst pairs at ``ff_cold``, code 14
+   :header-rows: 1
+
+   * - Rank
+     - Device
+     - Pair
+     - Peak (V)
+   * - 1
+     - cascode of the ``n`` branch's slices (``xn1.x1``)
+     - drain to bulk
+     - 1.2997
+   * - 2 to 10
+     - nine unit capacitors of ``bank_pa`` (``xbank.x98``, ``x14``, ``x216``, ``x200``, ``x82``, ``x128``, ``x134``, ``x139``, ``x223``)
+     - drain plate to unit node
+     - 1.2983
+
+The margins at code 14 are 0.293 dB on ``pout_typ``, 0.607 dB on ``pout`` at ``ss_hot``, 13.2 points on ``drain_eff``, 0.14 dB on the agreement and 0.3 mV on ``vpeak`` at ``ff_cold``, one code being 1.4 mV. The drivers keep 2.3 mV to their own 1.28 V and 22 mV to ``vpeak``, and do not move with the code. Against the switch sizing's driver at code 18 the ``tt`` output is 0.049 dB lower, PAE 1.0 point higher and the drivers draw 8.4 mW against 9.0 mW (ideal-capacitor runs of the driver stress study). The duty error at ``tt`` is +1.27 to +1.30 % over codes 12 to 21, past the 1 % left for the 40 samples, and is the figure that the ``duty`` bench must face. The recheck took 220.6 CPU-minutes and 37 min 50 s on eight cores, 389 to 481 CPU-seconds a run, for 30 runs.
+
 Test runner
 -----------
 
@@ -2138,6 +2214,15 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - ``tclsh study/operating_point.tcl``, every run made, outside CI, with a ``.ci/run`` and probes on the machine
      - 563.2
      - 82 min 7 s
+   * - ``tclsh study/driver_stress.tcl``, nine attempts at three corners on the driver's bench and in the amplifier, outside CI, 2026-12-23
+     - 28.3
+     - 4 min 4 s
+   * - ``tclsh study/operating_point.tcl recheck``, 30 runs with ``bank_pa`` and the stress monitor, outside CI, 2026-12-23
+     - 220.6
+     - 37 min 50 s
+   * - ``signoff sim signoff/rflib.toml drv_pa``, three corners and 40 samples, 2026-12-23, with the recheck on the machine
+     - 1.8
+     - 1 min 17 s
    * - ``signoff sim signoff/rflib.toml capbank_pa``, three corners
      - 6.8
      - 3 min 29 s

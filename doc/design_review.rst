@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the design review of the architecture has a row in the first table, with the test or run that covers it and its status. The findings of the later review of the sequencer are in the second table, in the same form. A finding is open until its test or run exists and passes. The last table holds the cases of a second review of the plan, which were found by reading and were checked against the plan by the study or arithmetic named in each row. The sequencer was added to the plan because of these cases.
+Each finding of the design review of the architecture has a row in the first table, with the test or run that covers it and its status. The findings of the later reviews of the sequencer and of the operating point are in the second and third tables, in the same form. A finding is open until its test or run exists and passes. The last table holds the cases of a second review of the plan, which were found by reading and were checked against the plan by the study or arithmetic named in each row. The sequencer was added to the plan because of these cases.
 
 Findings of the design review
 -----------------------------
@@ -33,13 +33,13 @@ Findings of the design review
      - serious
      - Budget written as device, wiring, fixed part and bank at mid code against QL times 0.65 pF; bank sized on its off-state ratio.
      - Drain large-signal charge against width; ``capbank`` bench comparing the off bit with ``Cu/2``; retune showing the extracted resonance inside the bank's range. Run: ``study/drain_charge.tcl`` (charge of the off stack over its swing, RC-extracted, three corners, with a hand value from the kit's terms), ``study/bank_pa.tcl`` (five candidate banks), benches ``capbank`` and ``capbank_pa`` in ``signoff/rflib.toml``, and ``study/operating_point.tcl`` (budget and the 32-code sweep of the amplifier with ``bank_pa`` extracted).
-     - open. The bank's part and the charge bench are done; the budget is written but over the plan's bound, and the retune on the amplifier's extracted layout is not built (``valdrin:script:retune``). The off drain of 560 um takes 974.8 fF at ``tt`` over a 1.2 V swing (1.74 fF/um, 0.918 of the hand value), against about 1.0 fF/um small-signal. ``bank_pa`` (2.6 um units) spans 290 to 396 fF at ``tt`` with an off-over-on ratio of 0.72 and meets every bank row at every corner. At 10.5 nH and 6.5 nH the devices fit inside the 1051 fF that resonates (loaded Q 1.618), and devices, 23.8 fF of estimated wiring and the bank at mid code add to 1.28 times it, because the peak bound tunes the tank below the carrier. The retune's pick on the netlist of extracted cells with estimated wiring is code 18 of 32, with 18 codes below and 13 above (``tclsh study/operating_point.tcl``, 2026-12-22). The shunt bank does not move the phase of the differential fundamental (-15.5 to -16.4 degrees over the codes), as its off state predicts, so the bank brackets the retune's pick rather than a phase resonance (doc/design.rst, Operating point).
+     - open. The bank's part and the charge bench are done; the budget is written but over the plan's bound, and the retune on the amplifier's extracted layout is not built (``valdrin:script:retune``). The off drain of 560 um takes 974.8 fF at ``tt`` over a 1.2 V swing (1.74 fF/um, 0.918 of the hand value), against about 1.0 fF/um small-signal. ``bank_pa`` (2.6 um units) spans 290 to 396 fF at ``tt`` with an off-over-on ratio of 0.72 and meets every bank row at every corner. At 10.5 nH and 6.5 nH the devices fit inside the 1051 fF that resonates (loaded Q 1.618), and devices, 23.8 fF of estimated wiring and the bank at mid code add to 1.28 times it, because the peak bound tunes the tank below the carrier. The retune's pick on the netlist of extracted cells with estimated wiring is code 18 of 32, with 18 codes below and 13 above (``tclsh study/operating_point.tcl``, 2026-12-22). With the mended ``drv_pa`` and the bound on the worst device pair it is code 14, with 14 codes below and 17 above (``tclsh study/operating_point.tcl recheck``, 2026-12-23). The shunt bank does not move the phase of the differential fundamental (-15.5 to -16.4 degrees over the codes), as its off state predicts, so the bank brackets the retune's pick rather than a phase resonance (doc/design.rst, Operating point).
    * - R4
      - The most efficient code had the highest drain peak (1.325 V at ``tt``, 1.396 V at ``ff_cold``).
      - serious
      - The picker keeps the most efficient code among those meeting the power floor, the corner's peak bound and the FFT agreement.
      - Picker test in which the most efficient code breaks the peak bound, values in both orders; the sizing study prints ``tt`` power beside ``ff_cold`` peak.
-     - open: the retune on the amplifier's extracted layout is not built (``valdrin:script:retune``). The decision on the cascode's well is made: the operating-point study (``tclsh study/operating_point.tcl``, 2026-12-22, doc/design.rst, Operating point) picks code 18 of ``bank_pa`` with the retune rule, where the ``tt`` output is 8.342 dBm, 0.342 dB over its floor, with the ``ff_cold`` peak at 1.299 V, so the substrate cascode is kept. The picker is built (``bench/picker.tcl``, shared by the retune and the sizing study). The switch sizing study (``tclsh study/switch_sizing.tcl``, 2026-12-22, doc/design.rst, Switch sizing) picks each width's added capacitance with it and prints the ``tt`` output beside the ``ff_cold`` drain peak at every point; at 560 um the most efficient point of the grid, 0.02 pF, reads 1.327 V at ``ff_cold`` and the pick is 0.10 pF at 1.290 V. At the chosen point, with the extracted driver, ``tt`` reads 8.122 dBm and ``ff_cold`` 1.294 V. ``tests/switch_sizing.test`` also holds a case in which the most efficient point fails the agreement at ``ss_hot`` only and is passed over. ``tests/picker.test`` holds the case in which the most efficient code breaks the peak bound, with the codes in both orders, a case just past each limit, and fields such as ``067`` and ``0x10``, which must be read as decimal or refused. It also applies the planted ``retune_worst`` patch and catches it.
+     - open: the retune on the amplifier's extracted layout is not built (``valdrin:script:retune``). The decision on the cascode's well is made: the operating-point study (``tclsh study/operating_point.tcl``, 2026-12-22, doc/design.rst, Operating point) picks code 18 of ``bank_pa`` with the retune rule, where the ``tt`` output is 8.342 dBm, 0.342 dB over its floor, with the ``ff_cold`` peak at 1.299 V, so the substrate cascode is kept. Its recheck with the mended ``drv_pa`` takes the picker's peak bound on the worst pair of every device of the deck (stacks, drivers and bank, 2614 pairs) rather than on the drain, and picks code 14: 8.293 dBm at ``tt``, 0.293 dB over its floor, with the worst pair at ``ff_cold`` 1.2997 V (``tclsh study/operating_point.tcl recheck``, 2026-12-23, doc/design.rst, Recheck with the mended driver). The picker is built (``bench/picker.tcl``, shared by the retune and the sizing study). The switch sizing study (``tclsh study/switch_sizing.tcl``, 2026-12-22, doc/design.rst, Switch sizing) picks each width's added capacitance with it and prints the ``tt`` output beside the ``ff_cold`` drain peak at every point; at 560 um the most efficient point of the grid, 0.02 pF, reads 1.327 V at ``ff_cold`` and the pick is 0.10 pF at 1.290 V. At the chosen point, with the extracted driver, ``tt`` reads 8.122 dBm and ``ff_cold`` 1.294 V. ``tests/switch_sizing.test`` also holds a case in which the most efficient point fails the agreement at ``ss_hot`` only and is passed over. ``tests/picker.test`` holds the case in which the most efficient code breaks the peak bound, with the codes in both orders, a case just past each limit, and fields such as ``067`` and ``0x10``, which must be read as decimal or refused. It also applies the planted ``retune_worst`` patch and catches it.
    * - R5
      - With the choke's DC resistance at zero the typical drain peak rose from 1.21 V to 1.67 V.
      - serious
@@ -114,6 +114,62 @@ Findings of the review of the sequencer
      - The zero-count term of ``idle`` is deglitched by about 200 ps. ``pd`` is not deglitched.
      - ``modes`` changes the count from 4 to 3 with 50 ps of skew between the bits and requires that ``force`` never sets.
      - open: the sequencer and ``modes`` are not built (``valdrin:cell:sequencer``, ``valdrin:bench:modes``).
+
+Findings of the review of the operating point
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 25 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R15
+     - At the chosen point the study judged the drain alone, 1.299 V at ``ff_cold``, while the first stage of ``drv_pa`` put 1.320 V between ``n1`` and ``vss``, crest in the middle of the LO's 40 ps rising edge.
+     - serious
+     - The amplifier's drivers stay within 20 mV of their rails at ``ff_cold``, inner nodes included, under the 40 ps LO edge; ``drv_pa`` is signed off in ``rflib`` with a stress row over every device pair, and the operating point's peak bound is taken on the worst pair of the whole deck.
+     - ``drv_pa_vpeak`` in ``signoff/rflib.toml`` at every corner; ``study/driver_stress.tcl`` with its attempts and the hand value of the crest; ``tclsh study/operating_point.tcl recheck``, the chosen point over the codes near the nominal one at three corners with the ten worst pairs at ``ff_cold``.
+     - met for the driver and the study: ``drv_pa_vpeak`` reads 1.212, 1.148 and 1.278 V at ``tt``, ``ss_hot`` and ``ff_cold`` on the mended driver (force PMOS next to ``n1``, ``signoff sim signoff/rflib.toml drv_pa``, 2026-12-23), and 1.278 V in the amplifier. The crest's hand value is 77.1 mV against 63.0 mV measured on the old driver (ratio 0.82, bound 0.67 to 1.5). With the bound on the worst pair of the deck the retune's pick moves from code 18 to code 14: 8.293 dBm at ``tt``, worst pair 1.2997 V at ``ff_cold`` (cascode drain to bulk, then the bank's unit capacitors at 1.2983 V), ``tclsh study/operating_point.tcl recheck``, 2026-12-23. The cost is the duty cycle: +1.28 % at ``tt`` in the amplifier and a sigma of 0.38 % on the lumped bench, so ``drv_pa_duty`` is listed, and no attempt of nine held the duty error within 1 % at every corner (doc/design.rst, Driver stress). ``stress`` on the amplifier's own netlist is not built (``valdrin:bench:stress``).
+   * - R16
+     - Every code lies below resonance and the bank moves the load voltage's phase by under 1 degree, so a ranking of codes by resonance puts first the codes that break the peak bound at ``ff_cold``.
+     - serious
+     - The retune bisects the 32 codes on the ``ff_cold`` transient for the lowest-capacitance code whose worst device pair meets its bound, and ends with a figure when none does.
+     - The retune's tests on stand-in figures: a bound crossed between two codes in either order, no code meeting it, a garbled run.
+     - open: the retune is not built (``valdrin:script:retune``). The recheck of the operating point already takes its bound on the worst pair of the deck and runs the codes beyond its own when its pick lies at their end.
+   * - R17
+     - With bit 1 cut the output moves under 0.12 dB, inside ``retune_shift``; with bit 4 cut no code meets the peak bound, so a retune that stops on an error is a crash, and a differential bank-step row sees ``Cu/2`` at every code.
+     - serious
+     - The patch cuts bit 4, a second entry holds the macro's bank steps single-ended by its own AC bench to 0.5 LSB, and the ``retune_shift`` entry stays listed if it is not caught.
+     - Both entries in ``signoff/cmcd_pa.toml`` with the layout; the clean macro passes the bank-step row.
+     - open: the amplifier's layout, the retune and the fault are not built (``valdrin:fault:bank_bit_open``).
+   * - R18
+     - One extracted transient of the chosen point takes 4.6 to 5.8 CPU-minutes, and the plan's count left out ``duty``, ``pdown`` and the modes sequence; on two cores the specification's 60 minutes allow about 110 CPU-minutes for all of CI.
+     - serious
+     - The amplifier's sign-off gets 80 CPU-minutes with its faults and one transient 1.5; the bank's ground is drawn for a light extraction, runs start settled, ``modes`` runs by group of events, KLU with a looser ``reltol``.
+     - Each bench's cost on the extracted netlist in ``doc/design.rst``, the count kept against the budget, and ``.ci/run`` timed pinned to two cores.
+     - open: the amplifier's benches are not built. With the stress monitor's saves, one 20-period run of the chosen point with ``bank_pa`` extracted took 389 to 481 CPU-seconds (``study/operating_point_recheck.txt``).
+   * - R19
+     - A transceiver keeps its LO running while the amplifier is down; two toggling femtofarads in the LO-presence detector draw more than the 5 uA row, which the plan measured with the LO static.
+     - serious
+     - ``pd`` gates the LO-presence detector and every LO input stage that could toggle; ``pdown`` runs with the LO static at both levels and running.
+     - ``pdown`` prints the largest of the three as ``idd_ua``.
+     - open: ``pdown`` and the sequencer are not built (``valdrin:bench:pdown``, ``valdrin:cell:sequencer``).
+   * - R20
+     - The sizing quoted a loaded Q from ``RL / (w0 (Lt || 2 Lc))`` and the budget from ``RL / (w0 (Lt || Lc))``, and the widths were compared at unequal detuning.
+     - moderate
+     - One definition, ``RL / (w0 (Lt || Lc))``; 420 and 700 um run again by the operating point's method beside 560 um.
+     - The table of the three widths at equal tuning in ``doc/design.rst``.
+     - open: not done yet.
+   * - R21
+     - 110 of the 182 fC of the drain-charge hand value scale with the midpoint voltage measured in the same run, so a cascode gate wrongly at ``vdd`` keeps the ratio inside its bounds.
+     - moderate
+     - The midpoint is taken from the bias less the cascode's threshold with body effect, independently of the run.
+     - A deck with the cascode gate at ``vdd`` fails the ratio.
+     - open: not done yet.
 
 Cases of the second review
 --------------------------

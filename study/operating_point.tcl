@@ -400,7 +400,7 @@ proc recheck {} {
     set batch $codes
     set job 0
     while {[llength $batch]} {
-        set out build/signoff/operating_point.recheck[expr {$job ? ".$job" : ""}]
+        set out build/signoff/operating_point.recheck[expr {$job ? "_$job" : ""}]
         set found [lindex [sweep_batch rc [list [list recheck$job $out $deck {tt ss_hot ff_cold} $batch [list [sources]] $options]] \
             1 8 code] 0]
         dict for {corner runs} $found {
