@@ -439,11 +439,7 @@ proc recheck {} {
         lappend failures "no code meets the retune rule"
     } else {
         lappend lines "" "pick by the retune rule with the peak bound on the worst pair at ff_cold: code $pick (nominal code was $nominal)"
-        if {[catch {inside_bank $pick $::end_margin} message]} {
-            lappend failures $message
-        } else {
-            write_nominal $::nominal_file $pick
-        }
+        lappend failures {*}[commit_nominal $pick]
     }
     foreach code [lsort -unique -integer [list $nominal {*}[expr {$pick eq "" ? "" : $pick}]]] {
         set label "$code.0"
@@ -460,6 +456,16 @@ proc recheck {} {
     if {[llength $failures]} {
         error [join $failures \n]
     }
+}
+
+# the nominal code written for every bench once it keeps the margin from
+# both ends of the bank; returns the failure otherwise
+proc commit_nominal {code} {
+    if {[catch {inside_bank $code $::end_margin} message]} {
+        return [list $message]
+    }
+    write_nominal $::nominal_file $code
+    return {}
 }
 
 # a code that keeps the margin from both ends of the bank
@@ -716,11 +722,7 @@ proc main {} {
         lappend failures "no code meets the retune rule"
     } else {
         lappend lines "" "nominal code by the retune rule (most efficient at tt with output at least 8 dBm at tt, drain peak at ff_cold at most 1.3 V, agreement within 0.2 dB at tt and ff_cold): $nominal"
-        if {[catch {inside_bank $nominal $::end_margin} message]} {
-            lappend failures $message
-        } else {
-            write_nominal $::nominal_file $nominal
-        }
+        lappend failures {*}[commit_nominal $nominal]
         foreach corner {tt ss_hot ff_cold} {
             set figures [dict get $coded $corner $nominal]
             lappend lines [format "  %-8s output %.3f dBm (%+.3f dB on its floor), efficiency %.2f %%, pae %.2f %%, peak %.3f V (%+.3f V on 1.3 V), agreement %+.3f dB, duty %+.2f %%, hd3 %.1f dBc, bank %.1f fF" \

@@ -204,6 +204,18 @@ test nominal-missing "a missing nominal code file is refused" -body {
     nominal_code [file join [scratch operating-point-nominal-missing] code.spice]
 } -returnCodes error -match glob -result {*no such file}
 
+test nominal-commit "a code that keeps four codes from the ends is written, and code 3 is refused and not written" -body {
+    set saved $::nominal_file
+    set ::nominal_file [file join [scratch operating-point-commit] code.spice]
+    write_nominal $::nominal_file 18
+    set first [commit_nominal 14]
+    set written [nominal_code $::nominal_file]
+    set second [commit_nominal 3]
+    set kept [nominal_code $::nominal_file]
+    set ::nominal_file $saved
+    list $first $written $second $kept
+} -result {{} 14 {{the nominal code 3 is within 4 codes of an end of the bank}} 14}
+
 test near-middle "three codes either side of 18" -body {
     near_codes 18 3
 } -result {15 16 17 18 19 20 21}
