@@ -2259,5 +2259,8 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - ``.ci/run`` on a clean clone, with ``drv_pa`` and its bench, eight cores, 2026-12-23
      - 33.9
      - 6 min 56 s
+   * - ``.ci/run`` on a clean clone, with ``drv_pa`` and its bench, pinned to two cores with ``taskset -c 0,1``, 2026-12-23
+     - 31.1
+     - 17 min 5 s
 
 The driver bench and the bank bench are nearly all of it: 43 transients of 4 ns on the extracted driver, about 15 s each in one thread, and at each corner the bank's 32 AC points and two transients of 4 ns, about 2.7 CPU-minutes a corner.
