@@ -113,11 +113,12 @@ proc hand_deck {netlist} {
     return [join $lines \n]
 }
 
-# figures of one signoff run folder, deck and command output alike
-proc folder_figures {folder log} {
-    set path [file join $::root $folder $log]
+# figures of a command bench's run folder, none where the bench failed
+# there, which the verdict counts as a miss
+proc command_figures {folder} {
+    set path [file join $::root $folder command.log]
     if {![file exists $path]} {
-        error "$folder has no $log"
+        error "$folder has no command.log"
     }
     set figures [dict create]
     foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} [read_text $path]] {
@@ -206,17 +207,17 @@ proc main {} {
     set results [dict create]
     foreach {name changes} $::attempts {
         set attempt [dict create]
-        foreach bench {drv tran} log {command.log post.log} {
+        foreach bench {drv tran} {
             set out build/signoff/driver_stress.$name.$bench
             if {[file exists [file join $::work $name.$bench.out]]} {
                 finished "$name $bench" [read_text [file join $::work $name.$bench.out]]
             }
             foreach corner $::corners {
-                set figures [folder_figures $out/spec/$bench/$corner $log]
                 if {$bench eq "tran"} {
-                    set figures [dict merge [folder_figures $out/spec/$bench/$corner run.log] $figures]
+                    dict set attempt $bench $corner [run_figures $out/spec/$bench/$corner]
+                } else {
+                    dict set attempt $bench $corner [command_figures $out/spec/$bench/$corner]
                 }
-                dict set attempt $bench $corner $figures
             }
         }
         dict set results $name $attempt
