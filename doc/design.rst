@@ -1478,7 +1478,7 @@ The amplifier's operating point rests on a result of the current-mode class-D po
 Closed form
 ~~~~~~~~~~~
 
-The differential tank is the load ``RL`` in parallel with the capacitor ``C`` and the inductor ``L`` with its series loss ``Rp``, tuned to ``f0``. The loaded Q is ``QL = RL / (w0 L)`` and the inductor Q is ``QU = w0 L / Rp``. With ideal switches and chokes that act as current sources, the tank is driven by a square current of the choke current ``I``, whose odd harmonics have amplitudes ``4 I / (k pi)``. The extracted text of the dissertation lost symbols in equations 2.38 to 2.40, 2.53 and 2.54, so they were rebuilt from the admittance of the tank at harmonic ``k``:
+The differential tank is the load ``RL`` in parallel with the capacitor ``C`` and the inductor ``L`` with its series loss ``Rp``, tuned to ``f0``. The loaded Q is ``QL = RL / (w0 L)`` and the inductor Q is ``QU = w0 L / Rp``. With ideal switches and chokes that act as current sources, the tank is driven by a square current of the choke current ``I``, whose odd harmonics have amplitudes ``4 I / (k pi)``. With such chokes ``L`` is the tank inductor alone. In the amplifier the chokes are finite and one drain is held low in each half period, so ``L`` is the tank inductor beside one choke, and the studies use that one definition, ``QL = RL / (w0 (Lt || Lc))`` (architecture, Tank capacitance budget). The extracted text of the dissertation lost symbols in equations 2.38 to 2.40, 2.53 and 2.54, so they were rebuilt from the admittance of the tank at harmonic ``k``:
 
 .. code-block:: text
 
@@ -1655,16 +1655,21 @@ It prints ``pick = NAME``, or ``pick = none``. Every number, in the table, in th
 
 ``tests/picker.test`` holds the case of five bank codes in which the most efficient breaks the peak bound, in both orders, a point 0.001 past each limit beside one exactly at it, ties, a table with code 7 at ``067`` and code 8 at 65.4 (code 7 is picked in either row order), a power of ``010`` kept against a 9 dBm floor, the refused forms above, and missing or garbled tables and options. It also applies ``tests/faults/retune_worst.patch``, a copy of the picker that keeps the least efficient point, and requires the wrong pick.
 
+Study runners
+~~~~~~~~~~~~~
+
+``study/runs.tcl`` holds what the studies share: running a deck in ngspice beside the kit's ``.spiceinit``, reading the ``name = value`` figures of a run folder, the ``tran`` bench's post (the load's spectrum through ``bench/fft.py``, drain efficiency, PAE and ngspice's own CPU time), and ``sweep_batch``, which runs ``signoff sim`` of one bench over a grid of one parameter for several decks at once and, with ``-reuse``, reads a job back when its deck, corners, grid and stamp are those of its last run. A study sources it and sets its own ``config``, ``work`` and ``reuse``. ``tests/runs.test`` holds PAE against its hand value, with both supplies counted, the agreement farthest from zero in either order, the driver netlist of the generator's plan, and ``sweep_batch`` with a stand-in ``signoff`` on the path: each job's figures in order, a reused job read and not run, a changed grid run again, a whole-number value read from the folder that ``signoff`` names as a float, and a run that does not finish failing the batch.
+
 Switch sizing
 -------------
 
-``study/switch_sizing.tcl`` sizes the switches against the power that their gates take, with the stacks extracted and a real driver in each branch. It sweeps the device width per branch over 420, 560, 700, 840 and 980 um, seven slices of 6 to 14 fingers of 10 um, each slice a stack of the finger width chosen above (``study/switch_sizing/stack_*.tcl``). Each branch has its own driver from the ``driver`` generator, run as the schematic of the generator's own plan: two stages, a NOR with its force at ``vdd`` and the force device at the rail (``series_force`` 3) and an inverter, whose final NMOS has as many fingers as a slice has switch fingers. The driver is therefore scaled with the switch. The transient ``study/switch_sizing_tran.sp`` is the amplifier's point of the gate-poly run with the corner's ``vpa``: 8 nH chokes, a tank inductor of 14 nH (11 nH at 840 um and 8.5 nH at 980 um, where the drains alone hold more capacitance than 14 nH resonates with at the grid's lowest point), the cascode gates at 1.0 V, the 100 ohm load and ideal LO phases of 40 ps edges, measured over periods 12 to 20 from a DC start. The study runs it with ``signoff sim`` in the configuration ``study/switch_sizing.toml`` at ``tt``, ``ss_hot`` and ``ff_cold``, over added tank capacitance from 0.02 to 0.30 pF in steps of 0.04 pF, and picks each width's capacitance with the retune rule of ``bench/picker.tcl`` (review R4): the most efficient point at ``tt`` whose output at ``tt`` is at least 8 dBm, whose drain peak at ``ff_cold`` is at most 1.3 V and whose FFT agreement is within 0.2 dB at every corner. The agreement holds at every corner because its row does, and at 420 um and 0.02 pF it is -0.247 dB at ``ss_hot`` while it is -0.162 dB at ``tt``.
+``study/switch_sizing.tcl`` sizes the switches against the power that their gates take, with the stacks extracted and a real driver in each branch. It sweeps the device width per branch over 420, 560, 700, 840 and 980 um, seven slices of 6 to 14 fingers of 10 um, each slice a stack of the finger width chosen above (``study/switch_sizing/stack_*.tcl``). Each branch has its own driver from the ``driver`` generator, run as the schematic of the generator's own plan: two stages, a NOR with its force at ``vdd`` and the force device at the rail (``series_force`` 3) and an inverter, whose final NMOS has as many fingers as a slice has switch fingers. The driver is therefore scaled with the switch. The transient ``study/switch_sizing_tran.sp`` is the amplifier's point of the gate-poly run with the corner's ``vpa``: 8 nH chokes, a tank inductor of 14 nH (11 nH at 840 um and 8.5 nH at 980 um, where the drains' small-signal capacitance alone is more than 14 nH resonates with beside the chokes), the cascode gates at 1.0 V, the 100 ohm load and ideal LO phases of 40 ps edges, measured over periods 12 to 20 from a DC start. The study runs it with ``signoff sim`` in the configuration ``study/switch_sizing.toml`` at ``tt``, ``ss_hot`` and ``ff_cold``, over added tank capacitance from 0.02 to 0.30 pF in steps of 0.04 pF, and picks each width's capacitance with the retune rule of ``bench/picker.tcl`` (review R4): the most efficient point at ``tt`` whose output at ``tt`` is at least 8 dBm, whose drain peak at ``ff_cold`` is at most 1.3 V and whose FFT agreement is within 0.2 dB at every corner. The agreement holds at every corner because its row does, and at 420 um and 0.02 pF it is -0.247 dB at ``ss_hot`` while it is -0.162 dB at ``tt``.
 
-The duty cycle at the switch gates moved by several percent with the driver's taper, PMOS ratio and ``series_in``, and by different amounts at each corner: the first stage is a few fingers rounded to whole ones, so a driver scaled in proportion does not keep its duty cycle. A width compared with a driver whose duty is off would be judged on the duty, which moves efficiency and output by more than the width does: in a probe before the study, whose runs were not kept, a driver at 560 um with -5.9 % of duty error read 50.0 % and 7.68 dBm at ``tt`` against 49.8 % and 8.13 dBm for one with -0.5 %. Each width's driver is therefore centred first. Every candidate of taper 4, 5, 6, 8 and 10, PMOS ratio 1.75 to 3.0 in steps of 0.25 and ``series_in`` 1.5, 2 and 3 runs at the three corners on a lumped load (``study/switch_sizing_duty.sp``: the LO, the driver and one device of the kit's model as wide as a branch's switches, its drain at 0.45 V), about 0.4 s a run in one thread. The four of least worst duty error run in the amplifier at the three corners with 0.14 pF added, and the width's driver is the one of least driver power at ``tt`` among those within 0.5 % of duty at every corner there, or the one of least worst error if none is. ``study/switch_sizing_centring.txt`` lists the 402 candidates that the generator draws, and the generator's refusals: a first stage of one or two fingers with a high ratio puts a PMOS finger past the 20 um latch-up reach. For the 20 drivers run in both, the lumped load's duty error differs from the amplifier's by up to 1.0 % at ``tt``, 2.2 % at ``ss_hot`` and 0.5 % at ``ff_cold`` (``study/switch_sizing.txt``), because the switch's drain couples into its gate in the amplifier. The lumped load screens and the amplifier decides for that reason.
+The duty cycle at the switch gates moved by several percent with the driver's taper, PMOS ratio and ``series_in``, and by different amounts at each corner: the first stage is a few fingers rounded to whole ones, so a driver scaled in proportion does not keep its duty cycle. A width compared with a driver whose duty is off would be judged on the duty, which moves efficiency and output by more than the width does: in a probe before the study, whose runs were not kept, a driver at 560 um with -5.9 % of duty error read 50.0 % and 7.68 dBm at ``tt`` against 49.8 % and 8.13 dBm for one with -0.5 %. Each width's driver is therefore centred first. Every candidate of taper 4, 5, 6, 8 and 10, PMOS ratio 1.75 to 3.0 in steps of 0.25 and ``series_in`` 1.5, 2 and 3 runs at the three corners on a lumped load (``study/switch_sizing_duty.sp``: the LO, the driver and one device of the kit's model as wide as a branch's switches, its drain at 0.45 V), about 0.4 s a run in one thread. The four of least worst duty error run in the amplifier at the three corners with 0.14 pF added, and the width's driver is the one of least driver power at ``tt`` among those within 0.5 % of duty at every corner there, or the one of least worst error if none is. The generator draws 402 of the 450 candidates and refuses 48, because a first stage of one or two fingers with a high ratio puts a PMOS finger past the 20 um latch-up reach. ``study/switch_sizing_centring.txt`` lists 400 of the 402 with their figures. The other two (taper 10, ratio 3.0 and ``series_in`` 3 at 420 and 560 um) leave switch gates that do not cross ``vdd``/2 twice in the window at ``ss_hot`` and are listed with the refusals in ``study/switch_sizing.txt``. For the 20 drivers run in both, the lumped load's duty error differs from the amplifier's by up to 1.0 % at ``tt``, 2.2 % at ``ss_hot`` and 0.5 % at ``ff_cold`` (``study/switch_sizing.txt``), because the switch's drain couples into its gate in the amplifier. The lumped load screens and the amplifier decides for that reason.
 
 A pick is eligible for the decision when its duty error is within 1 % and its output at least 6 dBm at every corner; 1 % leaves room for three sigma of the 40 mismatch samples of the ``duty_err`` row, about 0.7 % for ``drv_ref`` (Reference driver). The width of the eligible pick of highest PAE at ``tt`` is chosen. At that width the final stage's finger width, 6 um in the sweep, is tried at 4 and 5 um with the centred taper, ratio and ``series_in``; 7 um is refused by the generator at a ratio of 3. The chosen point is then run once more with the driver extracted from its own layout (``cells/drv_pa.tcl``).
 
-.. list-table:: Each width's pick with its centred driver, extracted stacks and schematic drivers (``tclsh study/switch_sizing.tcl``, 2026-12-22)
+.. list-table:: Each width's pick with its centred driver, extracted stacks and schematic drivers, the tank inductor beside 8 nH chokes (a loaded Q of 1.28 at 14 nH) (``tclsh study/switch_sizing.tcl``, 2026-12-22)
    :header-rows: 1
 
    * - Width (um)
@@ -1678,13 +1683,13 @@ A pick is eligible for the decision when its duty error is within 1 % and its ou
      - Drain peak at ``ff_cold`` (V)
    * - 420
      - 6, 2.5, 1.5
-     - none
-     - 7.93 at best
-     - 6.43
-     - 49.8
-     - 7.1
-     - 30.9
-     - 1.29 to 1.38
+     - 0.14, its highest output, no pick
+     - 7.926
+     - 6.427
+     - 49.67
+     - 7.13
+     - 30.92
+     - 1.313 (1.243 to 1.384 over the grid)
    * - 560
      - 4, 3.0, 2.0
      - 0.10
@@ -1744,7 +1749,7 @@ A pick is eligible for the decision when its duty error is within 1 % and its ou
 
    Drain efficiency, PAE, driver supply and output at ``tt`` of each width's pick, drawn by ``study/switch_sizing.gp`` from ``study/switch_sizing.dat``, both written by ``study/switch_sizing.tcl``.
 
-No point at 420 um reaches 8 dBm at ``tt``: the best is 7.93 dBm with its centred driver, and 7.98 dBm with another of its screened drivers (taper 4, ratio 2.5, at 0.14 pF). From 560 um up the driver's supply grows with the width, 10.2 to 16.8 mW, while drain efficiency falls, 50.1 % to 42.9 %. On-resistance is not what limits efficiency: of the 2.96 mW that the stacks take at 560 um, 0.77 mW is taken while the switch gates are fully on, and the rest at the edges, where the stacks charge and discharge the drains; that rest grows with width from 2.2 to 3.4 mW while the on part falls from 0.77 to 0.43 mW. From 700 um up the drain peak at ``ff_cold`` stays under 1.3 V at every added capacitance of the grid, so the pick is the grid's lowest point, 0.02 pF. The full table of each width, with the agreement and duty error at each corner, the loss split and the CPU seconds of each run, is ``study/switch_sizing.txt``. The whole study took 210.8 CPU-minutes and 30 min 3 s on the eight cores (``tclsh study/switch_sizing.tcl`` under ``/usr/bin/time``, every run made again, 2026-12-22): 1206 lumped runs, 60 amplifier runs for the centring, 168 for the sweeps and 3 with the extracted driver. With ``-reuse`` it reads a sweep again instead of running it when its deck, corners and grid are those of the last run; the run above did not use it, and its figures are those of earlier runs with ``-reuse`` to the last digit.
+No point at 420 um reaches 8 dBm at ``tt``: the best is 7.93 dBm with its centred driver, and 7.98 dBm with another of its screened drivers (taper 4, ratio 2.5, at 0.14 pF). From 560 um up the driver's supply grows with the width, 10.2 to 16.8 mW, while drain efficiency falls, 50.1 % to 42.9 %. On-resistance is not what limits efficiency: of the 2.96 mW that the stacks take at 560 um, 0.77 mW is taken while the switch gates are fully on, and the rest at the edges, where the stacks charge and discharge the drains; that rest grows with width from 2.2 to 3.4 mW while the on part falls from 0.77 to 0.43 mW. From 700 um up the drain peak at ``ff_cold`` stays under 1.3 V at every added capacitance of the grid, so the pick is the grid's lowest point, 0.02 pF. The sizing chose its inductors by the small-signal capacitance. By the large-signal drain charge (Operating point, Drain charge), 14 nH beside 8 nH resonates with 829 fF, while one drain of 560 um holds 974.8 fF and one of 700 um 1217.4 fF at ``tt``. 420 um passes that resonance from about 0.10 pF added, and 840 um at 11 nH (911 fF) and 980 um at 8.5 nH (1024 fF) are past theirs too. Each width was therefore compared at its own detuning, and the operating-point study compares 420, 560 and 700 um again at equal tuning (Operating point, Widths at equal tuning). The full table of each width, with the agreement and duty error at each corner, the loss split and the CPU seconds of each run, is ``study/switch_sizing.txt``. The whole study took 210.8 CPU-minutes and 30 min 3 s on the eight cores (``tclsh study/switch_sizing.tcl`` under ``/usr/bin/time``, every run made again, 2026-12-22): 1206 lumped runs, 60 amplifier runs for the centring, 168 for the sweeps and 3 with the extracted driver. With ``-reuse`` it reads a sweep again instead of running it when its deck, corners and grid are those of the last run; the run above did not use it, and its figures are those of earlier runs with ``-reuse`` to the last digit.
 
 Decision
 ~~~~~~~~
@@ -1800,7 +1805,7 @@ The switch is 560 um a device: seven slices of 8 fingers of 10 um by 0.13 um in 
      - 10.50
      -
 
-The margins at this point are 0.12 dB on ``pout_typ``, 0.68 dB on ``pout`` at ``ss_hot``, 9.3 points on ``drain_eff``, 0.10 dB on the agreement and 6 mV on the drain peak at ``ff_cold``. The duty error leaves about 1 % on either side for the spread of the 40 samples. The PAE stretch row is met at every corner, by 3.1 points at ``tt``, against 20.5 % with ``drv_ref`` at 700 um (gate poly run above): the two drivers draw 9.0 mW at ``tt`` against 17.7 mW. The HD3 stretch row is not met at any width or point of the sweep (-14.7 to -22.3 dBc at ``tt`` over the 56 points): at a loaded Q of about 0.9 the third harmonic is only the tank's attenuation of a square-wave current below the fundamental, and a higher loaded Q, which the operating-point study weighs, costs tank efficiency (Tank efficiency against loaded Q). The extracted driver cost 0.07 dB of output and 0.6 points of PAE at ``tt`` against its schematic, and moved the duty error at ``ss_hot`` from -0.08 to -0.98 %. The gate poly, which the extracted stacks leave out, costs about another 0.05 dB (gate poly run above), so the amplifier's own bank, wiring and code step must fit in about 0.07 dB at ``tt``: the operating-point study takes the tank inductor and the added capacitance again with the amplifier's bank, and may trade PAE for output there, for example with the 5 um final stage (0.03 dB more output and 0.8 points less PAE on the schematic driver).
+The margins at this point are 0.12 dB on ``pout_typ``, 0.68 dB on ``pout`` at ``ss_hot``, 9.3 points on ``drain_eff``, 0.10 dB on the agreement and 6 mV on the drain peak at ``ff_cold``. The duty error leaves about 1 % on either side for the spread of the 40 samples. The PAE stretch row is met at every corner, by 3.1 points at ``tt``, against 20.5 % with ``drv_ref`` at 700 um (gate poly run above): the two drivers draw 9.0 mW at ``tt`` against 17.7 mW. The HD3 stretch row is not met at any width or point of the sweep (-14.7 to -22.3 dBc at ``tt`` over the 56 points). The loaded Q of this tank is 1.28, from ``RL / (w0 (Lt || Lc))`` with 14 nH beside 8 nH (architecture, Tank capacitance budget). A square current through a parallel tank of that loaded Q, holding 1.30 times its resonant capacitance as the 560 um pick does (974.8 fF of devices and 0.10 pF added against 829 fF), puts the third harmonic 22.3 dB below the fundamental, against -21.2 dBc measured at ``tt`` at the pick. The third harmonic is therefore the tank's attenuation of a square-wave current and little else. The same form reaches -30 dBc only at a loaded Q of 3.94 even at resonance, where the closed form gives 71.8 % tank efficiency at an inductor Q of 10, against 87.7 % at 1.28 (Tank efficiency against loaded Q, ``tclsh study/tank_q.tcl point 10 Q``). The extracted driver cost 0.07 dB of output and 0.6 points of PAE at ``tt`` against its schematic, and moved the duty error at ``ss_hot`` from -0.08 to -0.98 %. The gate poly, which the extracted stacks leave out, costs about another 0.05 dB (gate poly run above), so the amplifier's own bank, wiring and code step must fit in about 0.07 dB at ``tt``: the operating-point study takes the tank inductor and the added capacitance again with the amplifier's bank, and may trade PAE for output there, for example with the 5 um final stage (0.03 dB more output and 0.8 points less PAE on the schematic driver).
 
 Both hand checks at the chosen point are within their bounds, which the study fixes before it runs and tests. The loss while the gates are fully on, 0.687 mW, is 1.015 times the branch's on-resistance (2.850 ohm, seven slices at the cascode bias, from ``study/switch_sizing_dc.sp``) times the drain current's square over the same time, 0.677 mW; the bound is 0.8 to 1.25. The drivers' supply, 8.86 mW on the schematic driver, is 1.274 times ``C vdd^2 f`` of both branches, 6.95 mW from 985 fF a branch: the switch gates of seven slices and the final stage's gates and drains and the first stage's drains on ``n1``, each the mean of the kit's model at its two levels at 2.45 GHz. The bound is 0.9 to 1.4. The rest is the crowbar current of the two stages and the switch drain's coupling into its gate, which the hand value leaves out. ``tests/switch_sizing.test`` holds the study's measurement code to cases just past each bound, the choices of pick, width and centred driver with unequal values in both orders, and missing and garbled input, and runs the transient deck on stand-ins (``tests/cases/switch_sizing/``): a branch of 1 ohm reads its on-part loss as 1 ohm times the current's square within 1 %, two 1 kohm driver loads read 2.88 mW, the LO's 1 kohm loads read their hand value of 1.346 mW, and an LO of 48 % and 52 % reads -2.00 % and +2.00 % of duty error. The sweep runner, which the operating-point study shares, is run with a stand-in ``signoff`` (``tests/cases/switch_sizing/fake``): each job's figures come back by corner and value in order, a job is read again under ``-reuse`` only while its deck, corners and grid are unchanged, a whole-number value is found in the folder that ``signoff`` names as a float, and a run that does not finish fails the batch.
 
@@ -1814,7 +1819,7 @@ Drain charge
 
 The tank must hold the charge that the off drain takes over its swing, which is not the small-signal capacitance at the mean drain voltage. ``study/drain_charge.tcl`` measures it on one RC-extracted slice of each width of the sizing study, with ``signoff sim`` in the configuration ``study/drain_charge.toml`` at the three corners, and writes ``study/drain_charge.txt``. In ``study/drain_charge.sp`` the switch gate, source and bulk are at ``vss``, the cascode gate is at ``vdd`` times 1.0/1.2 as the bias divider sets it, and the drain rises from a settled DC state at 0 V as the first quarter period of a 2.45 GHz sine, to 1.2 V and in a second instance to 1.3 V. The charge is the integral of the drain source's current, and the large-signal capacitance is that charge over the peak. The on switch grounds the midpoint every half period, so the off cascode recharges it from the drain each time, up to about the bias less a threshold. The midpoint's capacitance is therefore part of the drain's charge.
 
-.. list-table:: Large-signal drain capacitance of a device of seven slices, to 1.2 V (``tclsh study/drain_charge.tcl``, 2026-12-22, 0.9 CPU-minutes)
+.. list-table:: Large-signal drain capacitance of a device of seven slices, to 1.2 V (``tclsh study/drain_charge.tcl``, 2026-12-23, 0.9 CPU-minutes)
    :header-rows: 1
 
    * - Width (um)
@@ -1856,7 +1861,7 @@ The tank must hold the charge that the off drain takes over its swing, which is 
 
 The figure is 1.74 fF a micrometre of device width at ``tt``, within 0.4 % from 420 to 980 um, against about 1.0 fF for the small-signal figure of ``bench/stack.sp`` at 0.6 V. It follows the cascode bias, which sets the midpoint's final voltage: 1.64 fF/um at ``ss_hot`` and 1.84 fF/um at ``ff_cold``. Over a 1.3 V swing the charge per volt is 4 % lower, and the midpoint rises only 11 mV more, from 0.599 to 0.610 V at ``tt``.
 
-The script checks the 560 um slice at ``tt`` against a hand value from the kit's PSP terms of ``sg13_lv_nmos``. The drain's junction terms (bottom, STI edge and gate edge, each with its grading coefficient and built-in voltage at 27 C) are integrated to 1.2 V over the extracted areas and perimeters, and the overlap and outer fringe to the held gates and the extracted wiring to held nets are added. The midpoint's junctions, overlaps, fringe and wiring and the cascode's gate-channel capacitance are charged to the midpoint's measured final voltage, so the hand value is not independent of the run in that one input. A capacitor between drain and midpoint stores no charge taken from the drain's source and is left out. The hand value is 182.1 fC, of which the midpoint takes 110 fC, against 167.1 fC measured: a ratio of 0.918, inside the bound of 0.8 to 1.25 that the script holds. The bound was fixed in the script before the full run, after a probe at ``tt`` had been seen. The hand value takes the whole overlap capacitance where the model reduces it with the gate below the drain, and it leaves out the channel's body factor. ``tests/drain_charge.test`` runs the deck's measurement on stand-ins of an ideal 1 pF capacitor, one behind a resistor and a junction whose charge follows by hand, each within 1 %, and holds the hand check to cases just past its bound and to missing and garbled logs and model files.
+The script checks the 560 um slice at every corner against a hand value from the kit's PSP terms of ``sg13_lv_nmos``, and the hand value does not take the midpoint from the run. The slice's cascode is simulated alone on the kit's model in a DC run, with its gate at the designed bias of ``vdd`` times 1.0/1.2, its drain at 1.2 V and its bulk at 0 V. The midpoint is the source voltage at which the cascode's current falls to the midpoint's capacitance at 0 V times the source voltage's rise for each factor e of current, over the quarter period, because a node charged through a device in weak inversion draws about that current at the end of the quarter. A threshold read from the model would not do: the run leaves the midpoint about 70 mV past it. The drain's and midpoint's junctions (bottom, STI edge and gate edge, each with its grading coefficient and built-in voltage at the corner's temperature) are integrated to their final voltages over the extracted areas and perimeters, and the overlaps are charged to the model's bias-dependent overlap voltage. The outer fringe, the extracted wiring to held nets and the cascode's inversion charge, which the same DC run integrates from the model's gate capacitances, are added. A capacitor between drain and midpoint stores no charge taken from the drain's source and is left out. At ``tt`` the hand value is 166.6 fC against 167.1 fC measured, a ratio of 1.003, and 1.001 to 1.006 over the corners. The cascode alone puts the midpoint at 0.5975 V at ``tt``, within 5 mV of the run's at every corner. The script holds the ratio within 0.95 to 1.05 and the midpoint within 0.05 V. Both bounds were chosen after the clean run had been seen, and they replace the earlier 0.8 to 1.25, against which the earlier hand value read 0.918 with the run's own midpoint (review R21). ``tests/drain_charge.test`` applies ``tests/faults/drain_charge_gate_vdd.patch``, a copy of the deck with the cascode gate at ``vdd``, and runs it with the clean deck on the 560 um slice at ``tt`` (about 9 CPU-seconds): the copy reads 195.3 fC against the same hand value, a ratio of 1.172, and its midpoint is 0.161 V above the cascode's own, so it fails both checks, while the clean deck passes. The test file also runs the deck's measurement on stand-ins of an ideal 1 pF capacitor, one behind a resistor and a junction whose charge follows by hand, each within 1 %, checks the hand value against a transient of the kit's model on a small slice within 1 %, and holds both checks to cases just past their bounds and to missing and garbled logs and model files.
 
 Tank inductor, chokes and cascode bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1943,6 +1948,94 @@ The binding pair of rows is the output at ``tt`` against the drain peak at ``ff_
 
 The chokes set the margin. Their DC resistance (12.3 ohm at 8 nH, 10.0 ohm at 6.5 nH) sets the mean drain level, and with it the output and the peak together, while the tank's capacitance sets the ratio of the peak to the fundamental: the more capacitance, the later and lower the crest (the lead falls from -18 to -29 degrees from 0.30 to 0.50 pF at 10.5 nH) and the lower the peak for a given output. With 8 nH chokes the drain level is low, so the peak bound is reached with little capacitance and the ratio is high, and only 0.11 to 0.12 dB is left. Smaller chokes raise the level, and the peak bound then calls for more capacitance, which lowers the ratio: 6.5 nH leaves 0.33 to 0.35 dB at 47 to 48 % efficiency. At 6 nH the capacitance needed costs more efficiency than the level gains. The tank inductor moves the crossing by 0.034 to 0.042 pF a nanohenry and the margin by about 0.01 dB a nanohenry, so it is chosen to put the crossing in the middle of the bank (below). A cascode gate of 1.1 V at ``tt`` adds 0.03 dB and costs 0.7 points of efficiency, and leaves 95 mV for the gate's ripple at ``ff_cold`` against 200 mV at 1.0 V. The bias stays at 1.0 V at ``tt``, and 1.1 V is the reserve if the layout costs more than expected.
 
+Widths at equal tuning
+~~~~~~~~~~~~~~~~~~~~~~
+
+The switch sizing compared its widths with one tank of 14 nH beside 8 nH chokes, which every width's drain charge puts past resonance by a different amount (Switch sizing). ``tclsh study/operating_point.tcl widths`` compares 420, 560 and 700 um again by this section's method. Each width runs with its RC-extracted stacks and its centred driver of the sizing (``study/switch_sizing.txt``, drawn from the generator's plan, so schematic), the cascode gate at ``vdd`` times 0.8333, chokes of 6.5 nH and of 7 nH and an ideal capacitor between the drains, in the configuration ``study/operating_point_widths.toml``. Its tank inductor (19, 10.5 and 7.3 nH) puts the crossing near the 0.44 pF of 560 um, so that one bank would tune each. The stress monitor watches every device of the stacks, and the crossing is where the worst pair off the switch gate falls to 1.3 V at ``ff_cold`` over a grid of 0.20 to 0.60 pF at ``tt`` and ``ff_cold``. The switch gate's own pairs are left out because the sizing's drivers set them (the crest of review R15, which the mended ``drv_pa`` removes), and they do not move with the tank. Each crossing is then run at the three corners. Every width is thus at the point where the retune would put it, and the detuning that this leaves differs by width: devices and added capacitance hold 1.18, 1.38 and 1.46 times the resonant capacitance with 6.5 nH chokes.
+
+.. list-table:: Each width at the crossing of its peak bound, schematic drivers (``tclsh study/operating_point.tcl widths``, 2026-12-23)
+   :header-rows: 1
+
+   * - Width (um)
+     - Tank, chokes (nH)
+     - Loaded Q
+     - Added (pF)
+     - Output at ``tt`` (dBm)
+     - Output at ``ss_hot`` (dBm)
+     - Drain efficiency at ``tt`` (%)
+     - PAE at ``tt`` (%)
+     - Driver supply at ``tt`` (mW)
+     - Duty error, worst corner (%)
+     - Switch gate pair at ``ff_cold`` (V)
+   * - 420
+     - 19, 6.5
+     - 1.341
+     - 0.299
+     - 8.210
+     - 6.442
+     - 51.46
+     - 32.40
+     - 7.15
+     - +0.61
+     - 1.291
+   * - 420
+     - 19, 7
+     - 1.270
+     - 0.210
+     - 8.133
+     - 6.434
+     - 51.45
+     - 32.19
+     - 7.14
+     - +0.60
+     - 1.291
+   * - 560
+     - 10.5, 6.5
+     - 1.618
+     - 0.475
+     - 8.468
+     - 7.196
+     - 48.03
+     - 27.01
+     - 10.25
+     - +0.44
+     - 1.302
+   * - 560
+     - 10.5, 7
+     - 1.547
+     - 0.347
+     - 8.431
+     - 7.203
+     - 49.41
+     - 27.35
+     - 10.24
+     - +0.41
+     - 1.302
+   * - 700
+     - 7.3, 6.5
+     - 1.889
+     - 0.575
+     - 8.551
+     - 7.449
+     - 44.74
+     - 23.84
+     - 12.71
+     - -0.61
+     - 1.302
+   * - 700
+     - 7.3, 7
+     - 1.818
+     - 0.422
+     - 8.531
+     - 7.467
+     - 46.72
+     - 24.36
+     - 12.70
+     - -0.67
+     - 1.302
+
+At every crossing the stacks' worst pair off the gate is the drain against the substrate, 1.2993 to 1.2997 V at ``ff_cold``. Every variant meets the sizing's eligibility (output at least 8 dBm at ``tt`` and 6 dBm at every corner, duty within 1 %), and by the sizing's rule, the eligible pick of highest PAE at ``tt``, 420 um wins: 32.4 % against 27.4 % at 560 um and 24.4 % at 700 um. With 6.5 nH chokes its drain efficiency is 3.4 points higher than at 560 um, of which the tank's lower loaded Q accounts for about a third (87.3 % against 85.5 % by the closed form at an inductor Q of 10), and its drivers draw 3.1 mW less. The width stays at 560 um nevertheless, because of the output. The plan leaves about 0.3 dB at ``tt`` for extraction, the real driver and the code step (architecture, Operating point and the stress window). 420 um is 0.21 dB above the floor here, and 560 um 0.47 dB. At 560 um those steps cost 0.175 dB, from 8.468 dBm here to 8.293 dBm in the recheck with ``bank_pa``, the extracted and mended ``drv_pa`` and the wiring estimate (Recheck with the mended driver), which would leave 420 um with about 0.04 dB for the wiring's resistance, against 0.29 dB at 560 um. A change to 420 um would also need a new amplifier driver held to its stress bound and centred (the driver stress study took nine attempts at 560 um), the tank inductor at about 19 nH with the bank recentred, and the recheck again (220.6 CPU-minutes). ``pae`` is a stretch row and ``pout_typ`` is not, so 420 um stays the reserve for a layout that costs less output than expected. The study took 72.7 CPU-minutes and 14 min 37 s with six runs at once, 33 to 53 CPU-seconds a run at ``tt``, and wrote ``study/operating_point_widths.txt``.
+
 The amplifier's bank
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -1984,12 +2077,50 @@ In each half period one drain is held low by its switch, so the other sees the t
      - 1051.1
      - loaded Q 1.618
 
-The devices fit inside the resonant capacitance, with 76 fF to spare, but the sum is 1.28 times it, so the tank is tuned below the carrier. That is the peak bound's doing: the tank sweep (``study/operating_point.txt``) shows the crest moving later and the peak falling for a given output as capacitance is added, and the retune adds capacitance until the ``ff_cold`` peak is at 1.3 V. The load voltage's fundamental lags the middle of the off time by 16.1 degrees at the nominal code at ``tt``, which a parallel tank of loaded Q 1.618 shows at 1.18 times its resonant capacitance. Two parts of the sum can account for the difference from 1.28, and no run has separated them: the charge-based device figure counts the midpoint's charge in full although the cascode delivers it only over the lower part of the swing, and the bank's figure is taken with one drain at AC ground, while the differential fundamental sees its units at Cu/2 whatever the code. The budget is met in the sense that the devices alone fit, and it is not met in the plan's sense of a total at most equal to the loaded Q times 649.6 fF: this tank holds 28 % more, on purpose. ``signoff/pending`` keeps ``valdrin:study:operating_point`` with these figures.
+The plan's rule (architecture, Tank capacitance budget) holds the devices and wiring inside the resonant capacitance at ``tt``, and the retune's pick at least four codes from either end of the bank with the wiring estimate half wrong either way. At ``tt`` the devices and wiring hold 998.6 fF, 52.5 fF inside the 1051.1 fF. At ``ff_cold`` they hold 1056.1 fF (1032.3 plus 23.8), already more than the 1051.1 fF that resonates, so at that corner the tank is below the carrier before the bank adds anything.
+
+With the bank at mid code the sum is 1.28 times the resonant capacitance, so the tank is tuned below the carrier on purpose. That is the peak bound's doing: the tank sweep (``study/operating_point.txt``) shows the crest moving later and the peak falling for a given output as capacitance is added, and the retune adds capacitance until the ``ff_cold`` peak is at 1.3 V. The load voltage's fundamental lags the middle of the off time by 16.1 degrees at code 18 at ``tt``, which a parallel tank of loaded Q 1.618 shows at 1.18 times its resonant capacitance. Two parts of the sum can account for the difference from 1.28, and no run has separated them: the charge-based device figure counts the midpoint's charge in full although the cascode delivers it only over the lower part of the swing, and the bank's figure is taken with one drain at AC ground, while the differential fundamental sees its units at Cu/2 whatever the code.
+
+``tclsh study/operating_point.tcl budget`` holds the study to the rule. It runs the chosen point with ``bank_pa`` extracted and every device pair of the deck watched, at ``ff_cold``, with the wiring at half and at one and a half times its estimate. The codes run are those to which the bank's mean step at ``ff_cold`` (3.00 fF, 2.54 to 3.70 fF over the codes) moves the nominal code 14, one either side, and more while the pick lies at the lowest code run. The pick is the lowest code whose worst pair meets 1.3 V, as the retune takes it (review R16), and it is then run at ``tt`` and ``ss_hot`` for the output floors. The script fails when the devices and wiring exceed the resonant capacitance at ``tt``, when no code meets the bound, when a pick is within four codes of an end or when an output at the pick is under its floor.
+
+.. list-table:: The retune's pick with the wiring estimate half wrong either way (``tclsh study/operating_point.tcl budget``, 2026-12-23)
+   :header-rows: 1
+
+   * - Wiring (fF a drain)
+     - Codes run at ``ff_cold``
+     - Pick
+     - Codes to the nearer end
+     - Worst pair at ``ff_cold`` (V)
+     - Output at ``tt`` (dBm)
+     - Output at ``ss_hot`` (dBm)
+   * - 11.90, half
+     - 16 to 19
+     - 17
+     - 14
+     - 1.3000
+     - 8.291
+     - 6.610
+   * - 23.80, the estimate
+     - 12 to 21 (recheck)
+     - 14
+     - 14
+     - 1.2997
+     - 8.293
+     - 6.607
+   * - 35.70, one and a half
+     - 9 to 11
+     - 11
+     - 11
+     - 1.2996
+     - 8.294
+     - 6.603
+
+The rule is met, so ``valdrin:study:operating_point`` is no longer in ``signoff/pending``. The wiring's 11.9 fF moves the pick by three codes either way, as the mean step gives. With half the wiring, code 17 is at the bound to the monitor's resolution: its worst pair reads 1.3000 V, and the drain itself 1.3001 V, against 1.3015 V at code 16 and 1.2986 V at code 18. The output at ``tt`` at each pick is within 0.003 dB of the nominal code's, because every pick sits where the ``ff_cold`` peak meets its bound. The run took 78.8 CPU-minutes and 22 min 23 s, with six runs at once and the bank bench, 375 to 396 CPU-seconds a run, and wrote ``study/operating_point_budget.txt``.
 
 Choke resistance and feed
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The chokes' DC resistance (10.0 ohm each at 6.5 nH and Q 10) holds the mean drain level at 0.483 V at ``tt`` against 0.6 V of ``vpa``, and with it the drain peak (review R5). The study runs the nominal code once with the chokes' DC resistance taken to zero while their loss at f0 is kept: an inductor of the choke's own value carries the DC current past the series resistor, so that the series resistance at f0 is 100/101 of the model's and the DC current moves over in 0.65 ns. It also weighs an on-chip feed of ``rppd``, 60 um wide and 0.5 um long (3.3 ohm at ``tt``, from the drain's mean level and the feed current, which read the chokes' own 10.01 ohm against the model's 10.006), in series with each choke.
+The chokes' DC resistance (10.0 ohm each at 6.5 nH and Q 10) holds the mean drain level at 0.483 V at ``tt`` against 0.6 V of ``vpa``, and with it the drain peak (review R5). The study runs the nominal code once with the chokes' DC resistance taken to zero while their loss at f0 is kept: an inductor of the choke's own value carries the DC current past the series resistor, so that the series resistance at f0 is 100/101 of the model's and the DC current moves over in 0.65 ns. It also weighs an on-chip feed of ``rppd``, 60 um wide and 0.5 um long (3.33 ohm at ``tt``, 3.51 ohm at ``ss_hot`` and 3.17 ohm at ``ff_cold``, from the drain's mean level and the feed current, which read the chokes' own 10.01 ohm against the model's 10.006), in series with each choke.
 
 .. list-table:: At the nominal code (``tclsh study/operating_point.tcl``, 2026-12-22)
    :header-rows: 1
@@ -2025,7 +2156,7 @@ The chokes' DC resistance (10.0 ohm each at 6.5 nH and Q 10) holds the mean drai
      - 1.541
      - 0.556
 
-Without the chokes' DC resistance the drain peak is 1.532 V at ``tt`` and 1.746 V at ``ff_cold``, so the amplifier's stress rows hold only with chokes of about the model's DC resistance, 10.0 ohm each at 6.5 nH. Much more resistance fails ``pout_typ`` instead: the feed's 3.3 ohm costs 0.63 dB, about 0.19 dB an ohm, against 0.342 dB of margin. Only 0 and 10.0 ohm were run, so the datasheet (not built yet, ``valdrin:view:datasheet``) must state chokes of 6.5 nH with 10.0 ohm DC each, and the stress figures hold for that choke. The on-chip feed halves the rise in that case (1.541 V at ``ff_cold``), but with the specification's chokes it drops the mean drain by 33 mV and costs 0.63 dB of output at ``tt``, which takes ``pout_typ`` below its floor. The whole DC resistance, on chip and in the chokes, sets the drain level, so a feed resistor could only replace choke resistance at a smaller choke, and each ohm of it is then fixed on chip where the choke's would have been the user's. No feed resistor is drawn, and ``vpa`` stays off the macro.
+Without the chokes' DC resistance the drain peak is 1.532 V at ``tt`` and 1.746 V at ``ff_cold``, so the amplifier's stress rows hold only with chokes of about the model's DC resistance, 10.0 ohm each at 6.5 nH. Much more resistance fails ``pout_typ`` instead: the feed's 3.33 ohm costs 0.63 dB, about 0.19 dB an ohm, against 0.342 dB of margin. Only 0 and 10.0 ohm were run, so the datasheet (not built yet, ``valdrin:view:datasheet``) must state chokes of 6.5 nH with 10.0 ohm DC each, and the stress figures hold for that choke. The on-chip feed halves the rise in that case (1.541 V at ``ff_cold``), but with the specification's chokes it drops the mean drain by 33 mV and costs 0.63 dB of output at ``tt``, which takes ``pout_typ`` below its floor. The whole DC resistance, on chip and in the chokes, sets the drain level, so a feed resistor could only replace choke resistance at a smaller choke, and each ohm of it is then fixed on chip where the choke's would have been the user's. No feed resistor is drawn, and ``vpa`` stays off the macro.
 
 Decision
 ~~~~~~~~
@@ -2078,16 +2209,16 @@ The operating point is the 560 um stacks and ``drv_pa`` of the switch sizing, a 
 
 The substrate cascode closes the window. At the code where the ``ff_cold`` peak reaches its bound, the ``tt`` output is 0.342 dB above its floor, against about 0.3 dB that the plan asks to keep for extraction (architecture, Operating point and the stress window), and the ``ss_hot`` output 0.89 dB above its own. Of what extraction has not yet seen, the gate poly costs about 0.05 dB (Finger width, gate poly run) and the drain wiring's capacitance is taken back by the retune, so about 0.29 dB is left for the resistance of the amplifier's wiring. The isolated cascode is not needed, and the amplifier's layout starts from this point. The drain peak's margin at ``ff_cold`` is one code's step, because the retune rule spends it on efficiency. The duty error at ``tt`` is +1.06 %, past the 1 % that the switch sizing left for three sigma of the 40 samples, against +0.95 % at the switch sizing's point. It rises with the tank's capacitance, from +1.01 % at code 0 to +1.09 % at code 31, and the ``duty`` bench will show whether the spread of the 40 samples still fits. The HD3 stretch row is not met at any code, as in the switch sizing.
 
-The study's measurements have tests in ``tests/operating_point.test``: the crossing of the peak bound by straight lines (halfway between two points it reads halfway in output and efficiency too, in either order of the points, a first point at the bound and one 0.1 mV over it, no crossing on either side, and two points at one capacitance, one point, a garbled peak and a missing output refused), the span over the codes (greatest and least in either order, the lower code on a tie, a missing corner, a code past 31 and a garbled output refused), the picker's points over the codes (the agreement farthest from zero over the corners, in either order), the wiring estimate against its hand value of 23.80 fF, the budget against the hand values of 4.1528 nH, 1016.18 fF and a loaded Q of 1.5643 for 11.5 nH beside 6.5 nH, and the readers of the bank bench's 32 codes and of the drain charge table with missing, doubled and garbled input. The deck is run on stand-ins: the middle of the p branch's off time reads its hand value of 12.75 periods and 20 ps, the feed current times ``vpa`` is the power from ``vpa``, and the mean drain is ``vpa`` less the chokes' DC drop. The choke without DC resistance passes 1 A from 1 V through 1 ohm at DC and keeps 100/101 of its series resistance at f0. ``tests/fft.test`` holds the lead: a crest at the given time reads 0, an eighth of a period early +45 degrees and late -45 degrees, a third harmonic does not move it, and a crest time that is not a finite number is refused.
+The study's measurements have tests in ``tests/operating_point.test``: the crossing of the peak bound by straight lines (halfway between two points it reads halfway in output and efficiency too, in either order of the points, a first point at the bound and one 0.1 mV over it, no crossing on either side, and two points at one capacitance, one point, a garbled peak and a missing output refused), the span over the codes (greatest and least in either order, the lower code on a tie, a missing corner, a code past 31 and a garbled output refused), the picker's points over the codes (the agreement farthest from zero over the corners, in either order), the wiring estimate against its hand value of 23.80 fF, the budget against the hand values of 4.1528 nH, 1016.18 fF and a loaded Q of 1.5643 for 11.5 nH beside 6.5 nH, and the readers of the bank bench's 32 codes and of the drain charge table with missing, doubled and garbled input. The deck is run on stand-ins: the middle of the p branch's off time reads its hand value of 12.75 periods and 20 ps, the feed current times ``vpa`` is the power from ``vpa``, and the mean drain is ``vpa`` less the chokes' DC drop. The choke without DC resistance passes 1 A from 1 V through 1 ohm at DC and keeps 100/101 of its series resistance at f0. ``tests/fft.test`` holds the lead: a crest at the given time reads 0, an eighth of a period early +45 degrees and late -45 degrees, a third harmonic does not move it, and a crest time that is not a finite number is refused. The widths and budget steps have tests there too: the centred driver of each width read from the sizing's table (an unmarked line skipped, two marks, a missing width, a garbled taper and a missing table refused), a width's driver equal to the sizing study's own as a separate ``tclsh`` prints it, the deck's width and plan keys, the crossing taken on the stacks' worst pair off the gate in either order of the runs, the capacitances run beyond the grid, the loaded Q against its hand values (1.276, 1.618, and 0.870 for the form that the sizing once quoted), the codes that a wiring error moves the pick to, the lowest code within the bound in either order with 0.1 mV either side of it, and the post's pair figures, in which a pair across a driver and a stack counts for both.
 
-The whole study took 563.2 CPU-minutes and 82 min of wall time (``tclsh study/operating_point.tcl`` under ``/usr/bin/time``, 2026-12-22, every run made, with a ``.ci/run`` and a few probes on the machine at the same time). The runs with the bank took 5 to 7 CPU-minutes each (``study/operating_point.txt``), against 51 to 114 CPU-seconds with the ideal capacitor: the RC-extracted bank holds most of the netlist. A ``tran`` run of the amplifier with the bank extracted is therefore over the 3 CPU-minutes that the budget allows it (architecture, Budgets), and the amplifier's bench must cut its length or its netlist (review R6).
+The whole study took 563.2 CPU-minutes and 82 min of wall time (``tclsh study/operating_point.tcl`` under ``/usr/bin/time``, 2026-12-22, every run made, with a ``.ci/run`` and a few probes on the machine at the same time). The committed ``study/operating_point.txt`` was written afterwards by ``tclsh study/operating_point.tcl -reuse``, which read every sweep back because its deck, cells and configuration matched the stamp of the last run, so its last line gives the 0.0 CPU-minutes of that reading. The run folders were not kept, so the table cannot now be compared with them line by line. The runs with the bank took 5 to 7 CPU-minutes each (``study/operating_point.txt``), against 51 to 114 CPU-seconds with the ideal capacitor: the RC-extracted bank holds most of the netlist. A ``tran`` run of the amplifier with the bank extracted is therefore over the 3 CPU-minutes that the budget allows it (architecture, Budgets), and the amplifier's bench must cut its length or its netlist (review R6).
 
 Recheck with the mended driver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures above were taken with the switch sizing's driver and judged the drain alone. ``tclsh study/operating_point.tcl recheck`` runs the chosen point again with the mended ``drv_pa`` (Amplifier's driver) at the three corners over the codes within three of the committed nominal code, with the stress monitor on every device of the deck: 2614 pairs of the fourteen stacks, both drivers and ``bank_pa``. The retune rule then takes its peak bound on the worst pair at ``ff_cold`` rather than on the drain. A pick at the lowest code run, or no pick, may lie beyond the codes run, so the codes below or above are run in turn until the pick lies inside them. The study's configuration simulates the netlists from which the deck's lines were written (``-D CELL_netlist``), because Magic numbers the bank's sub-nets differently from one extraction to the next. The nominal code is read from ``bench/nominal_code.spice``, which the study writes, and every deck with the bank takes its code from there unless a sweep sets it.
 
-Codes 15 to 21 around code 18 were run first. The pick was code 15, the lowest, so codes 12 to 14 were run as well. The pick is code 14, and ``bench/nominal_code.spice`` now holds it: code 13 reads 1.3012 V at ``ff_cold``. The mended driver moves the duty error and with it the drain peak, which at code 18 is 1.294 V against 1.299 V before, so the retune's pick falls by four codes. Code 14 keeps four codes to the bottom of the bank, the least that the study allows for the wiring estimate.
+Codes 15 to 21 around code 18 were run first. The pick was code 15, the lowest, so codes 12 to 14 were run as well. The pick is code 14, and ``bench/nominal_code.spice`` now holds it: code 13 reads 1.3012 V at ``ff_cold``. The mended driver moves the duty error and with it the drain peak, which at code 18 is 1.294 V against 1.299 V before, so the retune's pick falls by four codes. Code 14 leaves 14 codes below it and 17 above, more than the four that the study keeps from either end for the wiring estimate (Tank budget).
 
 .. list-table:: The chosen point with the mended ``drv_pa`` at code 14 (``tclsh study/operating_point.tcl recheck``, 2026-12-23)
    :header-rows: 1
@@ -2205,9 +2336,9 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - ``tclsh study/switch_sizing.tcl``, every run made again, outside CI
      - 210.8
      - 30 min 3 s
-   * - ``tclsh study/drain_charge.tcl``, outside CI
+   * - ``tclsh study/drain_charge.tcl``, outside CI, 2026-12-23, with the cascode's own DC runs
      - 0.9
-     - 38 s
+     - 36 s
    * - ``tclsh study/bank_pa.tcl``, five candidates at three corners, outside CI
      - 32.7
      - 11 min 16 s
@@ -2220,6 +2351,12 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - ``tclsh study/operating_point.tcl recheck``, 30 runs with ``bank_pa`` and the stress monitor, outside CI, 2026-12-23
      - 220.6
      - 37 min 50 s
+   * - ``tclsh study/operating_point.tcl widths``, 90 runs of three widths with the stress monitor on the stacks, outside CI, 2026-12-23
+     - 72.7
+     - 14 min 37 s
+   * - ``tclsh study/operating_point.tcl budget``, 11 runs with ``bank_pa`` and the stress monitor and the bank bench at three corners, outside CI, 2026-12-23
+     - 78.8
+     - 22 min 23 s
    * - ``signoff sim signoff/rflib.toml drv_pa``, three corners and 40 samples, 2026-12-23, with the recheck on the machine
      - 1.8
      - 1 min 17 s

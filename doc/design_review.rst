@@ -33,7 +33,7 @@ Findings of the design review
      - serious
      - Budget written as device, wiring, fixed part and bank at mid code against QL times 0.65 pF; bank sized on its off-state ratio.
      - Drain large-signal charge against width; ``capbank`` bench comparing the off bit with ``Cu/2``; retune showing the extracted resonance inside the bank's range. Run: ``study/drain_charge.tcl`` (charge of the off stack over its swing, RC-extracted, three corners, with a hand value from the kit's terms), ``study/bank_pa.tcl`` (five candidate banks), benches ``capbank`` and ``capbank_pa`` in ``signoff/rflib.toml``, and ``study/operating_point.tcl`` (budget and the 32-code sweep of the amplifier with ``bank_pa`` extracted).
-     - open. The bank's part and the charge bench are done; the budget is written but over the plan's bound, and the retune on the amplifier's extracted layout is not built (``valdrin:script:retune``). The off drain of 560 um takes 974.8 fF at ``tt`` over a 1.2 V swing (1.74 fF/um, 0.918 of the hand value), against about 1.0 fF/um small-signal. ``bank_pa`` (2.6 um units) spans 290 to 396 fF at ``tt`` with an off-over-on ratio of 0.72 and meets every bank row at every corner. At 10.5 nH and 6.5 nH the devices fit inside the 1051 fF that resonates (loaded Q 1.618), and devices, 23.8 fF of estimated wiring and the bank at mid code add to 1.28 times it, because the peak bound tunes the tank below the carrier. The retune's pick on the netlist of extracted cells with estimated wiring is code 18 of 32, with 18 codes below and 13 above (``tclsh study/operating_point.tcl``, 2026-12-22). With the mended ``drv_pa`` and the bound on the worst device pair it is code 14, with 14 codes below and 17 above (``tclsh study/operating_point.tcl recheck``, 2026-12-23). The shunt bank does not move the phase of the differential fundamental (-15.5 to -16.4 degrees over the codes), as its off state predicts, so the bank brackets the retune's pick rather than a phase resonance (doc/design.rst, Operating point).
+     - open for the retune on the amplifier's extracted layout, which is not built (``valdrin:script:retune``). The bank's part and the charge bench are done, and the budget meets the plan's rule as it now reads: the devices and wiring hold 998.6 fF at ``tt`` inside the 1051.1 fF that resonates, and with the wiring estimate at half and one and a half times its 23.8 fF the retune's pick is code 17 and code 11, 14 and 11 codes from the nearer end, with the output floors met at ``tt`` and ``ss_hot`` (``tclsh study/operating_point.tcl budget``, 2026-12-23). At ``ff_cold`` the devices and wiring alone hold 1056.1 fF, more than resonates. The off drain of 560 um takes 974.8 fF at ``tt`` over a 1.2 V swing (1.74 fF/um, 1.003 of the hand value, review R21), against about 1.0 fF/um small-signal. ``bank_pa`` (2.6 um units) spans 290 to 396 fF at ``tt`` with an off-over-on ratio of 0.72 and meets every bank row at every corner. At 10.5 nH and 6.5 nH the devices fit inside the 1051 fF that resonates (loaded Q 1.618), and devices, 23.8 fF of estimated wiring and the bank at mid code add to 1.28 times it, because the peak bound tunes the tank below the carrier. The retune's pick on the netlist of extracted cells with estimated wiring is code 18 of 32, with 18 codes below and 13 above (``tclsh study/operating_point.tcl``, 2026-12-22). With the mended ``drv_pa`` and the bound on the worst device pair it is code 14, with 14 codes below and 17 above (``tclsh study/operating_point.tcl recheck``, 2026-12-23). The shunt bank does not move the phase of the differential fundamental (-15.5 to -16.4 degrees over the codes), as its off state predicts, so the bank brackets the retune's pick rather than a phase resonance (doc/design.rst, Operating point).
    * - R4
      - The most efficient code had the highest drain peak (1.325 V at ``tt``, 1.396 V at ``ff_cold``).
      - serious
@@ -44,7 +44,7 @@ Findings of the design review
      - With the choke's DC resistance at zero the typical drain peak rose from 1.21 V to 1.67 V.
      - serious
      - Rows use the specification's inductor model; the datasheet states the choke condition; the study weighs on-chip feed resistance.
-     - ``tran`` and ``stress`` once with the choke DC resistance at zero, printed in the study and datasheet. Run: ``study/operating_point.tcl`` runs the chosen point at its nominal code with the chokes' DC resistance taken to zero (their loss at f0 kept within 1 %), and with an ``rppd`` feed of 3.4 ohm a side, at the three corners.
+     - ``tran`` and ``stress`` once with the choke DC resistance at zero, printed in the study and datasheet. Run: ``study/operating_point.tcl`` runs the chosen point at its nominal code with the chokes' DC resistance taken to zero (their loss at f0 kept within 1 %), and with an ``rppd`` feed of 3.33 ohm a side at ``tt`` (3.51 ohm at ``ss_hot``, 3.17 ohm at ``ff_cold``, ``study/operating_point.txt``), at the three corners.
      - open for ``tran``, ``stress`` and the datasheet, which are not built. The study's part is done (``tclsh study/operating_point.tcl``, 2026-12-22): without the chokes' DC resistance the drain peak rises from 1.175 to 1.532 V at ``tt`` and from 1.299 to 1.746 V at ``ff_cold``. The ``rppd`` feed halves that rise (1.541 V at ``ff_cold``) but costs 0.63 dB at ``tt`` with the specification's chokes and takes ``pout_typ`` below its floor, so no feed is drawn. Only 0 and 10.0 ohm were run, and more resistance costs output (about 0.19 dB an ohm against 0.342 dB of margin), so the datasheet must state chokes of 6.5 nH with 10.0 ohm DC each.
    * - R6
      - The first plan needed at least 277 CPU-minutes of sign-off, over CI's limits.
@@ -75,7 +75,7 @@ Findings of the design review
      - moderate
      - Harmonic power under 4.7 % of the fundamental, which floors the loaded Q; the picker keeps only codes within the agreement.
      - ``tran`` at each candidate loaded Q in the sizing study, agreement printed beside efficiency. The measurement's part: ``bench/fft.py`` prints ``pout_fft_err_db`` beside ``pout_dbm``, with ``tests/fft.test``, and ``study/ideal_switch.tcl`` prints the agreement beside the efficiency at each loaded Q with ideal switches.
-     - open: ``tran`` and the loaded-Q sweep of the operating-point study are not built. The switch sizing study prints the agreement at every corner beside the efficiency at every point of its grid, and its picker takes the agreement farthest from zero over the corners (``study/switch_sizing.txt``, 2026-12-22): at a loaded Q of about 0.9 (14 nH) the picks read -0.03 to -0.10 dB, and at 420 um and 0.02 pF ``ss_hot`` reads -0.247 dB, past the row, where ``tt`` reads -0.162 dB. With ideal switches the FFT is 0.22 to 0.24 dB under the average at a loaded Q of 0.5, past the 0.2 dB row, and 0.08 to 0.10 dB at a loaded Q of 1 (``tclsh study/ideal_switch.tcl``, 2026-12-22), so the ideal circuit alone floors the loaded Q between 0.5 and 1. The devices' own harmonics are measured in the sizing study: HD3 reads -14.7 to -22.3 dBc at ``tt`` over its 56 points.
+     - open: ``tran`` and the loaded-Q sweep of the operating-point study are not built. The switch sizing study prints the agreement at every corner beside the efficiency at every point of its grid, and its picker takes the agreement farthest from zero over the corners (``study/switch_sizing.txt``, 2026-12-22): at a loaded Q of 1.28 (14 nH beside 8 nH chokes, ``RL / (w0 (Lt || Lc))``) the picks read -0.03 to -0.10 dB, and at 420 um and 0.02 pF ``ss_hot`` reads -0.247 dB, past the row, where ``tt`` reads -0.162 dB. With ideal switches the FFT is 0.22 to 0.24 dB under the average at a loaded Q of 0.5, past the 0.2 dB row, and 0.08 to 0.10 dB at a loaded Q of 1 (``tclsh study/ideal_switch.tcl``, 2026-12-22), so the ideal circuit alone floors the loaded Q between 0.5 and 1. The devices' own harmonics are measured in the sizing study: HD3 reads -14.7 to -22.3 dBc at ``tt`` over its 56 points.
 
 Findings of the review of the sequencer
 ---------------------------------------
@@ -162,14 +162,14 @@ Findings of the review of the operating point
      - The sizing quoted a loaded Q from ``RL / (w0 (Lt || 2 Lc))`` and the budget from ``RL / (w0 (Lt || Lc))``, and the widths were compared at unequal detuning.
      - moderate
      - One definition, ``RL / (w0 (Lt || Lc))``; 420 and 700 um run again by the operating point's method beside 560 um.
-     - The table of the three widths at equal tuning in ``doc/design.rst``.
-     - open: not done yet.
+     - The table of the three widths at equal tuning in ``doc/design.rst``; ``tclsh study/operating_point.tcl widths``; the loaded Q's hand values in ``tests/operating_point.test`` (1.276 for 14 nH beside 8 nH, 1.618 for 10.5 nH beside 6.5 nH, and 0.870 by the old form).
+     - met. The manual, this table's R10 row, the sizing table's head and the study scripts' comments use ``RL / (w0 (Lt || Lc))``: the sizing's tank is 1.28 and the chosen point 1.618, and the HD3 argument is restated on 1.28 (a square current through that tank gives -22.3 dBc by hand against -21.2 dBc measured at ``tt``). 420, 560 and 700 um were run at the crossing of their own peak bound on the stacks' worst pair at ``ff_cold``, with ideal added capacitance and schematic drivers, at the three corners (``tclsh study/operating_point.tcl widths``, 2026-12-23, 72.7 CPU-minutes). By the sizing's rule 420 um wins, 32.4 % PAE at ``tt`` against 27.4 % at 560 um, with 0.21 dB of output margin against 0.47 dB. The width stays at 560 um because the output margin that extraction, the real driver and the code step cost at 560 um (0.175 dB) would leave 420 um about 0.04 dB (doc/design.rst, Widths at equal tuning). The switch gate's own pairs, which the sizing's drivers set at 1.29 to 1.30 V at ``ff_cold``, are left out of the crossing and printed.
    * - R21
      - 110 of the 182 fC of the drain-charge hand value scale with the midpoint voltage measured in the same run, so a cascode gate wrongly at ``vdd`` keeps the ratio inside its bounds.
      - moderate
      - The midpoint is taken from the bias less the cascode's threshold with body effect, independently of the run.
-     - A deck with the cascode gate at ``vdd`` fails the ratio.
-     - open: not done yet.
+     - A deck with the cascode gate at ``vdd`` fails the ratio: ``tests/drain_charge.test`` with ``tests/faults/drain_charge_gate_vdd.patch``.
+     - met. The midpoint comes from a DC run of the slice's cascode alone on the kit's model at the designed bias (0.5975 V at ``tt``, within 5 mV of the run's at every corner), not from a threshold, which the run passes by about 70 mV. With overlaps at the model's overlap voltage and the kit's inversion charge for the channel, the hand value is 166.6 fC against 167.1 fC, a ratio of 1.003 (``tclsh study/drain_charge.tcl``, 2026-12-23). The bounds are now 0.95 to 1.05 on the ratio and 0.05 V on the midpoint, chosen after the clean run was seen. The copy with the cascode gate at ``vdd`` reads 1.172 and 0.161 V and fails both.
 
 Cases of the second review
 --------------------------

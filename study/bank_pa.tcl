@@ -3,7 +3,6 @@
 # build/signoff/bank_pa.NAME.CORNER; with -reuse, a run whose deck, cell file and netlist are unchanged is read, not run again
 
 source [file join [file dirname [file normalize [info script]]] runs.tcl]
-source [file join $root bench picker.tcl]
 
 set config study/bank_pa.toml
 set work [file join $root build study bank_pa]

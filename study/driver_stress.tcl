@@ -1,6 +1,7 @@
 # usage: tclsh study/driver_stress.tcl [-reuse], and as the post of the bench tran: tclsh study/driver_stress.tcl post
 # writes study/driver_stress.txt; builds in build/study/driver_stress and runs signoff in build/signoff/driver_stress.*
 
+source [file join [file dirname [file normalize [info script]]] switch_sizing.tcl]
 source [file join [file dirname [file normalize [info script]]] operating_point.tcl]
 
 set config study/driver_stress.toml

@@ -1,8 +1,8 @@
-# usage: tclsh study/operating_point.tcl [-reuse] [recheck], and as the post of the bench tran: tclsh study/operating_point.tcl post
+# usage: tclsh study/operating_point.tcl [-reuse] [recheck | budget | widths], and as the post of the bench tran: tclsh study/operating_point.tcl post
 # writes study/operating_point.txt and study/operating_point_codes.rst; with -reuse, a sweep whose deck, corners, grid,
 # cells and configuration are unchanged is read, not run again
 
-source [file join [file dirname [file normalize [info script]]] switch_sizing.tcl]
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
 source [file join $root bench stress.tcl]
 
 set config study/operating_point.toml
@@ -72,13 +72,23 @@ Lbypass mid b {l}
 # the deck with some of its parameters changed; the keys bank, nodc and feed
 # put the bank in place of the ideal tank capacitor, give the chokes no dc
 # resistance, and feed each choke through an rppd of the given width and
-# 0.5 um length in place of rfeed; driver names the branch drivers' cell
+# 0.5 um length in place of rfeed; driver names the branch drivers' cell,
+# width puts the stacks of another width in, and plan puts in a driver
+# drawn as the generator's plan from its parameters
 proc op_deck {name changes} {
     set bank [expr {[dict exists $changes bank] && [dict get $changes bank]}]
     set nodc [expr {[dict exists $changes nodc] && [dict get $changes nodc]}]
     set feed [expr {[dict exists $changes feed] ? [dict get $changes feed] : ""}]
     set driver [expr {[dict exists $changes driver] ? [dict get $changes driver] : ""}]
-    set changes [dict remove $changes bank nodc feed driver]
+    set width [expr {[dict exists $changes width] ? [dict get $changes width] : 560}]
+    set plan [expr {[dict exists $changes plan] ? [dict get $changes plan] : ""}]
+    set changes [dict remove $changes bank nodc feed driver width plan]
+    if {$plan ne ""} {
+        if {$driver ne ""} {
+            error "a deck takes a driver cell or a plan, not both"
+        }
+        set driver drv_plan
+    }
     set text [read_text $::template]
     set library [file join $::root bench inductors.lib]
     if {![regsub -line {^\.include \.\./bench/inductors\.lib$} $text ".include $library" text]} {
@@ -107,6 +117,12 @@ proc op_deck {name changes} {
     }
     if {$driver ne "" && [regsub -all -line {^(Xdrv[pn] .*) drv_pa$} $text "\\1 $driver" text] != 2} {
         error "operating_point_tran.sp does not have a driver a branch"
+    }
+    if {$plan ne ""} {
+        set text [string map [list "\n.control\n" "\n[driver_netlist drv_plan $plan]\n\n.control\n"] $text]
+    }
+    if {$width != 560 && [regsub -all -line {^(X[pn][1-7] .*) stack_560$} $text "\\1 stack_$width" text] != 14} {
+        error "operating_point_tran.sp does not have seven stacks a branch"
     }
     file mkdir $::work
     write_text [file join $::work tran_$name.sp] $text
@@ -273,19 +289,55 @@ proc op_post {} {
     if {![regexp -line {^stress window } [read_text [file join $folder run.log]]]} {
         return
     }
-    set peaks [stress::folder $folder]
-    puts [format "vpair_v = %.4f" [dict get [lindex $peaks 0] peak]]
-    foreach peak $peaks {
-        if {[string match xdrv* [dict get $peak device]]} {
-            puts [format "vpair_driver_v = %.4f" [dict get $peak peak]]
-            break
+    foreach line [pair_figures [stress::folder $folder]] {
+        puts $line
+    }
+}
+
+# the worst pair of the deck, of the drivers, and of the stacks off the
+# switch gate, which the driver sets and the tank does not; peaks come
+# greatest first, and a pair counts for every device across it
+proc pair_figures {peaks} {
+    if {![llength $peaks]} {
+        error "no device pair was watched"
+    }
+    set lines [list [format "vpair_v = %.4f" [dict get [lindex $peaks 0] peak]]]
+    foreach {name test} {
+        vpair_driver_v {[string match xdrv* $device]}
+        vpair_drain_v {[regexp {^x[pn][1-7]\.} $device] && [off_gate $nets]}
+    } {
+        foreach peak $peaks {
+            set nets [lmap vector [dict get $peak nets] {stress::net $vector}]
+            set found 0
+            foreach entry [dict get $peak names] {
+                set device [lindex $entry 0]
+                if $test {
+                    set found 1
+                    break
+                }
+            }
+            if {$found} {
+                lappend lines [format "%s = %.4f" $name [dict get $peak peak]]
+                break
+            }
         }
     }
     set rank 0
     foreach peak [stress::worst $peaks 10] {
         incr rank
-        puts [format "worst %d %.4f V at %s" $rank [dict get $peak peak] [stress::describe $peak]]
+        lappend lines [format "worst %d %.4f V at %s" $rank [dict get $peak peak] [stress::describe $peak]]
     }
+    return $lines
+}
+
+# nets of which none is the switch gate, inside a stack or at its port
+proc off_gate {nets} {
+    foreach net $nets {
+        if {$net in {g gp gn}} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # the ten worst pairs that a post printed, as lines
@@ -317,12 +369,17 @@ proc extracted_cells {config cells args} {
 # the deck of op_deck with the stress monitor's lines on every device of
 # the stacks, the drivers and the bank, and the options of signoff sim that
 # make it simulate the netlists that the lines were written from; magic
-# numbers the bank's sub-nets differently from one extraction to the next
+# numbers the bank's sub-nets differently from one extraction to the next.
+# A driver drawn from its plan is not watched, because signoff does not hand
+# it over
 proc stress_deck {name changes args} {
     set relative [op_deck $name $changes]
     set path [file join $::root $relative]
     set deck [read_text $path]
-    set cells [list stack_560 [expr {[dict exists $changes driver] ? [dict get $changes driver] : "drv_pa"}]]
+    set cells [list stack_[expr {[dict exists $changes width] ? [dict get $changes width] : 560}]]
+    if {![dict exists $changes plan]} {
+        lappend cells [expr {[dict exists $changes driver] ? [dict get $changes driver] : "drv_pa"}]
+    }
     if {[dict exists $changes bank] && [dict get $changes bank]} {
         lappend cells bank_pa
     }
@@ -774,6 +831,404 @@ proc main {} {
     }
 }
 
+# the tank budget's rule: the devices and wiring fit inside the resonant
+# capacitance at tt, and the retune's pick keeps end_margin codes from either
+# end of the bank with the wiring estimate half wrong either way. The pick is
+# the lowest code whose worst pair at ff_cold meets its bound, and the codes
+# run start where the bank's step at ff_cold moves it from the nominal code
+set budget_scales {0.5 1.5}
+set budget_reach 1
+
+# the codes of the bank around the one that a wiring error moves the pick to
+proc shifted_codes {nominal cwire scale step reach} {
+    foreach value [list $cwire $scale $step] {
+        decimal "the shift" $value
+    }
+    if {$step <= 0} {
+        error "a bank step of $step fF moves nothing"
+    }
+    set centre [expr {$nominal + round((1.0 - $scale) * $cwire / $step)}]
+    return [near_codes [expr {max(0, min(31, $centre))}] $reach]
+}
+
+# the lowest code whose worst pair at ff_cold meets the bound
+proc lowest_valid {results bound} {
+    set bound [decimal bound $bound]
+    set codes [lsort -integer [dict keys $results]]
+    set pick ""
+    foreach code $codes {
+        required [dict get $results $code] vpair_v "code $code at ff_cold"
+        if {[decimal vpair_v [dict get $results $code vpair_v]] <= $bound} {
+            set pick $code
+            break
+        }
+    }
+    return $pick
+}
+
+proc budget {} {
+    set started [clock seconds]
+    set cpu_start [child_seconds]
+    file mkdir $::work
+    build_missing
+    set nominal [nominal_code $::nominal_file]
+    set cwire [wiring_estimate {*}[dict values $::wiring]]
+    set bank [bank_figures]
+    set steps [lmap low [lrange [dict get $bank ff_cold] 0 end-1] high [lrange [dict get $bank ff_cold] 1 end] {expr {$high - $low}}]
+    set step [expr {([lindex [dict get $bank ff_cold] end] - [lindex [dict get $bank ff_cold] 0]) / 31.0}]
+    set device [drain_capacitance [file join $::root study drain_charge.txt] 560 tt]
+    set fit [tank_budget [dict get $::chosen ltank] [dict get $::chosen lchoke] [list devices $device wiring $cwire]]
+    set hot [tank_budget [dict get $::chosen ltank] [dict get $::chosen lchoke] \
+        [list devices [drain_capacitance [file join $::root study drain_charge.txt] 560 ff_cold] wiring $cwire]]
+
+    set cases {}
+    foreach scale $::budget_scales {
+        set name wire[format %g $scale]
+        set changes [dict merge $::chosen [list bank 1 cwire [format %.2ff [expr {$scale * $cwire}]]]]
+        lassign [stress_deck budget_$name $changes] deck options
+        dict set cases $name [dict create scale $scale deck $deck options $options \
+            codes [shifted_codes $nominal $cwire $scale $step $::budget_reach] results {} pick ""]
+    }
+
+    # ff_cold over the codes until the pick lies inside the codes run
+    set pending [dict keys $cases]
+    for {set round 0} {[llength $pending] && $round < 4} {incr round} {
+        set jobs {}
+        foreach name $pending {
+            lappend jobs [list $name build/signoff/operating_point.budget_$name.$round [dict get $cases $name deck] ff_cold \
+                [dict get $cases $name codes] [list [sources]] [dict get $cases $name options]]
+        }
+        set next {}
+        foreach name $pending found [sweep_batch rc $jobs [llength $jobs] 3 code] {
+            set results [dict merge [dict get $cases $name results] [dict get $found ff_cold]]
+            dict set cases $name results $results
+            set codes [lsort -integer [dict keys $results]]
+            set pick [lowest_valid $results [dict get $::limits vpeak_max]]
+            dict set cases $name pick $pick
+            set more [beyond $pick $codes $::budget_reach]
+            if {[llength $more]} {
+                dict set cases $name codes $more
+                lappend next $name
+            }
+        }
+        set pending $next
+    }
+
+    # the pick at tt and ss_hot, for the output floors
+    set jobs {}
+    set picked {}
+    dict for {name one} $cases {
+        if {[dict get $one pick] ne ""} {
+            lappend picked $name
+            lappend jobs [list $name build/signoff/operating_point.budget_$name.pick [dict get $one deck] {tt ss_hot} \
+                [list [dict get $one pick]] [list [sources]] [dict get $one options]]
+        }
+    }
+    foreach name $picked found [sweep_batch rc $jobs [llength $jobs] 2 code] {
+        dict set cases $name corners $found
+    }
+
+    set lines [list "generated by study/operating_point.tcl budget: the tank budget's rule with the wiring estimate half wrong either way" "" \
+        "the chosen point: $::chosen, bank_pa extracted, every device pair of the stacks, drivers and bank watched" \
+        [format "devices %.1f fF at tt (study/drain_charge.txt) and wiring %.1f fF: %.1f fF against %.1f fF that resonates with %s beside %s (loaded q %.3f)" \
+            $device $cwire [dict get $fit sum_ff] [dict get $fit resonant_ff] [dict get $::chosen ltank] [dict get $::chosen lchoke] [dict get $fit ql]] \
+        [format "at ff_cold the devices and wiring are %.1f fF" [dict get $hot sum_ff]] \
+        [format "bank at ff_cold: %.1f to %.1f fF over the 32 codes, %.2f fF a code on average, steps %.2f to %.2f fF" \
+            [lindex [dict get $bank ff_cold] 0] [lindex [dict get $bank ff_cold] end] $step \
+            [tcl::mathfunc::min {*}$steps] [tcl::mathfunc::max {*}$steps]] "" \
+        [format "%-8s %8s %4s %7s %7s %6s %6s %7s %7s %6s" wiring cwire code corner pout eff pae drain vpair cpu] \
+        [format "%-8s %8s %4s %7s %7s %6s %6s %7s %7s %6s" "" fF "" "" dBm % % V V s]]
+    set failures {}
+    if {[dict get $fit sum_ff] > [dict get $fit resonant_ff]} {
+        lappend failures "the devices and wiring hold more than the resonant capacitance at tt"
+    }
+    dict for {name one} $cases {
+        set wire [expr {[dict get $one scale] * $cwire}]
+        foreach code [lsort -integer [dict keys [dict get $one results]]] {
+            set figures [dict get $one results $code]
+            lappend lines [format "%-8s %8.2f %4d %7s %7.3f %6.2f %6.2f %7.4f %7.4f %6.0f" $name $wire $code ff_cold \
+                {*}[lmap key {pout_dbm drain_eff_pct pae_pct vpeak_v vpair_v tran_cpu_s} {dict get $figures $key}]]
+        }
+        set pick [dict get $one pick]
+        if {$pick eq ""} {
+            lappend lines "  no code run meets the bound on the worst pair at ff_cold"
+            lappend failures "$name: no code meets the bound"
+            continue
+        }
+        dict for {corner runs} [dict get $one corners] {
+            set figures [dict get $runs $pick]
+            lappend lines [format "%-8s %8.2f %4d %7s %7.3f %6.2f %6.2f %7.4f %7.4f %6.0f" $name $wire $pick $corner \
+                {*}[lmap key {pout_dbm drain_eff_pct pae_pct vpeak_v vpair_v tran_cpu_s} {dict get $figures $key}]]
+            if {[dict get $figures pout_dbm] < [dict get $::floors $corner]} {
+                lappend failures "$name: the output at $corner at code $pick is under its floor"
+            }
+        }
+        set ends [expr {min($pick, 31 - $pick)}]
+        lappend lines "  pick: code $pick, $ends codes from the nearer end of the bank"
+        if {[catch {inside_bank $pick $::end_margin} message]} {
+            lappend failures "$name: $message"
+        }
+    }
+    lappend lines "" [expr {[llength $failures] ? "the rule is not met: [join $failures {; }]" : \
+        "the rule is met: the devices and wiring fit at tt, and each pick keeps $::end_margin codes from either end with its output floors met"}]
+    lappend lines "" [format "%.1f cpu-minutes and %d s (signoff's extractions included)%s" \
+        [expr {([child_seconds] - $cpu_start) / 60.0}] [expr {[clock seconds] - $started}] \
+        [expr {$::reuse ? ", with -reuse: an unchanged sweep read again, not run" : ""}]]
+    write_text [file join $::root study operating_point_budget.txt] [join $lines \n]\n
+    puts [join $lines \n]
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+}
+
+# the switch widths at equal tuning: each width's stacks with its centred
+# driver of the switch sizing, drawn from the generator's plan, and each pair
+# of tank and chokes run with the ideal capacitor to where the worst pair of
+# the stacks at ff_cold meets its bound, then that point at every corner.
+# The tank of each width puts the crossing near the 0.44 pF of 560 um, so
+# that the same bank would tune it
+set width_config study/operating_point_widths.toml
+set width_tanks {420 19n 560 10.5n 700 7.3n}
+set width_chokes {6.5n 7n}
+set width_grid {0.20p 0.28p 0.36p 0.44p 0.52p 0.60p}
+set width_step 0.08
+set width_rounds 2
+set sizing_family {stages 2 taper 8.0 w 6.0 ratio 2.5 rows 2 force vdd force_position rail
+    series_in 2.0 series_force 3.0}
+
+# the centred driver of each width, marked in the sizing's table
+proc centred_drivers {path widths} {
+    if {![file exists $path]} {
+        error "$path: no such file"
+    }
+    set found [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\* c([0-9]+)_t(\S+)_r(\S+)_s(\S+) } $line -> width taper ratio series]} {
+            if {[dict exists $found $width]} {
+                error "$path marks two centred drivers at $width um"
+            }
+            foreach value [list $taper $ratio $series] {
+                decimal "the centred driver at $width um" $value
+            }
+            dict set found $width [list taper $taper ratio $ratio series_in $series]
+        }
+    }
+    foreach width $widths {
+        if {![dict exists $found $width]} {
+            error "$path marks no centred driver at $width um"
+        }
+    }
+    return [dict filter $found script {width changes} {expr {$width in $widths}}]
+}
+
+proc width_driver {width changes} {
+    if {![string is integer -strict $width] || $width <= 0 || $width % 70 != 0} {
+        error "width $width um is not seven slices of whole 10 um fingers"
+    }
+    return [dict merge $::sizing_family [dict create fingers [expr {$width / 70}]] $changes]
+}
+
+# the crossing of a width's runs, the bound taken on the stacks' worst pair
+# off the switch gate
+proc width_crossing {results} {
+    set points {}
+    foreach capacitance [lsort -command {apply {{a b} {expr {[spice_value $a] < [spice_value $b] ? -1 : 1}}}} \
+            [dict keys [dict get $results ff_cold]]] {
+        if {![dict exists $results tt $capacitance]} {
+            error "no run at tt with $capacitance"
+        }
+        set tt [dict get $results tt $capacitance]
+        set ff [dict get $results ff_cold $capacitance]
+        required $ff vpair_drain_v "ff_cold with $capacitance"
+        lappend points [dict create c [expr {[spice_value $capacitance] * 1e12}] vpeak [dict get $ff vpair_drain_v] \
+            pout [dict get $tt pout_dbm] eff [dict get $tt drain_eff_pct]]
+    }
+    return [crossing $points [dict get $::limits vpeak_max]]
+}
+
+# the capacitances to run next when a crossing lies off the grid run
+proc width_beyond {side grid step count} {
+    set values [lmap value $grid {expr {[spice_value $value] * 1e12}}]
+    set next {}
+    for {set index 1} {$index <= $count} {incr index} {
+        if {$side eq "below"} {
+            set value [expr {[tcl::mathfunc::min {*}$values] - $index * $step}]
+            if {$value <= 0.001} {
+                break
+            }
+        } elseif {$side eq "above"} {
+            set value [expr {[tcl::mathfunc::max {*}$values] + $index * $step}]
+        } else {
+            error "'$side' is not a side of the grid"
+        }
+        lappend next [format %gp $value]
+    }
+    return $next
+}
+
+# loaded q of a drain with the other grounded, from the tank and its choke
+proc loaded_q {ltank lchoke} {
+    return [dict get [tank_budget $ltank $lchoke {}] ql]
+}
+
+proc width_sources {widths} {
+    set paths [list $::width_config bench/inductors.lib study/operating_point_tran.sp study/switch_sizing.txt]
+    foreach width $widths {
+        lappend paths study/switch_sizing/stack_$width.tcl study/switch_sizing/stack_$width.spice
+    }
+    foreach path [lsort [glob -directory [file join $::root lib] *.tcl]] {
+        lappend paths [string range $path [string length $::root/] end]
+    }
+    return [lmap path $paths {list $path [read_text [file join $::root $path]]}]
+}
+
+proc widths {} {
+    set started [clock seconds]
+    set cpu_start [child_seconds]
+    set ::config $::width_config
+    set ::work [file join $::root build study operating_point_widths]
+    file mkdir $::work
+    set widths [dict keys $::width_tanks]
+    foreach width $widths {
+        set gds [file join $::root build study switch_sizing stack_$width.gds]
+        if {![file exists $gds] && [catch {exec tclsh [file join $::root lib build.tcl] \
+                [file join $::root study switch_sizing stack_$width.tcl] [file join $::root build study switch_sizing] 2>@1} output]} {
+            error "stack_$width did not build:\n$output"
+        }
+    }
+    set drivers [centred_drivers [file join $::root study switch_sizing.txt] $widths]
+    set sources [width_sources $widths]
+
+    # each width and pair of chokes over the grid at tt and ff_cold, and
+    # beyond it while the crossing lies off the capacitances run
+    set variants {}
+    foreach width $widths {
+        foreach choke $::width_chokes {
+            set name w${width}_c[string trimright $choke n]
+            set changes [list width $width plan [width_driver $width [dict get $drivers $width]] \
+                ltank [dict get $::width_tanks $width] lchoke $choke casc_ratio 0.8333]
+            lassign [stress_deck $name $changes] deck options
+            lappend variants $name [dict create width $width choke $choke changes $changes deck $deck options $options \
+                grid $::width_grid results {}]
+        }
+    }
+    set pending [dict keys $variants]
+    for {set round 0} {[llength $pending] && $round <= $::width_rounds} {incr round} {
+        set jobs {}
+        foreach name $pending {
+            set variant [dict get $variants $name]
+            lappend jobs [list $name build/signoff/operating_point_widths.$name.$round [dict get $variant deck] {tt ff_cold} \
+                [dict get $variant grid] [list $sources] [dict get $variant options]]
+        }
+        set next {}
+        foreach name $pending found [sweep_batch rc $jobs 3 2 ctank] {
+            set results [dict get $variants $name results]
+            dict for {corner runs} $found {
+                dict for {value figures} $runs {
+                    dict set results $corner $value $figures
+                }
+            }
+            dict set variants $name results $results
+            set crossing [width_crossing $results]
+            dict set variants $name crossing $crossing
+            if {[dict get $crossing side] ne "inside"} {
+                set grid [width_beyond [dict get $crossing side] [dict keys [dict get $results ff_cold]] $::width_step 2]
+                if {[llength $grid]} {
+                    dict set variants $name grid $grid
+                    lappend next $name
+                }
+            }
+        }
+        set pending $next
+    }
+
+    # each crossing at every corner
+    set jobs {}
+    set crossed {}
+    dict for {name variant} $variants {
+        set crossing [dict get $variant crossing]
+        if {[dict get $crossing side] ne "inside"} {
+            continue
+        }
+        set value [format %.3fp [dict get $crossing c]]
+        dict set variants $name point $value
+        lappend crossed $name
+        lappend jobs [list $name build/signoff/operating_point_widths.$name.point [dict get $variant deck] {tt ss_hot ff_cold} \
+            [list $value] [list $sources] [dict get $variant options]]
+    }
+    foreach name $crossed found [sweep_batch rc $jobs 3 2 ctank] {
+        set value [dict get $variants $name point]
+        dict set variants $name figures [dict map {corner runs} $found {dict get $runs $value}]
+    }
+
+    set lines [list "generated by study/operating_point.tcl widths: the switch widths at equal tuning, each at the crossing of its peak bound" "" \
+        "each width: seven rc-extracted stacks a branch (study/switch_sizing/stack_*.tcl) and its centred driver of the switch sizing" \
+        "(study/switch_sizing.txt, marked *) drawn from the generator's plan, the tank and chokes below, the cascode gate at vdd x 0.8333," \
+        "an ideal capacitor between the drains; vpair: the largest voltage between two terminals of any device of the stacks over the" \
+        "window, the switch gate's pairs left out (the drivers set them, and are not watched); crossing: the added capacitance at which" \
+        "vpair at ff_cold falls to 1.3 V, by straight lines; gate: the stacks' worst pair, the switch gate's included" \
+        "ql: rl / (w0 (ltank || lchoke)); c_dev: the drain charge's capacitance at tt (study/drain_charge.txt); tuning: c_dev and the" \
+        "added capacitance over the capacitance that resonates with ltank || lchoke at f0" ""]
+    set form "%-10s %4s %6s %7s %7s %7s %7s %7s %7s %7s %6s %6s %7s %7s"
+    lappend lines "the grid" [format $form variant corner ctank pout eff pae drive drain vpair gate duty lead hd3 cpu] \
+        [format $form "" "" pF dBm % % mW V V V % deg dBc s]
+    dict for {name variant} $variants {
+        foreach corner {tt ff_cold} {
+            set runs [dict get $variant results $corner]
+            foreach value [lsort -command {apply {{a b} {expr {[spice_value $a] < [spice_value $b] ? -1 : 1}}}} [dict keys $runs]] {
+                set figures [dict get $runs $value]
+                lappend lines [format "%-10s %4s %6s %7.3f %7.2f %7.2f %7.2f %7.3f %7.4f %7.4f %+6.2f %+6.1f %7.1f %7.0f" $name \
+                    [expr {$corner eq "tt" ? "tt" : "ff"}] [string trimright $value p] {*}[lmap key {pout_dbm drain_eff_pct pae_pct pdrive_mw vpeak_v vpair_drain_v vpair_v duty_err_pct lead_deg hd3_dbc tran_cpu_s} \
+                        {dict get $figures $key}]]
+            }
+        }
+    }
+
+    set form "%-10s %6s %5s %5s %5s %6s %6s %6s %7s %7s %6s %6s %6s %7s %6s %6s %6s %6s %3s"
+    lappend lines "" "each crossing at every corner; eligible (ok): pout >= 8 dBm at tt and >= 6 dBm at every corner, duty within 1 % at every corner" \
+        [format $form variant ltank lchk ql c_dev added tuning pout pout pout eff pae drive vpair duty duty duty hd3 ok] \
+        [format $form "" nH nH "" fF pF "" tt ss_hot ff_cold tt tt mW ff_cold tt ss_hot ff_cold tt ""]
+    set best ""
+    dict for {name variant} $variants {
+        set width [dict get $variant width]
+        set ltank [dict get $::width_tanks $width]
+        set choke [dict get $variant choke]
+        if {![dict exists $variant figures]} {
+            lappend lines [format "%-10s %6s %5s  the worst pair at ff_cold is %s 1.3 V over every capacitance run" $name \
+                [string trimright $ltank n] [string trimright $choke n] \
+                [expr {[dict get $variant crossing side] eq "below" ? "under" : "over"}]]
+            continue
+        }
+        set figures [dict get $variant figures]
+        set device [drain_capacitance [file join $::root study drain_charge.txt] $width tt]
+        set budget [tank_budget $ltank $choke [list devices $device added [expr {[dict get $variant crossing c] * 1000}]]]
+        set ok 1
+        foreach corner {tt ss_hot ff_cold} {
+            set one [dict get $figures $corner]
+            if {[dict get $one pout_dbm] < [dict get $::floors $corner] || abs([dict get $one duty_err_pct]) > 1.0} {
+                set ok 0
+            }
+        }
+        lappend lines [format "%-10s %6s %5s %5.3f %6.1f %6.3f %6.3f %7.3f %7.3f %6.3f %6.2f %6.2f %6.2f %7.4f %+6.2f %+6.2f %+6.2f %6.1f %3s" $name \
+            [string trimright $ltank n] [string trimright $choke n] [dict get $budget ql] $device [dict get $variant crossing c] \
+            [expr {[dict get $budget sum_ff] / [dict get $budget resonant_ff]}] \
+            [dict get $figures tt pout_dbm] [dict get $figures ss_hot pout_dbm] [dict get $figures ff_cold pout_dbm] \
+            [dict get $figures tt drain_eff_pct] [dict get $figures tt pae_pct] [dict get $figures tt pdrive_mw] \
+            [dict get $figures ff_cold vpair_drain_v] [dict get $figures tt duty_err_pct] [dict get $figures ss_hot duty_err_pct] \
+            [dict get $figures ff_cold duty_err_pct] [dict get $figures tt hd3_dbc] [expr {$ok ? "yes" : "no"}]]
+        if {$ok && ($best eq "" || [dict get $figures tt pae_pct] > [dict get $variants $best figures tt pae_pct])} {
+            set best $name
+        }
+    }
+    lappend lines "" [expr {$best eq "" ? "no variant is eligible" : \
+        "the eligible variant of highest pae at tt, the switch sizing's rule: $best ([dict get $variants $best width] um)"}]
+    lappend lines "" [format "%.1f cpu-minutes and %d s (signoff's extractions included)%s" \
+        [expr {([child_seconds] - $cpu_start) / 60.0}] [expr {[clock seconds] - $started}] \
+        [expr {$::reuse ? ", with -reuse: an unchanged sweep read again, not run" : ""}]]
+    write_text [file join $::root study operating_point_widths.txt] [join $lines \n]\n
+    puts [join $lines \n]
+}
+
 set reuse 0
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     cd $root
@@ -787,6 +1242,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             post { op_post }
             "" { main }
             recheck { recheck }
+            budget { budget }
+            widths {
+                source [file join $root lib driver.tcl]
+                widths
+            }
             default { error "unknown step '$step'" }
         }
     } message]} {

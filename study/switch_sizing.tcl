@@ -3,17 +3,17 @@
 # build/signoff/switch_sizing.*; with -reuse, a sweep whose deck, corners and grid are unchanged is read, not run again
 
 source [file join [file dirname [file normalize [info script]]] runs.tcl]
-source [file join $root bench picker.tcl]
 
 set config study/switch_sizing.toml
 set work [file join $root build study switch_sizing]
 set frequency 2.45e9
 
 # device width per branch, seven slices of width / 70 fingers of 10 um. The
-# tank inductor is the 14 nH of the gate poly run wherever the devices leave
-# room for added capacitance at the resonance; past 700 um the drains alone
-# hold more than 14 nH resonates with, so the inductor falls, which is the
-# cost of width in loaded Q
+# tank inductor is the 14 nH of the gate poly run, a loaded q of 1.28 beside
+# the 8 nH chokes; past 700 um the drains' small-signal capacitance alone is
+# more than 14 nH resonates with, so the inductor falls there. By the drain
+# charge every width is past that resonance by its own amount, which the
+# operating point study's widths step takes up at equal tuning
 set widths {420 560 700 840 980}
 set tank {420 14n 560 14n 700 14n 840 11n 980 8.5n}
 set grid {0.02p 0.06p 0.10p 0.14p 0.18p 0.22p 0.26p 0.30p}
@@ -50,28 +50,6 @@ proc driver_parameters {width {changes {}}} {
     return [dict merge $::family [dict create fingers [expr {$width / 70}]] $changes]
 }
 
-# the driver's netlist from the generator's own plan, one device a finger group
-proc driver_netlist {name parameters} {
-    set parameters [valdrin::driver_check $parameters]
-    set lines [list ".subckt $name in force out vdd vss"]
-    set index 0
-    foreach column [valdrin::driver_columns $parameters] {
-        foreach side {n p} {
-            if {![dict exists $column $side]} {
-                continue
-            }
-            lassign [dict get $column $side] fingers rows w source drain
-            incr index
-            set bulk [expr {$side eq "n" ? "vss" : "vdd"}]
-            lappend lines [format "X%s%d %s %s %s %s %s w=%gu l=%gu ng=%d" [string toupper $side] $index \
-                $drain [dict get $column gate] $source $bulk [valdrin::driver_device $side] \
-                [expr {$fingers * $w}] [dict get $parameters l] $fingers]
-        }
-    }
-    lappend lines .ends
-    return [join $lines \n]
-}
-
 # the template's deck for one point; driver "" takes the extracted drv_pa
 proc tran_deck {name width ltank driver} {
     set text [read_text [file join $::root study switch_sizing_tran.sp]]
@@ -94,32 +72,6 @@ proc tran_deck {name width ltank driver} {
     }
     write_text [file join $::work tran_$name.sp] $text
     return [file join build study switch_sizing tran_$name.sp]
-}
-
-# what ngspice's rusage prints, and the figure made of it
-# what ngspice's rusage prints, and the figure made of it
-set usage {
-    "Circuit Equations" tran_equations
-    "Transient analysis time" tran_cpu_s
-}
-
-# PAE from the output and the deck's powers: the lo sources' power comes off
-# the output, and both supplies are in the denominator
-proc pae_figure {pout_mw deck} {
-    required $deck {pvpa_mw pdrive_mw plo_mw} "the deck"
-    foreach name {pvpa_mw pdrive_mw plo_mw} {
-        set value [dict get $deck $name]
-        if {![string is double -strict $value]} {
-            error "$name '$value' is not a number"
-        }
-    }
-    foreach name {pvpa_mw pdrive_mw} {
-        if {[dict get $deck $name] <= 0} {
-            error "$name is [dict get $deck $name], not a power drawn"
-        }
-    }
-    return [expr {100.0 * ($pout_mw - [dict get $deck plo_mw]) /
-        ([dict get $deck pvpa_mw] + [dict get $deck pdrive_mw])}]
 }
 
 # the stacks' loss: all of it, the part while the gates are fully on, the rest
@@ -148,64 +100,6 @@ proc loss_split {figures ron_branch} {
         hand_mw [expr {$ron_branch * [dict get $figures square_ma2] / 1000.0}]]
 }
 
-# the bench tran's post: the load's spectrum, drain efficiency, PAE and the
-# run's cost
-proc post {} {
-    set folder $::env(SIGNOFF_DIR)
-    set log [read_text [file join $folder run.log]]
-    set deck [log_figures run.log $log]
-    set pout_mw [post_spectrum $folder $deck]
-    puts [format "pae_pct = %.4f" [pae_figure $pout_mw $deck]]
-    foreach {label name} $::usage {
-        if {![regexp -line "^$label = (\\S+)\$" $log -> value]} {
-            error "run.log has no '$label'"
-        }
-        puts "$name = $value"
-    }
-}
-
-# one signoff sim in a folder of its own; signoff sim exits non-zero when a
-# row of the limits is missed, which a point of the sweep may do, so a run
-# counts as finished by its closing line
-proc sim_command {mode bench out corners jobs args} {
-    set command [list signoff sim $::config $bench --corner $corners --out $out -j $jobs {*}$args]
-    if {$mode eq "schematic"} {
-        lappend command --schematic
-    }
-    return $command
-}
-
-proc finished {name output} {
-    if {![regexp -line {^Not a sign-off} $output]} {
-        error "signoff sim of $name did not finish:\n$output"
-    }
-}
-
-proc simulate {mode bench out corners jobs args} {
-    catch {exec {*}[sim_command $mode $bench $out $corners $jobs {*}$args] 2>@1} output
-    finished $bench $output
-}
-
-# figures of the deck and of its post in one run folder
-proc run_figures {folder {post 1}} {
-    set log [file join $::root $folder run.log]
-    if {![file exists $log]} {
-        error "$folder has no run.log"
-    }
-    set figures [log_figures $folder [read_text $log]]
-    if {!$post} {
-        return $figures
-    }
-    set post [file join $::root $folder post.log]
-    if {![file exists $post]} {
-        error "$folder has no post.log"
-    }
-    return [dict merge $figures [log_figures "the post in $folder" [read_text $post]]]
-}
-
-set point_names {pout_dbm drain_eff_pct pae_pct pout_fft_err_db hd3_dbc vpeak_v duty_err_pct pvpa_mw
-    pdrive_mw plo_mw pstack_mw pon_mw square_ma2 tran_cpu_s}
-
 # every figure of a point at every capacitance of the grid and each corner;
 # with reuse, a folder whose deck, corners and grid are those of this run is
 # read again rather than run again
@@ -224,77 +118,6 @@ proc sweeps {mode list parallel} {
             $corners $grid {}]
     }
     return [sweep_batch $mode $jobs $parallel [expr {max(1, 8 / $parallel)}] ctank]
-}
-
-# what a deck is made of: the deck itself, or the deck before the stress
-# monitor's lines, which follow from it and the cells and name sub-nets that
-# differ from one extraction to the next
-proc deck_stamp {path} {
-    if {[file exists $path.base]} {
-        return [list [read_text $path.base] stress]
-    }
-    return [read_text $path]
-}
-
-# the bench tran of each job, a deck over its corners and a grid of one
-# parameter in a folder of its own, with options of signoff sim of its own,
-# run `parallel` at a time with `cores` runs at once each; returns each
-# job's figures by corner and value, in order. With reuse, a job whose deck, corners, grid and extra stamp are
-# those of its last run is read again rather than run again
-proc sweep_batch {mode jobs parallel cores swept} {
-    set commands {}
-    set reads {}
-    foreach job $jobs {
-        lassign $job name out deck corners grid extra options
-        set stamp [list [deck_stamp [file join $::root $deck]] $corners $grid {*}$extra]
-        set stamp_file [file join $::root $out stamp]
-        lappend reads [list $name $out $corners $grid $stamp $stamp_file]
-        if {$::reuse && [file exists $stamp_file] && [read_text $stamp_file] eq $stamp} {
-            continue
-        }
-        set command [sim_command $mode tran $out [join $corners ,] $cores -D tran_deck=$deck {*}$options --at $swept=[join $grid ,]]
-        lappend commands "[join $command] > [file join $::work $name.out] 2>&1"
-    }
-    if {[llength $commands]} {
-        write_text [file join $::work sweeps.sh] [join $commands \n]\n
-        catch {exec sh -c "xargs -P $parallel -I @ sh -c @ < [file join $::work sweeps.sh]" 2>@1}
-    }
-    set all {}
-    foreach read $reads {
-        lassign $read name out corners grid stamp stamp_file
-        set log [file join $::work $name.out]
-        if {[file exists $log]} {
-            finished $name [read_text $log]
-        }
-        set results [dict create]
-        foreach corner $corners {
-            foreach value $grid {
-                # signoff names a whole-number value's folder as a float
-                set label [expr {[string is integer -strict $value] ? "$value.0" : $value}]
-                set figures [run_figures $out/spec/tran/${corner}_${swept}_$label]
-                required $figures $::point_names "$name at $corner, $value"
-                dict set results $corner $value $figures
-            }
-        }
-        write_text $stamp_file $stamp
-        lappend all $results
-    }
-    return $all
-}
-
-# of signed differences, the one farthest from zero; the first on a tie
-proc worst_err {values} {
-    if {![llength $values]} {
-        error "no agreement figures"
-    }
-    set worst ""
-    foreach value $values {
-        set number [decimal pout_fft_err_db $value]
-        if {$worst eq "" || abs($number) > abs($worst)} {
-            set worst $number
-        }
-    }
-    return $worst
 }
 
 # the picker's points: efficiency and output at tt, peak at ff_cold, and the

@@ -428,4 +428,159 @@ test deck-parameter "a parameter the deck lacks is refused" -body {
     op_deck bad {lfeed 3n}
 } -returnCodes error -result {operating_point_tran.sp has 0 lines that set lfeed, not one}
 
+
+# the widths at equal tuning
+source [file join $root lib driver.tcl]
+
+proc sizing_table {lines} {
+    set path [file join [scratch operating-point-centred] switch_sizing.txt]
+    write_text $path [join $lines \n]\n
+    return $path
+}
+
+test centred-read "the marked driver of each width is read, and an unmarked one is not" -body {
+    set path [sizing_table {
+        "* c420_t6.0_r2.5_s1.5        +0.59"
+        "  c420_t4.0_r2.5_s1.5        +0.72"
+        "* c700_t4.0_r3.0_s1.5        +0.35"}]
+    centred_drivers $path {420 700}
+} -result {420 {taper 6.0 ratio 2.5 series_in 1.5} 700 {taper 4.0 ratio 3.0 series_in 1.5}}
+
+test centred-committed "the committed sizing table gives the three widths' drivers" -body {
+    centred_drivers [file join $root study switch_sizing.txt] {420 560 700}
+} -result {420 {taper 6.0 ratio 2.5 series_in 1.5} 560 {taper 4.0 ratio 3.0 series_in 2.0} 700 {taper 4.0 ratio 3.0 series_in 1.5}}
+
+test centred-twice "two marked drivers of one width are refused" -body {
+    centred_drivers [sizing_table {"* c420_t6.0_r2.5_s1.5 +0.59" "* c420_t4.0_r2.5_s1.5 +0.72"}] {420}
+} -returnCodes error -match glob -result {*marks two centred drivers at 420 um}
+
+test centred-none "a width without a marked driver is refused" -body {
+    centred_drivers [sizing_table {"* c420_t6.0_r2.5_s1.5 +0.59"}] {420 700}
+} -returnCodes error -match glob -result {*marks no centred driver at 700 um}
+
+test centred-garbled "a marked driver with a garbled taper is refused" -body {
+    centred_drivers [sizing_table {"* c420_t6.x_r2.5_s1.5 +0.59"}] {420}
+} -returnCodes error -result {the centred driver at 420 um '6.x' is not a number}
+
+test centred-missing "a missing sizing table is refused" -body {
+    centred_drivers [file join $root build tests none switch_sizing.txt] {420}
+} -returnCodes error -match glob -result {*: no such file}
+
+# the sizing study's own family, read by a separate tclsh, so that the two
+# copies cannot part
+test width-driver-family "a width's driver is the sizing study's for the same changes" -body {
+    set script [file join [scratch operating-point-family] family.tcl]
+    write_text $script "source [list [file join $root study switch_sizing.tcl]]\nputs \[driver_parameters 420 {taper 6.0 ratio 2.5 series_in 1.5}\]\n"
+    set sizing [exec tclsh $script]
+    set own [width_driver 420 {taper 6.0 ratio 2.5 series_in 1.5}]
+    expr {[lsort -stride 2 $sizing] eq [lsort -stride 2 $own]}
+} -result 1
+
+test width-driver-width "a width that is not seven slices of whole fingers is refused" -body {
+    width_driver 430 {}
+} -returnCodes error -result {width 430 um is not seven slices of whole 10 um fingers}
+
+test deck-width "the width key puts fourteen stacks of that width in" -body {
+    set text [read_text [file join $root [op_deck wide {width 700}]]]
+    list [regexp -all -line {^X[pn][1-7] .* stack_700$} $text] [regexp -all -line {stack_560} $text]
+} -result {14 0}
+
+test deck-plan "the plan key puts the generator's plan in as both branches' driver" -body {
+    set text [read_text [file join $root [op_deck planned [list plan [width_driver 420 {taper 6.0 ratio 2.5 series_in 1.5}]]]]]
+    list [regexp -all -line {^Xdrv[pn] .* drv_plan$} $text] [regexp -line {^\.subckt drv_plan in force out vdd vss$} $text] \
+        [regexp -line {^XN\d+ out n1 vss vss sg13_lv_nmos w=36u l=0.13u ng=6$} $text]
+} -result {2 1 1}
+
+test deck-plan-cell "a plan and a driver cell together are refused" -body {
+    op_deck both [list driver drv_try plan [width_driver 420 {}]]
+} -returnCodes error -result {a deck takes a driver cell or a plan, not both}
+
+proc width_run {vpair pout eff} {
+    dict create vpair_drain_v $vpair pout_dbm $pout drain_eff_pct $eff
+}
+
+test width-crossing "the bound is taken on the stacks' worst pair off the gate, the points in either order" -body {
+    set one [dict create tt [dict create 0.20p [width_run 0 8.2 48.0] 0.28p [width_run 0 8.0 47.0]] \
+        ff_cold [dict create 0.20p [width_run 1.31 0 0] 0.28p [width_run 1.29 0 0]]]
+    set two [dict create tt [dict create 0.28p [width_run 0 8.0 47.0] 0.20p [width_run 0 8.2 48.0]] \
+        ff_cold [dict create 0.28p [width_run 1.29 0 0] 0.20p [width_run 1.31 0 0]]]
+    set a [width_crossing $one]
+    set b [width_crossing $two]
+    list [near [dict get $a c] 0.24 1e-9] [near [dict get $a pout] 8.1 1e-9] [near [dict get $b c] 0.24 1e-9] [near [dict get $b eff] 47.5 1e-9]
+} -result {1 1 1 1}
+
+test width-crossing-pair "a run without the stacks' worst pair is refused" -body {
+    width_crossing [dict create tt [dict create 0.20p [width_run 0 8.2 48.0]] ff_cold [dict create 0.20p {vpeak_v 1.3}]]
+} -returnCodes error -result {ff_cold with 0.20p printed no vpair_drain_v}
+
+test width-crossing-tt "a capacitance run at ff_cold and not at tt is refused" -body {
+    width_crossing [dict create tt {} ff_cold [dict create 0.20p [width_run 1.31 0 0]]]
+} -returnCodes error -result {no run at tt with 0.20p}
+
+test width-beyond "off the grid the next capacitances go down to above zero, or up" -body {
+    list [width_beyond below {0.28p 0.20p} 0.08 2] [width_beyond below {0.10p 0.20p} 0.08 2] [width_beyond above {0.60p 0.20p} 0.08 2]
+} -result {{0.12p 0.04p} 0.02p {0.68p 0.76p}}
+
+test width-beyond-side "a side that is neither below nor above is refused" -body {
+    width_beyond inside {0.20p} 0.08 2
+} -returnCodes error -result {'inside' is not a side of the grid}
+
+# 14 nH beside 8 nH is 5.091 nH, 78.37 ohm at 2.45 GHz, and 10.5 nH beside
+# 6.5 nH is 4.015 nH, 61.80 ohm; 14 nH beside twice 8 nH, the form that the
+# sizing once quoted, reads 0.870
+test loaded-q-hand "the loaded q is the load over the reactance of the tank beside one choke" -body {
+    list [near [loaded_q 14n 8n] 1.2760 0.0005] [near [loaded_q 10.5n 6.5n] 1.6181 0.0005] [near [loaded_q 14n 16n] 0.8700 0.0005]
+} -result {1 1 1}
+
+# the tank budget's rule
+test shifted-hand "half the wiring's 23.8 fF at 3 fF a code moves the pick four codes up" -body {
+    list [shifted_codes 14 23.8 0.5 3.0 1] [shifted_codes 14 23.8 1.5 3.0 1] [shifted_codes 30 23.8 0.5 3.0 1]
+} -result {{17 18 19} {9 10 11} {30 31}}
+
+test shifted-step "a bank step of zero or a garbled scale is refused" -body {
+    list [catch {shifted_codes 14 23.8 0.5 0 1} one] $one [catch {shifted_codes 14 23.8 half 3.0 1} two] $two
+} -result {1 {a bank step of 0 fF moves nothing} 1 {the shift 'half' is not a number}}
+
+test lowest-valid "the lowest code within the bound is picked, in either order" -body {
+    set results [dict create 19 {vpair_v 1.2980} 17 {vpair_v 1.3001} 18 {vpair_v 1.3000}]
+    list [lowest_valid $results 1.3] [lowest_valid [dict create 18 {vpair_v 1.3000} 19 {vpair_v 1.2980} 17 {vpair_v 1.3001}] 1.3]
+} -result {18 18}
+
+test lowest-valid-none "no code within the bound picks none" -body {
+    lowest_valid [dict create 9 {vpair_v 1.3002} 10 {vpair_v 1.3001}] 1.3
+} -result {}
+
+test lowest-valid-garbled "a missing or garbled worst pair is refused" -body {
+    list [catch {lowest_valid [dict create 9 {vpeak_v 1.2}] 1.3} one] $one [catch {lowest_valid [dict create 9 {vpair_v 1.2V}] 1.3} two] $two
+} -result {1 {code 9 at ff_cold printed no vpair_v} 1 {vpair_v '1.2V' is not a number}}
+
+
+# the post's pair figures on stand-in peaks, greatest first
+proc peak {value device pair nets {others {}}} {
+    dict create peak $value device $device pair $pair nets $nets names [concat [list [list $device $pair]] $others]
+}
+
+test pairs-drain "the stacks' worst pair off the switch gate, the drivers' and the deck's" -body {
+    set peaks [list [peak 1.2913 xp1.x1 g-b {xp1.g__label3xt0 xp1.b__label5xt6}] \
+        [peak 1.2800 xdrvp.x4 d-s {gp 0}] \
+        [peak 1.2600 xn1.x0 g-s {gn 0}] \
+        [peak 1.2405 xp1.x2 d-b {xp1.d__label0xt2 xp1.b__label5xt0}] \
+        [peak 1.1000 xn2.x2 d-b {xn2.d__label0xt1 xn2.b__label5xt0}]]
+    lrange [pair_figures $peaks] 0 2
+} -result {{vpair_v = 1.2913} {vpair_driver_v = 1.2800} {vpair_drain_v = 1.2405}}
+
+test pairs-shared "a pair across a driver and a stack counts for the driver too" -body {
+    set peaks [list [peak 1.2900 xp1.x1 g-s {gp 0} {{xdrvp.x4 d-s}}] [peak 1.2000 xp1.x2 d-b {dp 0}]]
+    lrange [pair_figures $peaks] 0 2
+} -result {{vpair_v = 1.2900} {vpair_driver_v = 1.2900} {vpair_drain_v = 1.2000}}
+
+test pairs-worst "the ten worst lines follow the figures" -body {
+    set lines [pair_figures [list [peak 1.2 xp1.x2 d-b {dp 0}]]]
+    list [llength $lines] [lindex $lines end]
+} -result {3 {worst 1 1.2000 V at xp1.x2 d-b, nets dp and 0}}
+
+test pairs-none "no watched pair is refused" -body {
+    pair_figures {}
+} -returnCodes error -result {no device pair was watched}
+
 cleanupTests
