@@ -2399,5 +2399,11 @@ Times are CPU time (user and system, child processes included) of one run on the
    * - ``.ci/run`` on a clean clone, with ``drv_pa`` and its bench, pinned to two cores with ``taskset -c 0,1``, 2026-12-23
      - 31.1
      - 17 min 5 s
+   * - ``.ci/run`` on a clean clone after the fifth review's repairs, eight cores, 2026-12-23
+     - 34.7
+     - 6 min 59 s
+   * - ``.ci/run`` on a clean clone after the fifth review's repairs, pinned to two cores with ``taskset -c 0,1``, 2026-12-23
+     - 30.6
+     - 17 min 0 s
 
 The driver bench and the bank bench are nearly all of it: 43 transients of 4 ns on the extracted driver, about 15 s each in one thread, and at each corner the bank's 32 AC points and two transients of 4 ns, about 2.7 CPU-minutes a corner.

@@ -37,7 +37,7 @@ A configuration is signed off only when the last line of `signoff run` is `SIGNO
 | `make test` | 1 min 24 s | 1 min 13 s |
 | `make signoff` | 4 min 34 s (27.7 CPU-minutes) | 12 min 22 s (24.4 CPU-minutes) |
 
-The times are from one fresh clone each with an empty `HOME`, the three commands in this order, on 2026-12-22. The eight-core column was taken with the amplifier's bank `bank_pa` and its bench in the `rflib` sign-off, with nothing else on the machine. The two-core column is older: it was taken before `bank_pa`, pinned with `taskset -c 0,1`, and its `make test` in a clone that had run `.ci/run`. With `bank_pa`, the whole `.ci/run` pinned to two cores took 16 min 43 s (30.0 CPU-minutes). With the amplifier's driver `drv_pa` and its bench added to the `rflib` sign-off, the whole `.ci/run` took 6 min 56 s (33.9 CPU-minutes) on eight cores, and 17 min 5 s (31.1 CPU-minutes) pinned to two cores, each on a fresh clone with an empty `HOME` (2026-12-23). `make test` runs its suites one at a time, so it takes about as long on either.
+The times are from one fresh clone each with an empty `HOME`, the three commands in this order, on 2026-12-22. The eight-core column was taken with the amplifier's bank `bank_pa` and its bench in the `rflib` sign-off, with nothing else on the machine. The two-core column is older: it was taken before `bank_pa`, pinned with `taskset -c 0,1`, and its `make test` in a clone that had run `.ci/run`. With `bank_pa`, the whole `.ci/run` pinned to two cores took 16 min 43 s (30.0 CPU-minutes). With the amplifier's driver `drv_pa` and its bench added to the `rflib` sign-off, the whole `.ci/run` took 6 min 56 s (33.9 CPU-minutes) on eight cores, and 17 min 5 s (31.1 CPU-minutes) pinned to two cores, each on a fresh clone with an empty `HOME` (2026-12-23). After the fifth review's repairs, whose drain charge test adds one short `signoff sim`, it took 6 min 59 s (34.7 CPU-minutes) on eight cores and 17 min 0 s (30.6 CPU-minutes) pinned to two cores (2026-12-23). `make test` runs its suites one at a time, so it takes about as long on either.
 
 `.ci/run` is the CI entry point: it installs what is missing, runs the three commands in this order and prints `signoff/pending`.
 
