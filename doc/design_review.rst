@@ -51,7 +51,7 @@ Findings of the design review
      - serious
      - Budgets in CPU-minutes with fault re-runs; short transients; resonance ranking before retune transients; separate steady-state and mode-change stress rows.
      - Timed ``signoff run`` of each configuration with every fault in ``doc/design.rst``; one ``.ci/run`` pinned to two cores within 120 minutes.
-     - open: the times of what is built are in ``doc/design.rst``. One ``.ci/run`` on a clean clone with ``stack_ref`` took 4 min 56 s and 24.0 CPU-minutes on eight cores, and 12 min 7 s and 22.8 CPU-minutes pinned to two cores (2026-12-22). With ``bank_pa`` and its bench added it took 16 min 43 s and 30.0 CPU-minutes pinned to two cores, and with ``drv_pa`` and its bench 17 min 5 s and 31.1 CPU-minutes (2026-12-23), and 17 min 0 s and 30.6 CPU-minutes after the fifth review's repairs (2026-12-23), within CI's 120 minutes, nearly all of it the driver bench's 40 samples and the bank bench's transients. The ``stack`` bench adds about 5 CPU-seconds. The finger-width study puts the stacks of one extracted ``tran`` run at 36 CPU-seconds with 10 um fingers, against 277 with 2 um fingers (``study/finger_width.txt``). With both extracted ``drv_ref`` in place of the ideal drive, a 20-period transient of the 700 um point took 180 to 210 CPU-seconds (``study/gate_poly.txt``). With the amplifier's own ``drv_pa`` extracted (30 transistors against 230) and 560 um stacks, the same transient took 49 to 52 CPU-seconds, three at once (``study/switch_sizing.txt``). With ``bank_pa`` RC-extracted in place of the ideal tank capacitor it took 5 to 7 CPU-minutes (``study/operating_point.txt``), over the 3 CPU-minutes that the plan's budget allows a ``tran`` run, so the bank's extracted netlist sets the cost of the amplifier's ``tran`` bench, which must cut its length or its netlist. The ``capbank_pa`` bench adds 6.8 CPU-minutes to the ``rflib`` sign-off. The amplifier's benches and faults are not built yet.
+     - open: the times of what is built are in ``doc/design.rst``. One ``.ci/run`` on a clean clone with ``stack_ref`` took 4 min 56 s and 24.0 CPU-minutes on eight cores, and 12 min 7 s and 22.8 CPU-minutes pinned to two cores (2026-12-22). With ``bank_pa`` and its bench added it took 16 min 43 s and 30.0 CPU-minutes pinned to two cores, and with ``drv_pa`` and its bench 17 min 5 s and 31.1 CPU-minutes (2026-12-23), and 17 min 0 s and 30.6 CPU-minutes after the fifth review's repairs (2026-12-23), within the specification's 60 minutes on two cores (the review's test asked for 120), nearly all of it the driver bench's 40 samples and the bank bench's transients. The ``stack`` bench adds about 5 CPU-seconds. The finger-width study puts the stacks of one extracted ``tran`` run at 36 CPU-seconds with 10 um fingers, against 277 with 2 um fingers (``study/finger_width.txt``). With both extracted ``drv_ref`` in place of the ideal drive, a 20-period transient of the 700 um point took 180 to 210 CPU-seconds (``study/gate_poly.txt``). With the amplifier's own ``drv_pa`` extracted (30 transistors against 230) and 560 um stacks, the same transient took 49 to 52 CPU-seconds, three at once (``study/switch_sizing.txt``). With ``bank_pa`` RC-extracted in place of the ideal tank capacitor it took 5 to 7 CPU-minutes (``study/operating_point.txt``), over the 3 CPU-minutes that the plan's budget allows a ``tran`` run, so the bank's extracted netlist sets the cost of the amplifier's ``tran`` bench, which must cut its length or its netlist. The ``capbank_pa`` bench adds 6.8 CPU-minutes to the ``rflib`` sign-off. The amplifier's benches and faults are not built yet.
    * - R7
      - At a loaded Q near 2 the output power moved only 0.2 to 0.5 dB across the bank, so the retune faults might stay inside the 1 dB row.
      - serious
