@@ -1658,7 +1658,7 @@ It prints ``pick = NAME``, or ``pick = none``. Every number, in the table, in th
 Study runners
 ~~~~~~~~~~~~~
 
-``study/runs.tcl`` holds what the studies share: running a deck in ngspice beside the kit's ``.spiceinit``, reading the ``name = value`` figures of a run folder, the ``tran`` bench's post (the load's spectrum through ``bench/fft.py``, drain efficiency, PAE and ngspice's own CPU time), and ``sweep_batch``, which runs ``signoff sim`` of one bench over a grid of one parameter for several decks at once and, with ``-reuse``, reads a job back when its deck, corners, grid and stamp are those of its last run. A study sources it and sets its own ``config``, ``work`` and ``reuse``. ``tests/runs.test`` holds PAE against its hand value, with both supplies counted, the agreement farthest from zero in either order, the driver netlist of the generator's plan, and ``sweep_batch`` with a stand-in ``signoff`` on the path: each job's figures in order, a reused job read and not run, a changed grid run again, a whole-number value read from the folder that ``signoff`` names as a float, and a run that does not finish failing the batch.
+``study/runs.tcl`` holds what the studies share: running a deck in ngspice beside the kit's ``.spiceinit``, reading the ``name = value`` figures of a run folder, the ``tran`` bench's post (the load's spectrum through ``bench/fft.py``, drain efficiency, PAE and ngspice's own CPU time), and ``sweep_batch``, which runs ``signoff sim`` of one bench over a grid of one parameter for several decks at once and, with ``-reuse``, reads a job back when its deck, corners, grid and stamp are those of its last run. A study sources it and sets its own ``config``, ``work`` and ``reuse``. It also holds the switch sizing's driver family, from which the sizing and the operating point's width comparison draw each width's driver. ``tests/runs.test`` holds PAE against its hand value, with both supplies counted, the agreement farthest from zero in either order, the driver netlist of the generator's plan, a width that is not seven slices of whole fingers refused, and ``sweep_batch`` with a stand-in ``signoff`` on the path: each job's figures in order, a reused job read and not run, a changed grid run again, a whole-number value read from the folder that ``signoff`` names as a float, and a run that does not finish failing the batch.
 
 Switch sizing
 -------------
@@ -2209,7 +2209,7 @@ The operating point is the 560 um stacks and ``drv_pa`` of the switch sizing, a 
 
 The substrate cascode closes the window. At the code where the ``ff_cold`` peak reaches its bound, the ``tt`` output is 0.342 dB above its floor, against about 0.3 dB that the plan asks to keep for extraction (architecture, Operating point and the stress window), and the ``ss_hot`` output 0.89 dB above its own. Of what extraction has not yet seen, the gate poly costs about 0.05 dB (Finger width, gate poly run) and the drain wiring's capacitance is taken back by the retune, so about 0.29 dB is left for the resistance of the amplifier's wiring. The isolated cascode is not needed, and the amplifier's layout starts from this point. The drain peak's margin at ``ff_cold`` is one code's step, because the retune rule spends it on efficiency. The duty error at ``tt`` is +1.06 %, past the 1 % that the switch sizing left for three sigma of the 40 samples, against +0.95 % at the switch sizing's point. It rises with the tank's capacitance, from +1.01 % at code 0 to +1.09 % at code 31, and the ``duty`` bench will show whether the spread of the 40 samples still fits. The HD3 stretch row is not met at any code, as in the switch sizing.
 
-The study's measurements have tests in ``tests/operating_point.test``: the crossing of the peak bound by straight lines (halfway between two points it reads halfway in output and efficiency too, in either order of the points, a first point at the bound and one 0.1 mV over it, no crossing on either side, and two points at one capacitance, one point, a garbled peak and a missing output refused), the span over the codes (greatest and least in either order, the lower code on a tie, a missing corner, a code past 31 and a garbled output refused), the picker's points over the codes (the agreement farthest from zero over the corners, in either order), the wiring estimate against its hand value of 23.80 fF, the budget against the hand values of 4.1528 nH, 1016.18 fF and a loaded Q of 1.5643 for 11.5 nH beside 6.5 nH, and the readers of the bank bench's 32 codes and of the drain charge table with missing, doubled and garbled input. The deck is run on stand-ins: the middle of the p branch's off time reads its hand value of 12.75 periods and 20 ps, the feed current times ``vpa`` is the power from ``vpa``, and the mean drain is ``vpa`` less the chokes' DC drop. The choke without DC resistance passes 1 A from 1 V through 1 ohm at DC and keeps 100/101 of its series resistance at f0. ``tests/fft.test`` holds the lead: a crest at the given time reads 0, an eighth of a period early +45 degrees and late -45 degrees, a third harmonic does not move it, and a crest time that is not a finite number is refused. The widths and budget steps have tests there too: the centred driver of each width read from the sizing's table (an unmarked line skipped, two marks, a missing width, a garbled taper and a missing table refused), a width's driver equal to the sizing study's own as a separate ``tclsh`` prints it, the deck's width and plan keys, the crossing taken on the stacks' worst pair off the gate in either order of the runs, the capacitances run beyond the grid, the loaded Q against its hand values (1.276, 1.618, and 0.870 for the form that the sizing once quoted), the codes that a wiring error moves the pick to, the lowest code within the bound in either order with 0.1 mV either side of it, and the post's pair figures, in which a pair across a driver and a stack counts for both.
+The study's measurements have tests in ``tests/operating_point.test``: the crossing of the peak bound by straight lines (halfway between two points it reads halfway in output and efficiency too, in either order of the points, a first point at the bound and one 0.1 mV over it, no crossing on either side, and two points at one capacitance, one point, a garbled peak and a missing output refused), the span over the codes (greatest and least in either order, the lower code on a tie, a missing corner, a code past 31 and a garbled output refused), the picker's points over the codes (the agreement farthest from zero over the corners, in either order), the wiring estimate against its hand value of 23.80 fF, the budget against the hand values of 4.1528 nH, 1016.18 fF and a loaded Q of 1.5643 for 11.5 nH beside 6.5 nH, and the readers of the bank bench's 32 codes and of the drain charge table with missing, doubled and garbled input. The deck is run on stand-ins: the middle of the p branch's off time reads its hand value of 12.75 periods and 20 ps, the feed current times ``vpa`` is the power from ``vpa``, and the mean drain is ``vpa`` less the chokes' DC drop. The choke without DC resistance passes 1 A from 1 V through 1 ohm at DC and keeps 100/101 of its series resistance at f0. ``tests/fft.test`` holds the lead: a crest at the given time reads 0, an eighth of a period early +45 degrees and late -45 degrees, a third harmonic does not move it, and a crest time that is not a finite number is refused. The widths and budget steps have tests there too: the centred driver of each width read from the sizing's table (an unmarked line skipped, two marks, a missing width, a garbled taper and a missing table refused), the deck's width and plan keys, the crossing taken on the stacks' worst pair off the gate in either order of the runs, the capacitances run beyond the grid, the loaded Q against its hand values (1.276, 1.618, and 0.870 for the form that the sizing once quoted), the codes that a wiring error moves the pick to, the lowest code within the bound in either order, with one code at the bound and one 0.1 mV over it, and the post's pair figures, in which a pair across a driver and a stack counts for both.
 
 The whole study took 563.2 CPU-minutes and 82 min of wall time (``tclsh study/operating_point.tcl`` under ``/usr/bin/time``, 2026-12-22, every run made, with a ``.ci/run`` and a few probes on the machine at the same time). The committed ``study/operating_point.txt`` was written afterwards by ``tclsh study/operating_point.tcl -reuse``, which read every sweep back because its deck, cells and configuration matched the stamp of the last run, so its last line gives the 0.0 CPU-minutes of that reading. The run folders were not kept, so the table cannot now be compared with them line by line. The runs with the bank took 5 to 7 CPU-minutes each (``study/operating_point.txt``), against 51 to 114 CPU-seconds with the ideal capacitor: the RC-extracted bank holds most of the netlist. A ``tran`` run of the amplifier with the bank extracted is therefore over the 3 CPU-minutes that the budget allows it (architecture, Budgets), and the amplifier's bench must cut its length or its netlist (review R6).
 

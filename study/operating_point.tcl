@@ -135,9 +135,8 @@ proc op_deck {name changes} {
 
 # what the runs' cells and configuration are made from, so that -reuse runs
 # a sweep again once any of it changes
-proc sources {} {
-    set paths [list study/operating_point.toml bench/inductors.lib study/switch_sizing/stack_560.tcl \
-        study/switch_sizing/stack_560.spice cells/drv_pa.tcl spice/drv_pa.spice cells/bank_pa.tcl spice/bank_pa.spice]
+proc sources {{paths {study/operating_point.toml bench/inductors.lib study/switch_sizing/stack_560.tcl
+        study/switch_sizing/stack_560.spice cells/drv_pa.tcl spice/drv_pa.spice cells/bank_pa.tcl spice/bank_pa.spice}}} {
     foreach path [lsort [glob -directory [file join $::root lib] *.tcl]] {
         lappend paths [string range $path [string length $::root/] end]
     }
@@ -655,9 +654,9 @@ proc bank_figures {} {
     return $bank
 }
 
-proc build_missing {} {
-    foreach {path out} {study/switch_sizing/stack_560.tcl build/study/switch_sizing cells/drv_pa.tcl build/layout
-            cells/bank_pa.tcl build/layout} {
+proc build_missing {{cells {study/switch_sizing/stack_560.tcl build/study/switch_sizing cells/drv_pa.tcl build/layout
+        cells/bank_pa.tcl build/layout}}} {
+    foreach {path out} $cells {
         set gds [file join $::root $out [file rootname [file tail $path]].gds]
         if {![file exists $gds] && [catch {exec tclsh [file join $::root lib build.tcl] $path $out 2>@1} output]} {
             error "[file tail $path] did not build:\n$output"
@@ -993,8 +992,6 @@ set width_chokes {6.5n 7n}
 set width_grid {0.20p 0.28p 0.36p 0.44p 0.52p 0.60p}
 set width_step 0.08
 set width_rounds 2
-set sizing_family {stages 2 taper 8.0 w 6.0 ratio 2.5 rows 2 force vdd force_position rail
-    series_in 2.0 series_force 3.0}
 
 # the centred driver of each width, marked in the sizing's table
 proc centred_drivers {path widths} {
@@ -1021,19 +1018,11 @@ proc centred_drivers {path widths} {
     return [dict filter $found script {width changes} {expr {$width in $widths}}]
 }
 
-proc width_driver {width changes} {
-    if {![string is integer -strict $width] || $width <= 0 || $width % 70 != 0} {
-        error "width $width um is not seven slices of whole 10 um fingers"
-    }
-    return [dict merge $::sizing_family [dict create fingers [expr {$width / 70}]] $changes]
-}
-
 # the crossing of a width's runs, the bound taken on the stacks' worst pair
 # off the switch gate
 proc width_crossing {results} {
     set points {}
-    foreach capacitance [lsort -command {apply {{a b} {expr {[spice_value $a] < [spice_value $b] ? -1 : 1}}}} \
-            [dict keys [dict get $results ff_cold]]] {
+    foreach capacitance [dict keys [dict get $results ff_cold]] {
         if {![dict exists $results tt $capacitance]} {
             error "no run at tt with $capacitance"
         }
@@ -1066,20 +1055,12 @@ proc width_beyond {side grid step count} {
     return $next
 }
 
-# loaded q of a drain with the other grounded, from the tank and its choke
-proc loaded_q {ltank lchoke} {
-    return [dict get [tank_budget $ltank $lchoke {}] ql]
-}
-
 proc width_sources {widths} {
     set paths [list $::width_config bench/inductors.lib study/operating_point_tran.sp study/switch_sizing.txt]
     foreach width $widths {
         lappend paths study/switch_sizing/stack_$width.tcl study/switch_sizing/stack_$width.spice
     }
-    foreach path [lsort [glob -directory [file join $::root lib] *.tcl]] {
-        lappend paths [string range $path [string length $::root/] end]
-    }
-    return [lmap path $paths {list $path [read_text [file join $::root $path]]}]
+    return [sources $paths]
 }
 
 proc widths {} {
@@ -1089,13 +1070,7 @@ proc widths {} {
     set ::work [file join $::root build study operating_point_widths]
     file mkdir $::work
     set widths [dict keys $::width_tanks]
-    foreach width $widths {
-        set gds [file join $::root build study switch_sizing stack_$width.gds]
-        if {![file exists $gds] && [catch {exec tclsh [file join $::root lib build.tcl] \
-                [file join $::root study switch_sizing stack_$width.tcl] [file join $::root build study switch_sizing] 2>@1} output]} {
-            error "stack_$width did not build:\n$output"
-        }
-    }
+    build_missing [concat {*}[lmap width $widths {list study/switch_sizing/stack_$width.tcl build/study/switch_sizing}]]
     set drivers [centred_drivers [file join $::root study switch_sizing.txt] $widths]
     set sources [width_sources $widths]
 
@@ -1105,7 +1080,7 @@ proc widths {} {
     foreach width $widths {
         foreach choke $::width_chokes {
             set name w${width}_c[string trimright $choke n]
-            set changes [list width $width plan [width_driver $width [dict get $drivers $width]] \
+            set changes [list width $width plan [driver_parameters $width [dict get $drivers $width]] \
                 ltank [dict get $::width_tanks $width] lchoke $choke casc_ratio 0.8333]
             lassign [stress_deck $name $changes] deck options
             lappend variants $name [dict create width $width choke $choke changes $changes deck $deck options $options \

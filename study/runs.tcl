@@ -125,6 +125,19 @@ proc hand_ratio {name measured hand bound} {
 
 # runners of the transient sweeps that several studies share
 
+# the switch sizing's driver family: its final nmos has as many fingers of w
+# as a slice has 10 um fingers, and the first stage follows by the taper
+set family {stages 2 taper 8.0 w 6.0 ratio 2.5 rows 2 force vdd force_position rail
+    series_in 2.0 series_force 3.0}
+
+# the driver of a width with the family's parameters, some of them changed
+proc driver_parameters {width {changes {}}} {
+    if {![string is integer -strict $width] || $width <= 0 || $width % 70 != 0} {
+        error "width $width um is not seven slices of whole 10 um fingers"
+    }
+    return [dict merge $::family [dict create fingers [expr {$width / 70}]] $changes]
+}
+
 # the driver's netlist from the generator's own plan, one device a finger group
 proc driver_netlist {name parameters} {
     set parameters [valdrin::driver_check $parameters]

@@ -18,17 +18,14 @@ set widths {420 560 700 840 980}
 set tank {420 14n 560 14n 700 14n 840 11n 980 8.5n}
 set grid {0.02p 0.06p 0.10p 0.14p 0.18p 0.22p 0.26p 0.30p}
 
-# the branch driver scales with the switch: its final nmos has as many
-# fingers of w as a slice has 10 um fingers, and the first stage follows by
-# the taper. The duty cycle at the switch gates moves by several percent
+# the branch driver scales with the switch (family and driver_parameters in
+# runs.tcl). The duty cycle at the switch gates moves by several percent
 # with the taper, the pmos ratio and series_in, and differently at each
 # corner, because the first stage is a few fingers rounded to whole ones. So
 # each width's candidates are screened on a lumped load at every corner, the
 # few of least duty error run in the amplifier at every corner with ctank at
 # the centre, and the driver that centres the duty there is the width's
 # (centring); the finger width of the final stage is tried at the chosen width
-set family {stages 2 taper 8.0 w 6.0 ratio 2.5 rows 2 force vdd force_position rail
-    series_in 2.0 series_force 3.0}
 set tapers {4.0 5.0 6.0 8.0 10.0}
 set ratios {1.75 2.0 2.25 2.5 2.75 3.0}
 set series {1.5 2.0 3.0}
@@ -41,14 +38,6 @@ set limits {pout_min 8.0 vpeak_max 1.3 err_max 0.2}
 
 # hand checks at the chosen point, measured over hand
 set bounds {conduction {0.8 1.25} drive {0.9 1.4}}
-
-# the driver of a width with the family's parameters, some of them changed
-proc driver_parameters {width {changes {}}} {
-    if {![string is integer -strict $width] || $width <= 0 || $width % 70 != 0} {
-        error "width $width um is not seven slices of whole 10 um fingers"
-    }
-    return [dict merge $::family [dict create fingers [expr {$width / 70}]] $changes]
-}
 
 # the template's deck for one point; driver "" takes the extracted drv_pa
 proc tran_deck {name width ltank driver} {

@@ -466,33 +466,19 @@ test centred-missing "a missing sizing table is refused" -body {
     centred_drivers [file join $root build tests none switch_sizing.txt] {420}
 } -returnCodes error -match glob -result {*: no such file}
 
-# the sizing study's own family, read by a separate tclsh, so that the two
-# copies cannot part
-test width-driver-family "a width's driver is the sizing study's for the same changes" -body {
-    set script [file join [scratch operating-point-family] family.tcl]
-    write_text $script "source [list [file join $root study switch_sizing.tcl]]\nputs \[driver_parameters 420 {taper 6.0 ratio 2.5 series_in 1.5}\]\n"
-    set sizing [exec tclsh $script]
-    set own [width_driver 420 {taper 6.0 ratio 2.5 series_in 1.5}]
-    expr {[lsort -stride 2 $sizing] eq [lsort -stride 2 $own]}
-} -result 1
-
-test width-driver-width "a width that is not seven slices of whole fingers is refused" -body {
-    width_driver 430 {}
-} -returnCodes error -result {width 430 um is not seven slices of whole 10 um fingers}
-
 test deck-width "the width key puts fourteen stacks of that width in" -body {
     set text [read_text [file join $root [op_deck wide {width 700}]]]
     list [regexp -all -line {^X[pn][1-7] .* stack_700$} $text] [regexp -all -line {stack_560} $text]
 } -result {14 0}
 
 test deck-plan "the plan key puts the generator's plan in as both branches' driver" -body {
-    set text [read_text [file join $root [op_deck planned [list plan [width_driver 420 {taper 6.0 ratio 2.5 series_in 1.5}]]]]]
+    set text [read_text [file join $root [op_deck planned [list plan [driver_parameters 420 {taper 6.0 ratio 2.5 series_in 1.5}]]]]]
     list [regexp -all -line {^Xdrv[pn] .* drv_plan$} $text] [regexp -line {^\.subckt drv_plan in force out vdd vss$} $text] \
         [regexp -line {^XN\d+ out n1 vss vss sg13_lv_nmos w=36u l=0.13u ng=6$} $text]
 } -result {2 1 1}
 
 test deck-plan-cell "a plan and a driver cell together are refused" -body {
-    op_deck both [list driver drv_try plan [width_driver 420 {}]]
+    op_deck both [list driver drv_try plan [driver_parameters 420 {}]]
 } -returnCodes error -result {a deck takes a driver cell or a plan, not both}
 
 proc width_run {vpair pout eff} {
@@ -529,7 +515,9 @@ test width-beyond-side "a side that is neither below nor above is refused" -body
 # 6.5 nH is 4.015 nH, 61.80 ohm; 14 nH beside twice 8 nH, the form that the
 # sizing once quoted, reads 0.870
 test loaded-q-hand "the loaded q is the load over the reactance of the tank beside one choke" -body {
-    list [near [loaded_q 14n 8n] 1.2760 0.0005] [near [loaded_q 10.5n 6.5n] 1.6181 0.0005] [near [loaded_q 14n 16n] 0.8700 0.0005]
+    lmap pair {{14n 8n} {10.5n 6.5n} {14n 16n}} expected {1.2760 1.6181 0.8700} {
+        near [dict get [tank_budget {*}$pair {}] ql] $expected 0.0005
+    }
 } -result {1 1 1}
 
 # the tank budget's rule

@@ -11,9 +11,6 @@ set config study/switch_sizing.toml
 set work ""
 set reuse 0
 
-set family700 {stages 2 taper 8.0 w 6.0 ratio 2.5 rows 2 force vdd force_position rail
-    series_in 2.0 series_force 3.0 fingers 10}
-
 # pae: 7 mW out, 0.5 mW from the lo, 14 and 12 mW from the supplies
 test pae-hand "pae takes the lo's power off the output and both supplies below" -body {
     near [pae_figure 7.0 {pvpa_mw 14.0 pdrive_mw 12.0 plo_mw 0.5}] 25.0 1e-9
@@ -47,14 +44,18 @@ test worst-err-garbled "a garbled agreement is refused, and none at all" -body {
 } -result {1 {pout_fft_err_db '-0.1dB' is not a number} 1 {no agreement figures}}
 
 
-# the netlist holds the generator's plan: a final stage of 10 fingers of
-# 6 um and 15 um, and a first stage a nor
+# the netlist holds the generator's plan: the 700 um width's final stage is
+# 10 fingers of 6 um and 15 um, and the first stage a nor
 test driver-netlist-plan "the netlist holds the plan's devices" -body {
-    set text [driver_netlist drv_x $family700]
+    set text [driver_netlist drv_x [driver_parameters 700]]
     list [regexp -line {^XN\d+ out n1 vss vss sg13_lv_nmos w=60u l=0.13u ng=10$} $text] \
         [regexp -line {^XP\d+ out n1 vdd vdd sg13_lv_pmos w=150u l=0.13u ng=10$} $text] \
         [regexp -all -line {^X[NP]\d+ n1 (in|force) } $text] [regexp -line {^XP\d+ mid force vdd vdd } $text]
 } -result {1 1 3 1}
+
+test driver-width "a width that is not seven slices of whole fingers is refused" -body {
+    driver_parameters 710
+} -returnCodes error -result {width 710 um is not seven slices of whole 10 um fingers}
 
 # the sweep runner with a stand-in signoff on the path, which gives each
 # figure the value's place plus 100 times the corner's and logs its calls

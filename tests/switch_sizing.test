@@ -240,15 +240,6 @@ test switched-missing "a device without its capacitances is refused" -body {
     switched_capacitance [list [dict create name XN1 drain n1 gate in]] {cg_xn1_ff 1}
 } -returnCodes error -result {the capacitance deck printed no cd_xn1_ff}
 
-# the study's driver netlist holds the generator's plan: the 700 um width's
-# final stage is 10 fingers of 6 um and 15 um, and the first stage a nor
-test driver-netlist "the netlist holds the plan's devices" -body {
-    set text [driver_netlist drv_x [driver_parameters 700]]
-    list [regexp -line {^XN\d+ out n1 vss vss sg13_lv_nmos w=60u l=0.13u ng=10$} $text] \
-        [regexp -line {^XP\d+ out n1 vdd vdd sg13_lv_pmos w=150u l=0.13u ng=10$} $text] \
-        [regexp -all -line {^X[NP]\d+ n1 (in|force) } $text] [regexp -line {^XP\d+ mid force vdd vdd } $text]
-} -result {1 1 3 1}
-
 # the committed driver is the study's decision as the driver stress study
 # mended it, and another is refused
 set chosen [driver_parameters 560 {taper 4.0 ratio 3.0 series_in 2.0 w 4.0}]
@@ -261,10 +252,6 @@ test driver-cell "cells/drv_pa.tcl holds the chosen driver with its mend" -body 
 test driver-cell-other "a chosen driver that cells/drv_pa.tcl does not hold is refused" -body {
     check_driver_cell [dict replace $mended ratio 2.5]
 } -returnCodes error -result {cells/drv_pa.tcl has ratio 2.1, the chosen driver 2.5}
-
-test driver-width "a width that is not seven slices of whole fingers is refused" -body {
-    driver_parameters 710
-} -returnCodes error -result {width 710 um is not seven slices of whole 10 um fingers}
 
 # the deck, run with stand-ins: a branch is 1 ohm while on, each driver's
 # output follows its lo, loads it with 1 kohm and draws 1.44 mW from vdd
