@@ -565,7 +565,7 @@ The sigma of the 40 samples is compared in ``tests/record/duty_spread.test`` wit
 Overshoot
 ~~~~~~~~~
 
-``driver_overshoot`` is not met and stays in ``signoff/pending``. The largest excursion of each node in the run above, in mV beyond the rail, and when it happened:
+``driver_overshoot`` is not met and stays in ``signoff/pending``. The largest excursion of each node in the run above, in mV beyond the rail, and when it happened. The run's force edge comes with the LO stopped low, as ``bench/driver.sp`` makes it, and that is not the driver's worst case (below):
 
 .. list-table::
    :header-rows: 1
@@ -595,7 +595,7 @@ Overshoot
      - 22.2, LO running
      - 22.7, LO running
 
-With the LO running and no force, every node stays within 30 mV of its rail. The rest comes from the force. Its 40 ps edge couples through the 120 um force PMOS into ``mid``, which only the on-resistance of the ``in`` PMOS ties to the large capacitance of ``n1``, and under the force the LO's edges couple through the ``in`` devices into ``n1``, which only the parallel force NMOS holds at ``vss``. Each node's excursion is the coupling capacitance times the edge rate times the resistance that holds the node, so the bump falls only with a slower edge, a smaller coupling device or a stiffer hold, and each of those moves the duty cycle or another node. The attempts so far:
+With the LO running and no force, every node stays within 30 mV of its rail. The rest comes from the force. Its 40 ps edge couples through the 120 um force PMOS into ``mid``, which with the LO low only the on-resistance of the ``in`` PMOS ties to the large capacitance of ``n1``. ``pd`` is asynchronous to the LO, so the force can also rise while the LO is high. The ``in`` PMOS is then off, nothing holds ``mid``, and the force edge lifts it much further above ``vdd`` than the table shows, so that ``drv_ref`` fails ``driver_overshoot`` by more than the listed figure, and at ``ff_cold`` its force PMOS holds more than the 1.3 V of the stress limit. Under the force the LO's edges couple through the ``in`` devices into ``n1``, which only the parallel force NMOS holds at ``vss``. Each node's excursion is the coupling capacitance times the edge rate times the resistance that holds the node, so the bump falls only with a slower edge, a smaller coupling device or a stiffer hold, and each of those moves the duty cycle or another node. The attempts so far:
 
 1. Four stages, taper 4, 32 final fingers, the force device next to the node. In schematic sweeps of this and of geometric chains of 3 to 5 stages (tapers 3 to 6, 36 sizings), most overshot by 30 to 90 mV at ``ff_cold``, where the fast LO edge met a first stage of 1 to 2 um, and the few under 30 mV were 11 to 34 % off in duty cycle at ``ss_hot``. On the extracted layout at ``tt`` the overshoot was 165 mV, because with the force asserted ``mid`` floats whenever ``in`` is high and the LO lifts it. The 40 samples also spread with a sigma of 0.86 %, from the slow small first stage.
 2. Two stages, taper 10, the force device at the rail, ``series_in`` 1.5, ``series_force`` 4, ``ratio`` 2.2, chosen from schematic sweeps of two-stage chains (about 400 corner runs over taper, final size, ratio and length, and about 500 over the force position and the series sizes). Extracted: 78, 93 and 60 mV at ``tt``, ``ss_hot`` and ``ff_cold``, with the duty's three-sigma bound at 2.46 %, so ``driver_duty`` failed too.
@@ -633,7 +633,7 @@ Amplifier's driver
    * - ``n1_above_mv``, ``n1_below_mv``, ``mid_above_mv``
      - the inner nodes' excursions beyond the rails, for the record
 
-The project's rows hold ``duty_err_pct`` within 2 % at mean plus and minus three sigma of 40 samples at ``tt`` (``drv_pa_duty``, the form of ``driver_duty``), ``overshoot_mv`` to 20 mV and ``vpeak_v`` to 1.28 V at every corner (``drv_pa_overshoot``, ``drv_pa_vpeak``). With ``vdd`` at 1.26 V at ``ff_cold`` every node that swings rail to rail leaves 40 mV to the 1.3 V limit, and the driver takes half of it, so ``drv_pa_vpeak`` holds 20 mV to spare against the amplifier's ``vpeak`` row. The load is a model device that is in no layout, and the lumped load reads a duty error about 0.8 % above the amplifier's at ``tt``, because the switch drain does not move.
+The project's rows hold ``duty_err_pct`` within 2 % at mean plus and minus three sigma of 40 samples at ``tt`` (``drv_pa_duty``, the form of ``driver_duty``), ``overshoot_mv`` to 20 mV and ``vpeak_v`` to 1.28 V at every corner (``drv_pa_overshoot``, ``drv_pa_vpeak``). With ``vdd`` at 1.26 V at ``ff_cold`` every node that swings rail to rail leaves 40 mV to the 1.3 V limit, and the row gives the driver half of it. The load is a model device that is in no layout, and the lumped load reads a duty error about 0.8 % above the amplifier's at ``tt``, because the switch drain does not move.
 
 Figures of ``signoff sim signoff/rflib.toml drv_pa`` on the RC-extracted ``drv_pa``, 2026-12-23:
 
@@ -669,7 +669,7 @@ Figures of ``signoff sim signoff/rflib.toml drv_pa`` on the RC-extracted ``drv_p
      - 2.75
      - 4.44
 
-``drv_pa_overshoot`` and ``drv_pa_vpeak`` are met. The worst pair at ``ff_cold`` is the force PMOS's gate against its n-well, 1.278 V: ``n1`` couples through the force PMOS's gate-drain capacitance into the ``force`` wiring, which sinks below ``vss`` while the local ``vdd`` rises. ``force`` must therefore be driven low through a low resistance, and the sequencer's output that drives it is judged by the amplifier's ``stress`` and ``modes`` with the sequencer in place. ``drv_pa_duty`` is not met and stays in ``signoff/pending``: the lumped load's mean is 2.2 %, and the 40 samples spread with a sigma of 0.38 %, against 0.21 % for the switch sizing's driver on the same bench, because the ``in`` PMOS at the rail is three fingers of 7.5 um.
+``drv_pa_overshoot`` and ``drv_pa_vpeak`` are met with the force held low, as on the bench. With the force asserted while the LO runs, the force PMOS fails the 1.3 V row at ``ff_cold``, between ``mid`` and ``n1``. With ``force`` high the force PMOS is off and the force NMOS holds ``n1`` at ``vss``, so only the ``in`` PMOS at ``vdd`` holds ``mid``. Each rising LO edge turns that PMOS off and lifts ``mid`` above ``vdd`` through its gate-drain capacitance, nothing pulls ``mid`` back until the LO falls, and the force PMOS carries ``vdd`` and the lift from ``mid`` to ``n1``. That is the driver's state in power-down, and with ``pd`` low at a zero slice count, while a transceiver keeps its LO running. A 40 ps force edge that arrives late in the LO's low half, shortly before a rising LO edge, also puts more than 1.3 V across the output PMOS from ``out`` to ``n1`` and drives ``out`` below ``vss`` by more than the 20 mV of ``drv_pa_overshoot``, so that case fails both rows. Placing the force PMOS next to ``n1``, which the mend did, is what leaves ``mid`` held only from ``vdd``, and the amplifier's ``vpeak`` and ``vpeak_modes`` stay in ``signoff/pending`` for this case as well as for want of a bench. With the force held low, the worst pair at ``ff_cold`` is the force PMOS's gate against its n-well, 1.278 V: ``n1`` couples through the force PMOS's gate-drain capacitance into the ``force`` wiring, which sinks below ``vss`` while the local ``vdd`` rises. ``force`` must therefore be driven low through a low resistance, and the sequencer's output that drives it is judged by the amplifier's ``stress`` and ``modes`` with the sequencer in place. ``drv_pa_duty`` is not met and stays in ``signoff/pending``: the lumped load's mean is 2.2 %, and the 40 samples spread with a sigma of 0.38 %, against 0.21 % for the switch sizing's driver on the same bench, because the ``in`` PMOS at the rail is three fingers of 7.5 um.
 
 Driver stress
 ^^^^^^^^^^^^^
@@ -744,9 +744,9 @@ The same bench at the same corner put ``out`` 25.6 mV below ``vss`` and ``mid`` 
      - 29.1
      - 6.38
 
-Before these runs, probe scripts that were not kept screened about 500 variants on the same bench at three corners: the force PMOS at ``vdd`` and next to ``n1``, taper 3 to 6, ``ratio`` 1.75 to 5, ``series_in`` 1 to 3, ``series_force`` 3 to 8, three stages with the force asserted low, gate lengths of 0.15 to 0.2 um, and an ideal resistor of 200 to 800 ohm in series with ``in``. With the force PMOS at ``vdd`` the worst pair stayed at 1.285 V or more, with the ``in`` PMOS at 1 finger a stage and a duty error of 3 to 8 % at ``ss_hot``, and at 1.304 V or more wherever the duty error was within 1 % at every corner. Three stages gave 1.286 V at best, longer gates were slower without lowering the crest, and 400 ohm at ``in`` cut the crest at ``ff_cold`` only from 63 to 45 mV while it moved the duty error by -2 to -4.5 %. Only the force PMOS next to ``n1`` brings the driver to 1.28 V: the ``in`` PMOS then sits at ``vdd`` and couples into ``mid``, and the wide force PMOS between ``mid`` and ``n1``, whose gate does not move, holds ``n1``. The price is the duty cycle. At 4 to 4.5 of taper, every knob moves the duty error at ``ss_hot`` three to four times as far as at ``tt`` (``ratio`` by 0.1 moves them by about -0.4 and -1.5 %), because at ``ss_hot`` the output only just reaches ``vdd`` in a half period, and a driver whose output falls short of 90 % of ``vdd`` at ``ss_hot`` fails its bench. No attempt holds the duty error within 1 % at every corner.
+Before these runs, probe scripts that were not kept screened about 500 variants on the same bench at three corners: the force PMOS at ``vdd`` and next to ``n1``, taper 3 to 6, ``ratio`` 1.75 to 5, ``series_in`` 1 to 3, ``series_force`` 3 to 8, three stages with the force asserted low, gate lengths of 0.15 to 0.2 um, and an ideal resistor of 200 to 800 ohm in series with ``in``. With the force PMOS at ``vdd`` the worst pair stayed at 1.285 V or more, with the ``in`` PMOS at 1 finger a stage and a duty error of 3 to 8 % at ``ss_hot``, and at 1.304 V or more wherever the duty error was within 1 % at every corner. Three stages gave 1.286 V at best, longer gates were slower without lowering the crest, and 400 ohm at ``in`` cut the crest at ``ff_cold`` only from 63 to 45 mV while it moved the duty error by -2 to -4.5 %. Only the force PMOS next to ``n1`` brings the driver to 1.28 V with the force low: the ``in`` PMOS then sits at ``vdd`` and couples into ``mid``, and the wide force PMOS between ``mid`` and ``n1``, whose gate does not move, holds ``n1``. The price is the duty cycle. At 4 to 4.5 of taper, every knob moves the duty error at ``ss_hot`` three to four times as far as at ``tt`` (``ratio`` by 0.1 moves them by about -0.4 and -1.5 %), because at ``ss_hot`` the output only just reaches ``vdd`` in a half period, and a driver whose output falls short of 90 % of ``vdd`` at ``ss_hot`` fails its bench. No attempt holds the duty error within 1 % at every corner.
 
-The mend is ``mend``, which ``cells/drv_pa.tcl`` holds, as the script and ``tests/driver_stress.test`` check. It meets the stress bound with 2.2 mV to spare on its bench and in the amplifier, PAE at ``tt`` by 4.1 points, and the duty error at ``ss_hot`` and ``ff_cold``. The duty error at ``tt`` is +1.28 %, 0.28 % over the 1 % that the switch sizing left for the 40 samples of ``duty_err``, against +1.04 % for the switch sizing's driver in the same run. With the 0.38 % sigma of the lumped bench's samples, mean plus three sigma would reach about 2.4 % in the amplifier, past the 2 % of ``duty_err``. That is an estimate from the lumped load, and the ``duty`` bench (``valdrin:bench:duty``) will measure it. The study took 28.3 CPU-minutes and 4 min 4 s on eight cores, 56 to 67 CPU-seconds for each amplifier run.
+The mend is ``mend``, which ``cells/drv_pa.tcl`` holds, as the script and ``tests/driver_stress.test`` check. With the force low it meets the stress bound with 2.2 mV to spare on its bench and in the amplifier, PAE at ``tt`` by 4.1 points, and the duty error at ``ss_hot`` and ``ff_cold``. The duty error at ``tt`` is +1.28 %, 0.28 % over the 1 % that the switch sizing left for the 40 samples of ``duty_err``, against +1.04 % for the switch sizing's driver in the same run. With the 0.38 % sigma of the lumped bench's samples, mean plus three sigma would reach about 2.4 % in the amplifier, past the 2 % of ``duty_err``. That is an estimate from the lumped load, and the ``duty`` bench (``valdrin:bench:duty``) will measure it. The study took 28.3 CPU-minutes and 4 min 4 s on eight cores, 56 to 67 CPU-seconds for each amplifier run.
 
 ``tests/driver_stress.test`` holds the hand formula against the value that its terms give, 75 mV times 1 - exp(-2), and a crest long after the edge, refusals of a conductance of zero and a capacitance that is not a number, the hand deck's two copies of each device with the rails shared, a netlist without devices, the ratio's bound just past either end, the attempts' base against the switch sizing's driver, the committed driver against ``mend``, and the bounds of the verdict just past each limit, with a duty error of either sign, a corner without figures and a figure that is not a number.
 
@@ -2287,7 +2287,7 @@ At ``tt`` and ``ss_hot`` the worst pair is a bank unit switch, its bit line at `
      - drain plate to unit node
      - 1.2983
 
-The margins at code 14 are 0.293 dB on ``pout_typ``, 0.607 dB on ``pout`` at ``ss_hot``, 13.2 points on ``drain_eff``, 0.14 dB on the agreement and 0.3 mV on ``vpeak`` at ``ff_cold``, one code being 1.4 mV. The drivers keep 2.3 mV to their own 1.28 V and 22 mV to ``vpeak``, and do not move with the code. Against the switch sizing's driver at code 18 the ``tt`` output is 0.049 dB lower, PAE 1.0 point higher and the drivers draw 8.4 mW against 9.0 mW (ideal-capacitor runs of the driver stress study). The duty error at ``tt`` is +1.27 to +1.30 % over codes 12 to 21, past the 1 % left for the 40 samples, and is the figure that the ``duty`` bench must face. The recheck took 220.6 CPU-minutes and 37 min 50 s on eight cores, 389 to 481 CPU-seconds a run, for 30 runs.
+The margins at code 14 are 0.293 dB on ``pout_typ``, 0.607 dB on ``pout`` at ``ss_hot``, 13.2 points on ``drain_eff``, 0.14 dB on the agreement and 0.3 mV on ``vpeak`` at ``ff_cold``, one code being 1.4 mV. With the force low, the drivers keep 2.3 mV to their own 1.28 V and 22 mV to ``vpeak``, and do not move with the code. Against the switch sizing's driver at code 18 the ``tt`` output is 0.049 dB lower, PAE 1.0 point higher and the drivers draw 8.4 mW against 9.0 mW (ideal-capacitor runs of the driver stress study). The duty error at ``tt`` is +1.27 to +1.30 % over codes 12 to 21, past the 1 % left for the 40 samples, and is the figure that the ``duty`` bench must face. The recheck took 220.6 CPU-minutes and 37 min 50 s on eight cores, 389 to 481 CPU-seconds a run, for 30 runs.
 
 Test runner
 -----------

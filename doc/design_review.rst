@@ -27,7 +27,7 @@ Findings of the design review
      - serious
      - ``rppd`` divider bias with a ripple budget 50 mV under 1.3 V; driver overshoot under 30 mV; every driver device in the stress monitor.
      - ``stress`` and ``modes`` at ``ff_cold`` reporting cascode gate, filter capacitor and driver pairs; a bench copy biased at ``vdd`` with 1 pF per slice must fail ``vpeak``. The driver's own part: bench ``driver`` in ``signoff/rflib.toml`` prints ``overshoot_mv`` over every node of ``drv_ref`` at every corner, held to 30 mV by the project row ``driver_overshoot``.
-     - open. ``stress`` and ``modes`` are not built. The amplifier's own driver is judged over every device pair: ``drv_pa`` in ``signoff/rflib.toml`` with its bench ``bench/drv_pa.sp`` under the stress monitor, rows ``drv_pa_vpeak`` (1.28 V) and ``drv_pa_overshoot`` (20 mV) met at every corner, 1.278 V and 15.3 mV at ``ff_cold`` (``signoff sim signoff/rflib.toml drv_pa``, 2026-12-23; review R15). ``drv_ref`` overshoots by 58.6, 70.1 and 44.9 mV at ``tt``, ``ss_hot`` and ``ff_cold`` (``signoff run signoff/rflib.toml``, 2026-12-22), so ``driver_overshoot`` is listed. With the LO running every node stays within 30 mV of its rail (at most 30 mV, on ``n1`` at ``ff_cold``). The excess comes from the force edge on ``mid`` and from the LO under force on ``n1``; the three attempts are in ``doc/design.rst`` (Driver, Overshoot).
+     - open. ``stress`` and ``modes`` are not built. The amplifier's own driver is judged over every device pair: ``drv_pa`` in ``signoff/rflib.toml`` with its bench ``bench/drv_pa.sp`` under the stress monitor, rows ``drv_pa_vpeak`` (1.28 V) and ``drv_pa_overshoot`` (20 mV) met at every corner with the force held low, 1.278 V and 15.3 mV at ``ff_cold`` (``signoff sim signoff/rflib.toml drv_pa``, 2026-12-23; review R15). With the force asserted while the LO runs, the force PMOS of ``drv_pa`` fails the 1.3 V row at ``ff_cold``, and a force edge shortly before a rising LO edge fails ``drv_pa_overshoot``. ``drv_ref`` overshoots by 58.6, 70.1 and 44.9 mV at ``tt``, ``ss_hot`` and ``ff_cold`` for a force edge with the LO stopped low (``signoff run signoff/rflib.toml``, 2026-12-22), so ``driver_overshoot`` is listed; a force edge while the LO is high lifts ``mid`` much further, and that case fails. With the LO running and no force every node of ``drv_ref`` stays within 30 mV of its rail (at most 30 mV, on ``n1`` at ``ff_cold``). The excess comes from the force edge on ``mid`` and from the LO under force on ``n1``; the three attempts are in ``doc/design.rst`` (Driver, Overshoot).
    * - R3
      - Device capacitance of about 1 pF per drain leaves only 0.2 pF of tank budget at a loaded Q of 2, and a disabled bank bit keeps at least half its capacitance.
      - serious
@@ -133,7 +133,7 @@ Findings of the review of the operating point
      - serious
      - The amplifier's drivers stay within 20 mV of their rails at ``ff_cold``, inner nodes included, under the 40 ps LO edge; ``drv_pa`` is signed off in ``rflib`` with a stress row over every device pair, and the operating point's peak bound is taken on the worst pair of the whole deck.
      - ``drv_pa_vpeak`` in ``signoff/rflib.toml`` at every corner; ``study/driver_stress.tcl`` with its attempts and the hand value of the crest; ``tclsh study/operating_point.tcl recheck``, the chosen point over the codes near the nominal one at three corners with the ten worst pairs at ``ff_cold``.
-     - met for the driver and the study: ``drv_pa_vpeak`` reads 1.212, 1.148 and 1.278 V at ``tt``, ``ss_hot`` and ``ff_cold`` on the mended driver (force PMOS next to ``n1``, ``signoff sim signoff/rflib.toml drv_pa``, 2026-12-23), and 1.278 V in the amplifier. The crest's hand value is 77.1 mV against 63.0 mV measured on the old driver (ratio 0.82, bound 0.67 to 1.5). With the bound on the worst pair of the deck the retune's pick moves from code 18 to code 14: 8.293 dBm at ``tt``, worst pair 1.2997 V at ``ff_cold`` (cascode drain to bulk, then the bank's unit capacitors at 1.2983 V), ``tclsh study/operating_point.tcl recheck``, 2026-12-23. The cost is the duty cycle: +1.28 % at ``tt`` in the amplifier and a sigma of 0.38 % on the lumped bench, so ``drv_pa_duty`` is listed, and no attempt of nine held the duty error within 1 % at every corner (doc/design.rst, Driver stress). ``stress`` on the amplifier's own netlist is not built (``valdrin:bench:stress``).
+     - met for the driver with the force held low, and for the study: ``drv_pa_vpeak`` reads 1.212, 1.148 and 1.278 V at ``tt``, ``ss_hot`` and ``ff_cold`` on the mended driver (force PMOS next to ``n1``, ``signoff sim signoff/rflib.toml drv_pa``, 2026-12-23), and 1.278 V in the amplifier. With the force asserted while the LO runs the driver fails: its force PMOS exceeds 1.3 V from ``mid`` to ``n1`` at ``ff_cold`` (doc/design.rst, Amplifier's driver). The crest's hand value is 77.1 mV against 63.0 mV measured on the old driver (ratio 0.82, bound 0.67 to 1.5). With the bound on the worst pair of the deck the retune's pick moves from code 18 to code 14: 8.293 dBm at ``tt``, worst pair 1.2997 V at ``ff_cold`` (cascode drain to bulk, then the bank's unit capacitors at 1.2983 V), ``tclsh study/operating_point.tcl recheck``, 2026-12-23. The cost is the duty cycle: +1.28 % at ``tt`` in the amplifier and a sigma of 0.38 % on the lumped bench, so ``drv_pa_duty`` is listed, and no attempt of nine held the duty error within 1 % at every corner (doc/design.rst, Driver stress). ``stress`` on the amplifier's own netlist is not built (``valdrin:bench:stress``).
    * - R16
      - Every code lies below resonance and the bank moves the load voltage's phase by under 1 degree, so a ranking of codes by resonance puts first the codes that break the peak bound at ``ff_cold``.
      - serious
