@@ -669,7 +669,7 @@ Figures of ``signoff sim signoff/rflib.toml drv_pa`` on the RC-extracted ``drv_p
      - 2.75
      - 4.44
 
-``drv_pa_overshoot`` and ``drv_pa_vpeak`` are met with the force held low, as on the bench. With the force asserted while the LO runs, the force PMOS fails the 1.3 V row at ``ff_cold``, between ``mid`` and ``n1``. With ``force`` high the force PMOS is off and the force NMOS holds ``n1`` at ``vss``, so only the ``in`` PMOS at ``vdd`` holds ``mid``. Each rising LO edge turns that PMOS off and lifts ``mid`` above ``vdd`` through its gate-drain capacitance, nothing pulls ``mid`` back until the LO falls, and the force PMOS carries ``vdd`` and the lift from ``mid`` to ``n1``. That is the driver's state in power-down, and with ``pd`` low at a zero slice count, while a transceiver keeps its LO running. A 40 ps force edge that arrives late in the LO's low half, shortly before a rising LO edge, also puts more than 1.3 V across the output PMOS from ``out`` to ``n1`` and drives ``out`` below ``vss`` by more than the 20 mV of ``drv_pa_overshoot``, so that case fails both rows. Placing the force PMOS next to ``n1``, which the mend did, is what leaves ``mid`` held only from ``vdd``, and the amplifier's ``vpeak`` and ``vpeak_modes`` stay in ``signoff/pending`` for this case as well as for want of a bench. With the force held low, the worst pair at ``ff_cold`` is the force PMOS's gate against its n-well, 1.278 V: ``n1`` couples through the force PMOS's gate-drain capacitance into the ``force`` wiring, which sinks below ``vss`` while the local ``vdd`` rises. ``force`` must therefore be driven low through a low resistance, and the sequencer's output that drives it is judged by the amplifier's ``stress`` and ``modes`` with the sequencer in place. ``drv_pa_duty`` is not met and stays in ``signoff/pending``: the lumped load's mean is 2.2 %, and the 40 samples spread with a sigma of 0.38 %, against 0.21 % for the switch sizing's driver on the same bench, because the ``in`` PMOS at the rail is three fingers of 7.5 um.
+``drv_pa_overshoot`` and ``drv_pa_vpeak`` are met with the force held low, as on the bench. With the force asserted while the LO runs, the force PMOS fails the 1.3 V row at ``ff_cold``, between ``mid`` and ``n1``: it is off, the force NMOS holds ``n1`` at ``vss``, and only the ``in`` PMOS at ``vdd`` holds ``mid``. Each rising LO edge turns that PMOS off and lifts ``mid`` above ``vdd`` through its gate-drain capacitance, nothing pulls ``mid`` back until the LO falls, and the force PMOS carries ``vdd`` and the lift from ``mid`` to ``n1``. That lone hold on ``mid`` is the price of the mend's force PMOS next to ``n1`` (Driver stress). That is the driver's state in power-down, and with ``pd`` low at a zero slice count, while a transceiver keeps its LO running. A 40 ps force edge that arrives late in the LO's low half, shortly before a rising LO edge, also puts more than 1.3 V across the output PMOS from ``out`` to ``n1`` and drives ``out`` below ``vss`` by more than the 20 mV of ``drv_pa_overshoot``, so that case fails both rows. These cases keep the amplifier's ``vpeak`` and ``vpeak_modes`` in ``signoff/pending``. With the force held low, the worst pair at ``ff_cold`` is the force PMOS's gate against its n-well, 1.278 V: ``n1`` couples through the force PMOS's gate-drain capacitance into the ``force`` wiring, which sinks below ``vss`` while the local ``vdd`` rises. ``force`` must therefore be driven low through a low resistance, and the sequencer's output that drives it is judged by the amplifier's ``stress`` and ``modes`` with the sequencer in place. ``drv_pa_duty`` is not met and stays in ``signoff/pending``: the lumped load's mean is 2.2 %, and the 40 samples spread with a sigma of 0.38 %, against 0.21 % for the switch sizing's driver on the same bench, because the ``in`` PMOS at the rail is three fingers of 7.5 um.
 
 Driver stress
 ^^^^^^^^^^^^^
